@@ -1,0 +1,66 @@
+* read  far word and bit, a 0 after a 1 and a 1 after a 0, wake from hold
+.include ../spice/hutbit.spice
+.include pins.spice
+.include nodeset_checker.spice
+.option gmin=1e-15
+
+xdut vdd vss clk a3 a2 a1 a0
++ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
++ we hold
++ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
++ hutbit
+
+* stimulus
+* The run starts in hold at its DC state, so every VGND sits at its settled hold
+* level. HOLD falls at 2 ns, 8 ns before the first rise. Word 15 is written with
+* 0xFFFF, read, written with 0x0000, read, written with 0xFFFF and read; cycle k
+* rises at 10 + 20k ns and inputs move at 5 + 20k ns.
+vclk  clk_src    0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
+vhold hold_src   0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
+vwe   we_src     0 pwl(0 {vdd} 25n {vdd} 25.2n 0 45n 0 45.2n {vdd} 65n {vdd} 65.2n 0
++ 85n 0 85.2n {vdd} 105n {vdd} 105.2n 0)
+va0   a0_src     0 dc {vdd}
+va1   a1_src     0 dc {vdd}
+va2   a2_src     0 dc {vdd}
+va3   a3_src     0 dc {vdd}
+vd_e  d_even_src 0 pwl(0 {vdd} 45n {vdd} 45.2n 0 85n 0 85.2n {vdd})
+vd_o  d_odd_src  0 pwl(0 {vdd} 45n {vdd} 45.2n 0 85n 0 85.2n {vdd})
+
+.control
+save v(vdd) v(clk) v(hold) v(q15) v(xdut.rwl15) v(xdut.wwl15) v(xdut.xarray.vgnd15)
+tran 0.02n 122n
+let half = v(vdd)[0]/2
+
+* wake
+meas tran hold_fall when v(hold)=half fall=1
+meas tran vgnd_hold find v(xdut.xarray.vgnd15) at=1n
+meas tran vgnd_low when v(xdut.xarray.vgnd15)=0.01 fall=1
+let t_wake_ns = (vgnd_low - hold_fall)/1n
+
+* access
+* Reads rise at 30, 70 and 110 ns. Q15 falls in the second read and rises in the third.
+meas tran q_fall when v(q15)=half cross=last from=70n to=80n
+meas tran q_rise when v(q15)=half cross=last from=110n to=120n
+meas tran clk_read0 when v(clk)=half rise=4
+meas tran clk_read1 when v(clk)=half rise=6
+let access0_ns = (q_fall - clk_read0)/1n
+let access1_ns = (q_rise - clk_read1)/1n
+let access_ns = (access0_ns + access1_ns + abs(access0_ns - access1_ns))/2
+
+* wordline fall after CLK falls
+meas tran clk_down_read when v(clk)=half fall=4
+meas tran rwl_down when v(xdut.rwl15)=half fall=2
+meas tran clk_down_write when v(clk)=half fall=5
+meas tran wwl_down when v(xdut.wwl15)=half fall=3
+let rwl_fall_ns = (rwl_down - clk_down_read)/1n
+let wwl_fall_ns = (wwl_down - clk_down_write)/1n
+
+let vgnd_hold_mv = vgnd_hold*1000
+echo "vgnd_hold_mv = $&vgnd_hold_mv"
+echo "t_wake_ns = $&t_wake_ns"
+echo "access0_ns = $&access0_ns"
+echo "access1_ns = $&access1_ns"
+echo "access_ns = $&access_ns"
+echo "rwl_fall_ns = $&rwl_fall_ns"
+echo "wwl_fall_ns = $&wwl_fall_ns"
+.endc

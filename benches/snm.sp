@@ -1,0 +1,81 @@
+* snm  hold butterfly of one cell at its word's settled VGND
+.include ../build/xschem/hb_bitcell.spice
+.include ../build/xschem/hb_tail.spice
+.option gmin=1e-15
+
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+vact act 0 0
+vwl  wl  0 0
+vbl  bl  0 {vdd}
+
+* one word in hold, bitlines parked, cell 0 under test
+x0  wl wl bl bl bl vgnd vdd vss hb_bitcell
+x1  wl wl bl bl bl vgnd vdd vss hb_bitcell
+x2  wl wl bl bl bl vgnd vdd vss hb_bitcell
+x3  wl wl bl bl bl vgnd vdd vss hb_bitcell
+x4  wl wl bl bl bl vgnd vdd vss hb_bitcell
+x5  wl wl bl bl bl vgnd vdd vss hb_bitcell
+x6  wl wl bl bl bl vgnd vdd vss hb_bitcell
+x7  wl wl bl bl bl vgnd vdd vss hb_bitcell
+x8  wl wl bl bl bl vgnd vdd vss hb_bitcell
+x9  wl wl bl bl bl vgnd vdd vss hb_bitcell
+x10 wl wl bl bl bl vgnd vdd vss hb_bitcell
+x11 wl wl bl bl bl vgnd vdd vss hb_bitcell
+x12 wl wl bl bl bl vgnd vdd vss hb_bitcell
+x13 wl wl bl bl bl vgnd vdd vss hb_bitcell
+x14 wl wl bl bl bl vgnd vdd vss hb_bitcell
+x15 wl wl bl bl bl vgnd vdd vss hb_bitcell
+xtail vgnd act vss hb_tail
+cvgnd vgnd vss {12.8f*sw_fox_cap}
+
+.nodeset v(x0.q)={vdd}  v(x0.qb)=0.2  v(x1.q)=0.2  v(x1.qb)={vdd}
+.nodeset v(x2.q)={vdd}  v(x2.qb)=0.2  v(x3.q)=0.2  v(x3.qb)={vdd}
+.nodeset v(x4.q)={vdd}  v(x4.qb)=0.2  v(x5.q)=0.2  v(x5.qb)={vdd}
+.nodeset v(x6.q)={vdd}  v(x6.qb)=0.2  v(x7.q)=0.2  v(x7.qb)={vdd}
+.nodeset v(x8.q)={vdd}  v(x8.qb)=0.2  v(x9.q)=0.2  v(x9.qb)={vdd}
+.nodeset v(x10.q)={vdd} v(x10.qb)=0.2 v(x11.q)=0.2 v(x11.qb)={vdd}
+.nodeset v(x12.q)={vdd} v(x12.qb)=0.2 v(x13.q)=0.2 v(x13.qb)={vdd}
+.nodeset v(x14.q)={vdd} v(x14.qb)=0.2 v(x15.q)=0.2 v(x15.qb)={vdd}
+
+* sweep fixtures
+* Each force source hangs on 1e18 ohm, open until its sweep. The VGND fixture holds
+* the settled level during the sweeps, where the forced cell would pull it around.
+rforce_q  x0.q  force_q  1e18
+vforce_q  force_q  0 0
+rforce_qb x0.qb force_qb 1e18
+vforce_qb force_qb 0 0
+rfix      vgnd  vgnd_set 1e18
+vfix      vgnd_set 0 0
+
+.control
+* settled VGND
+op
+let supply = v(vdd)
+let vgnd_hold = v(vgnd)
+let vgnd_mv = vgnd_hold*1000
+echo "vgnd_mv = $&vgnd_mv"
+* Shell variables outlive the op plot, which the sweeps replace.
+set supply_v = "$&supply"
+set vgnd_v = "$&vgnd_hold"
+
+* butterfly
+alter vfix dc = $vgnd_v
+alter rfix = 1m
+alter rforce_q = 1m
+dc vforce_q 0 $supply_v 5m
+wrdata vtc_q.dat v(x0.qb)
+alter rforce_q = 1e18
+alter rforce_qb = 1m
+dc vforce_qb 0 $supply_v 5m
+wrdata vtc_qb.dat v(x0.q)
+
+* VGND at the default gmin
+* ngspice's 1e-12 per junction exceeds the real cold leakage of a word.
+alter rforce_qb = 1e18
+alter rfix = 1e18
+option gmin=1e-12
+op
+let vgnd_gmin12_mv = v(vgnd)*1000
+echo "vgnd_gmin12_mv = $&vgnd_gmin12_mv"
+.endc
