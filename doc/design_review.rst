@@ -1,0 +1,127 @@
+=========================
+Hutbit design review
+=========================
+
+1. Scope
+========
+
+The plan was reviewed against the specification before design work started, by
+reviewers who had no part in it and worked concrete cases through it. A second review
+of the plan added the self-test hold case (D1). Each finding is listed below with its
+severity, the fix or the reason for none, the test or run that covers it, and whether
+that part is built. "Built" means that the test exists and runs in CI today.
+
+2. Findings
+===========
+
+The table below holds the findings, most serious first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Built
+   * - R1
+     - HOLD rising just after the CLK fall that ends a write of word 15 opens the
+       footers and starts the bitline precharge while the far WWL is still high, so
+       the word just written is pushed back. D moving at the fall pulls the other
+       bitline under the same wordline.
+     - high
+     - ``hb_ctrl`` passes HOLD on as HOLDI, and starts both precharges, only once a
+       replica of the wordline driver with twice a wordline's gate load is low. The
+       pins hold for t_h = 1.5 ns after the fall and set up t_su = 1 ns before the rise.
+     - func_ext enters hold 0.1 ns after the last write's fall, prints overlap_ns (the
+       far WWL above VDD/2 while WPRE_N or ACT is below it) and reads the word back.
+       The project row function_hold_time moves A, D and WE exactly t_h after each
+       fall, at ss and ff.
+     - yes
+   * - R2
+     - The self-test launches on the falling edge, so its outputs move inside the
+       wordline fall, and after the hold its first access came inside the wake time.
+     - high
+     - The self-test's SDC gives its outputs the pin hold and setup times, so the flow
+       inserts hold delay and the hold-slack row guards it. t_wake is limited to 5 ns.
+     - The read bench prints t_wake_ns and the wordline fall after CLK falls at every
+       corner, and the leak bench prints t_wake_ns from the settled VGND at ff. The
+       flow, the self-test bench and the whole March C- on transistors are not built.
+     - part
+   * - R3
+     - The kit's sf section has fast nfets and slow pfets, and fs the reverse, so the
+       plan's first corners tested neither the worst write nor the worst retention.
+     - high
+     - The corners are fs at 1.62 V and -40 C and sf at 1.62 V and 85 C. The write
+       ratio and the keeper are sized at fs and cold.
+     - The read bench runs at fs with every corner. The project row write_2ns_fs
+       runs the write bench at fs.
+     - yes
+   * - R4
+     - func_all at five corners with the plan's per-iteration cost would take most of
+       a 2-core CI's 120 minutes.
+     - high
+     - func_all has no hold. The CI budget is 150 CPU-minutes, and each bench's CPU
+       time is recorded. The benches run ngspice with KLU, which cut the transient
+       cost per Newton iteration by a factor of three here.
+     - The timed CI run whose CPU minutes the README lists.
+     - yes
+   * - R5
+     - Cold, a word leaks picoamperes, so VGND takes milliseconds to settle and a
+       transient hold leaves it near VSS, while ngspice's default gmin exceeds the
+       real leakage.
+     - medium
+     - The leak and snm benches take the hold state from a DC solution with every
+       latch set by .nodeset and gmin at 1e-15.
+     - The snm bench prints VGND at gmin 1e-15 and 1e-12 at every corner and both
+       temperature ends. The leak bench prints the VGND drift over a 1 us window.
+     - yes
+   * - R6
+     - A DC point with no mismatch leaves unwritten cells and the read latches
+       metastable, drawing crowbar current.
+     - medium
+     - Every bench starts from a write, an .ic of every cell and read latch, or, for
+       the hold benches, a .nodeset of the same.
+     - The power bench prints the supply current at 1 ns next to the average.
+     - yes
+   * - R7
+     - A narrow minimum-length pull-up leaks too much at ff and 85 C.
+     - medium
+     - Pull-ups are pfet_01v8_hvt with L = 0.5 um, from a one-cell run at ff,
+       1.98 V, 85 C.
+     - The cell_leak bench (one cell) and the hold_leakage row (the array).
+     - yes
+   * - R8
+     - A minimum pull-down has a threshold sigma near 55 mV, which takes the hold SNM
+       below its limit at 3 sigma.
+     - medium
+     - Pull-downs at W = 0.84 um, L = 0.3 um.
+     - The hold_snm row, 30 samples at every corner and both temperature ends.
+     - yes
+   * - R9
+     - Mirrored rows that share a VGND rail merge two words' virtual grounds, so LVS
+       finds 8 VGND nets against 16.
+     - medium
+     - Mirrored rows share only VSS and VDD, and each VGND stays inside its own row.
+     - LVS of the drawn array in its own configuration of kind analog.
+     - no
+   * - R10
+     - TEST used directly as the self-test's reset can release flip-flops on
+       different edges, so a good part reports FAIL.
+     - low
+     - A reset synchroniser that asserts at once and releases on a falling edge.
+     - The self-test bench raises TEST at several offsets around a falling edge.
+     - no
+   * - D1
+     - The self-test's hold has no stated length. A hold of a few cycles ends long
+       before VGND rises, so an open clamp or a cell that loses its 1 at the raised
+       VGND passes the test and fails in the first real sleep.
+     - high
+     - The hold lasts at least twice the 90 % settling time of VGND at the test
+       temperature. The settle bench gives 2.67 ms at tt and 27 C and 41 us at sf and
+       85 C, so the self-test counts 2^18 CLK cycles (5.2 ms at 50 MHz). A tester
+       colder than 27 C stops CLK low for a longer hold at that point.
+     - The settle bench, run by hand at tt, sf and ff. The self-test is not built.
+     - no
