@@ -41,33 +41,37 @@ cvgnd vgnd vss {12.8f*sw_fox_cap}
 * sweep fixtures
 * Each force source hangs on 1e18 ohm, open until its sweep. The VGND fixture holds
 * the settled level during the sweeps, where the forced cell would pull it around.
+* A slow transient ramp sweeps each node, since a DC sweep here needed some forty
+* Newton iterations a point against three a time step.
 rforce_q  x0.q  force_q  1e18
-vforce_q  force_q  0 0
+vforce_q  force_q  0 pwl(0 0 1m {vdd})
 rforce_qb x0.qb force_qb 1e18
-vforce_qb force_qb 0 0
+vforce_qb force_qb 0 pwl(0 0 1m {vdd})
 rfix      vgnd  vgnd_set 1e18
 vfix      vgnd_set 0 0
 
 .control
 * settled VGND
 op
-let supply = v(vdd)
 let vgnd_hold = v(vgnd)
 let vgnd_mv = vgnd_hold*1000
 echo "vgnd_mv = $&vgnd_mv"
-* Shell variables outlive the op plot, which the sweeps replace.
-set supply_v = "$&supply"
+* A shell variable outlives the op plot, which the sweeps replace.
 set vgnd_v = "$&vgnd_hold"
 
 * butterfly
 alter vfix dc = $vgnd_v
 alter rfix = 1m
 alter rforce_q = 1m
-dc vforce_q 0 $supply_v 5m
+tran 2.5u 1m
+let forced = v(force_q)
+setscale forced
 wrdata vtc_q.dat v(x0.qb)
 alter rforce_q = 1e18
 alter rforce_qb = 1m
-dc vforce_qb 0 $supply_v 5m
+tran 2.5u 1m
+let forced = v(force_qb)
+setscale forced
 wrdata vtc_qb.dat v(x0.q)
 
 * VGND at the default gmin

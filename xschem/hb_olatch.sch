@@ -10,7 +10,7 @@ T {input clocked inverter, open while LE is high} 300 -580 0 0 0.3 0.3 {}
 T {storage inverter} 700 -580 0 0 0.3 0.3 {}
 T {feedback clocked inverter, closed while LE is low} 1000 -580 0 0 0.3 0.3 {}
 T {Q buffer} 1400 -580 0 0 0.3 0.3 {}
-T {Sized to drive the 20 fF pin load in about 0.2 ns at ss.} 1400 -550 0 0 0.2 0.2 {}
+T {Sized for the 20 fF pin load.} 1400 -550 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -500 0 0 {name=p1 lab=SO}
 C {iopin.sym} -380 -470 0 0 {name=p2 lab=LE}
 C {iopin.sym} -380 -440 0 0 {name=p3 lab=Q}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {hb_pre.sch  Read bitline precharge} -400 -460 0 0 0.4 0.4 {}
-T {W = 1 um restores 35 fF of RBL within the low phase at ss and parks it in hold.} -20 -350 0 0 0.2 0.2 {}
+T {W = 1 um restores RBL, about 15 fF with its wire, well inside the low phase, and parks it in hold.} -20 -350 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -300 0 0 {name=p1 lab=PRE_N}
 C {iopin.sym} -380 -270 0 0 {name=p2 lab=RBL}
 C {iopin.sym} -380 -240 0 0 {name=p3 lab=VDD}

@@ -6,11 +6,11 @@ S {}
 E {}
 T {hb_sense.sch  Skewed read sense inverter with keeper} -400 -460 0 0 0.4 0.4 {}
 T {sense} -20 -400 0 0 0.3 0.3 {}
-T {Strong pull-up against a long pull-down sets the trip point near VDD - 0.45 V,
-so a 0 is sensed after a small RBL swing.} -20 -370 0 0 0.2 0.2 {}
+T {Strong pull-up against a long pull-down lifts the trip point to 0.78 V at fs, 1.62 V, -40 C,
+close to VDD - |Vtp|, the highest that an hvt pull-up allows.} -20 -370 0 0 0.2 0.2 {}
 T {keeper} 300 -400 0 0 0.3 0.3 {}
-T {L = 1 um keeps the keeper below a third of the read stack current at fs, 1.62 V, -40 C,
-and still far above the leakage of fifteen unselected stacks at ff.} 300 -370 0 0 0.2 0.2 {}
+T {L = 1 um keeps the keeper at an eighth of the read stack current at fs, 1.62 V, -40 C
+(6 uA against 52 uA), and far above the leakage of fifteen unselected stacks at ff.} 300 -370 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -300 0 0 {name=p1 lab=RBL}
 C {iopin.sym} -380 -270 0 0 {name=p2 lab=SO}
 C {iopin.sym} -380 -240 0 0 {name=p3 lab=VDD}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {hb_tail.sch  Word tail, footer and VGND clamp} -400 -460 0 0 0.4 0.4 {}
 T {footer} -20 -380 0 0 0.3 0.3 {}
-T {W = 4 um pulls a word's VGND from its hold level to VSS in well under a nanosecond at ss.} -20 -350 0 0 0.2 0.2 {}
+T {W = 4 um pulls a word's VGND from its hold level to VSS in under a nanosecond.} -20 -350 0 0 0.2 0.2 {}
 T {clamp} 300 -380 0 0 0.3 0.3 {}
 T {Long and narrow so that VGND rises a few hundred millivolts in hold before the
 diode current matches the word's leakage.} 300 -350 0 0 0.2 0.2 {}

@@ -8,7 +8,7 @@ T {hb_wdrv.sch  Write driver and BL/BLB precharge} -400 -560 0 0 0.4 0.4 {}
 T {precharge} -20 -480 0 0 0.3 0.3 {}
 T {data inverter} 300 -480 0 0 0.3 0.3 {}
 T {pull-down stacks} 600 -480 0 0 0.3 0.3 {}
-T {W = 2 um stacks take a bitline to 10 % in about 0.3 ns at ss, 1.62 V, -40 C.} 600 -450 0 0 0.2 0.2 {}
+T {W = 2 um stacks let a write finish 0.51 ns after the wordline rises at ss, 1.62 V, -40 C.} 600 -450 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -400 0 0 {name=p1 lab=D}
 C {iopin.sym} -380 -370 0 0 {name=p2 lab=WEN}
 C {iopin.sym} -380 -340 0 0 {name=p3 lab=WPRE_N}
