@@ -123,5 +123,7 @@ The table below holds the findings, most serious first.
        temperature. The settle bench gives 2.67 ms at tt and 27 C and 41 us at sf and
        85 C, so the self-test counts 2^18 CLK cycles (5.2 ms at 50 MHz). A tester
        colder than 27 C stops CLK low for a longer hold at that point.
-     - The settle bench, run by hand at tt, sf and ff. The self-test is not built.
+     - The settle bench, run by hand at tt and sf. At ff its start from .ic lifts
+       VGND past the 90 % level within nanoseconds, so ff gives no settling time.
+       The self-test is not built.
      - no

@@ -2,7 +2,6 @@
 # ----------------------------------------------------------------------------
 # hb_netlists.tcl  Types the Hutbit array netlists and start states
 # ----------------------------------------------------------------------------
-# Run from the project root: tclsh scripts/hb_netlists.tcl
 
 set words 16
 set bits  16
