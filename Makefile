@@ -6,8 +6,6 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := hb_bitcell hb_tail hb_tailctl hb_predec hb_wldrv hb_pre hb_sense \
             hb_wdrv hb_olatch hb_ctrl
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-TYPED    := spice/hb_array.spice spice/hb_array_sch.spice spice/hutbit_sch.spice \
-            benches/ic_checker.spice benches/ic_inverse.spice benches/nodeset_checker.spice
 
 .PHONY: all netlists typed func test signoff clean
 
@@ -24,6 +22,7 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # typed array, schematic top and start states
+# Always retyped, so that CI compares the script's output with the committed files.
 typed: scripts/hb_netlists.tcl spice/hutbit.spice
 	tclsh scripts/hb_netlists.tcl
 
