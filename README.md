@@ -41,7 +41,8 @@ array are met on the schematic only, and the drawn array stays open in signoff/p
 
 The figures come from one `.ci/run` on a clean clone of the revision "Sense and
 comment figures from runs; SNM sweeps by slow ramp; pull-up length note", run here on
-2026-12-23, which ended `SIGNOFF OPEN`. All are from the schematic, with estimated wire
+2026-12-23, which ended `SIGNOFF OPEN`. A second clean-clone run, on the revision that
+adds this README, gave the same figures in every row. All are from the schematic, with estimated wire
 loads. The worst corner is given for rows that run at several.
 
 | Row                  | Limit          | Figure            | Worst corner             | Netlist   | Status |
