@@ -7,9 +7,9 @@ LEAVES   := hb_bitcell hb_tail hb_tailctl hb_predec hb_wldrv hb_pre hb_sense \
             hb_wdrv hb_olatch hb_ctrl
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists typed func test signoff clean
+.PHONY: all netlists typed func test signoff clean layout layout-png
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS) typed
 
@@ -23,18 +23,32 @@ build/xschem/%.spice: xschem/%.sch
 
 # typed array, schematic top and start states
 # Always retyped, so that CI compares the script's output with the committed files.
-typed: scripts/hb_netlists.tcl spice/hutbit.spice
+typed: scripts/hb_netlists.tcl spice/hutbit.spice spice/hutbit_body.spice
 	tclsh scripts/hb_netlists.tcl
 
+# drawn array
+layout: build/layout/hb_array.gds
+
+build/layout/hb_array.gds: layout/hb_array.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    layout/hb_array.tcl
+	@test -s $@
+
+# array and bit-cell pictures, outside CI
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py
+
 # main job: the typical function bench
-func: netlists
+func: netlists layout
 	signoff sim signoff/hutbit.toml func_ext --corner tt
 	@grep -E '^(wrote|read) word' build/signoff/hutbit.sim.func_ext/spec/func_ext/tt/run.log
 
 test: netlists
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/hb_array.toml
 	signoff run signoff/hutbit.toml
 
 clean:

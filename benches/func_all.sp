@@ -1,13 +1,17 @@
 * func_all  checkerboard and inverse in all 16 words, schematic array, no hold
-.include ../spice/hutbit_sch.spice
+.include ../spice/hb_periphery.spice
+.include ../spice/hb_array_sch.spice
+.include ../spice/hutbit_sch_body.spice
 .include pins.spice
-.include ic_inverse.spice
+.include ../spice/cells_ic.spice
+.include ../spice/latches_ic.spice
 
-xdut vdd vss clk a3 a2 a1 a0
-+ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-+ we hold
-+ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
-+ hutbit_sch
+* supplies
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+
+* start from the inverse pattern
+.param q_even=0 q_odd=1
 
 * stimulus
 * Cycle k rises at 10 + 20k ns and addresses word k mod 16; inputs move at 5 + 20k ns.
@@ -41,12 +45,23 @@ vd_o  d_odd_src  0 pwl(0n 0 25n 0 25.2n {vdd} 45n {vdd} 45.2n 0 65n 0 65.2n {vdd
 save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10)
 + v(q11) v(q12) v(q13) v(q14) v(q15)
 tran 0.5n 1286n
+
+* start state
+let sample = 0
+let sign_even = -1
+let sign_odd = 1
+.include ../spice/cells_retained.spice
+let start_bits = retained_bits
+echo "start_bits = $&start_bits"
+* linearize starts a new plot, so the count goes on in a shell variable
+set start_held = "$&start_bits"
+
 linearize
 let half = v(vdd)[0]/2
 
 * read back
 * Q is sampled 4 ns after each read's CLK fall, with its latch closed.
-let bits_ok = 0
+let bits_read = 0
 let read = 0
 while read < 32
   let cycle = 16 + read + 16*floor(read/16)
@@ -58,10 +73,12 @@ while read < 32
     let even = 1 - (word + bit - 2*floor((word + bit)/2))
     let want = abs(even - inverse)
     let got = v(q$&bit)[sample] gt half
-    let bits_ok = bits_ok + (got eq want)
+    let bits_read = bits_read + (got eq want)
     let bit = bit + 1
   end
   let read = read + 1
 end
-echo "bits_ok = $&bits_ok"
+if $start_held = 256
+  echo "bits_ok = $&bits_read"
+end
 .endc

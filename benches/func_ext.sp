@@ -1,15 +1,18 @@
 * func_ext  checkerboard and inverse in words 0 5 10 15, hold before read back
-.include ../spice/hutbit.spice
+.include ../spice/hb_periphery.spice
+.include ../spice/hb_array.spice
+.include ../spice/hutbit_body.spice
 .include pins.spice
-.include ic_inverse.spice
+.include ../spice/cells_ic.spice
+.include ../spice/latches_ic.spice
 
+* supplies
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+
+* start from the inverse pattern
+.param q_even=0 q_odd=1
 .param input_delay=3.5n
-
-xdut vdd vss clk a3 a2 a1 a0
-+ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-+ we hold
-+ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
-+ hutbit
 
 * stimulus
 * Cycle k rises at 10 + 20k ns. A, D and WE move at 1.5 ns + input_delay after each
@@ -33,21 +36,41 @@ vd_o  d_odd_src 0 pwl(0 0 21.5n 0 21.7n {vdd} 41.5n {vdd} 41.7n 0 61.5n 0 61.7n 
 + 221.5n {vdd} 221.7n 0 241.5n 0 241.7n {vdd} 261.5n {vdd} 261.7n 0) td={input_delay}
 
 .control
-echo wrote words 0 5 10 15: 21845 43690 21845 43690, then 43690 21845 43690 21845
 save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10)
-+ v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.wwl15) v(xdut.xperiph.wpre_n) v(xdut.act)
++ v(q11) v(q12) v(q13) v(q14) v(q15) v(wwl15) v(xperiph.wpre_n) v(act)
 tran 0.5n 406n
 let half = v(vdd)[0]/2
+set digits = ( 0 1 2 3 4 5 6 7 8 9 a b c d e f )
+
+* start state
+let sample = 0
+let sign_even = -1
+let sign_odd = 1
+.include ../spice/cells_retained.spice
+let start_bits = retained_bits
+echo "start_bits = $&start_bits"
+* linearize starts a new plot, so the count goes on in a shell variable
+set start_held = "$&start_bits"
 
 * wordline overlap
 * Time during which the far WWL is above VDD/2 while the BL precharge or the
 * footers are already on; a hold entry right after a write must leave it at 0.
 let points = length(time)
 let step = time[1,points-1] - time[0,points-2]
-let wwl_high = v(xdut.wwl15)[0,points-2] gt half
-let guard_on = (v(xdut.xperiph.wpre_n)[0,points-2] lt half) + (v(xdut.act)[0,points-2] lt half) gt 0
+let wwl_high = v(wwl15)[0,points-2] gt half
+let guard_on = (v(xperiph.wpre_n)[0,points-2] lt half) + (v(act)[0,points-2] lt half) gt 0
 let overlap_ns = mean(wwl_high*guard_on*step)*(points - 1)/1n
 echo "overlap_ns = $&overlap_ns"
+
+* words written
+echo wrote word 0: 0x5555
+echo wrote word 5: 0xaaaa
+echo wrote word 10: 0x5555
+echo wrote word 15: 0xaaaa
+echo wrote word 0: 0xaaaa
+echo wrote word 5: 0x5555
+echo wrote word 10: 0xaaaa
+echo wrote word 15: 0x5555
 
 * read back
 * Q is sampled 4 ns after each read's CLK fall, with its latch closed.
@@ -55,7 +78,7 @@ linearize
 let half = v(vdd)[0]/2
 compose read_cycle values 6 7 8 9 16 17 18 19
 compose read_word  values 0 5 10 15 0 5 10 15
-let bits_ok = 0
+let bits_read = 0
 let read = 0
 while read < 8
   let sample = floor((24n + 20n*read_cycle[read])/0.5n + 0.5)
@@ -68,14 +91,25 @@ while read < 8
     let even = 1 - (word + bit - 2*floor((word + bit)/2))
     let want = abs(even - inverse)
     let got = v(q$&bit)[sample] gt half
-    let bits_ok = bits_ok + (got eq want)
+    let bits_read = bits_read + (got eq want)
     let value = value + got*2^bit
     let expected = expected + want*2^bit
     let bit = bit + 1
   end
-  echo read word $&word: $&value, expected $&expected
+  let d3 = floor(value/4096) + 1
+  let d2 = floor(value/256) - 16*floor(value/4096) + 1
+  let d1 = floor(value/16) - 16*floor(value/256) + 1
+  let d0 = value - 16*floor(value/16) + 1
+  let e3 = floor(expected/4096) + 1
+  let e2 = floor(expected/256) - 16*floor(expected/4096) + 1
+  let e1 = floor(expected/16) - 16*floor(expected/256) + 1
+  let e0 = expected - 16*floor(expected/16) + 1
+  echo read word $&word: 0x$digits[$&d3]$digits[$&d2]$digits[$&d1]$digits[$&d0], expected 0x$digits[$&e3]$digits[$&e2]$digits[$&e1]$digits[$&e0]
   let read = read + 1
 end
 
-echo "bits_ok = $&bits_ok"
+* bits_ok counts only from a start state that took hold.
+if $start_held = 256
+  echo "bits_ok = $&bits_read"
+end
 .endc

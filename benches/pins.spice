@@ -3,10 +3,7 @@
 * ----------------------------------------------------------------------------
 * Each pin is driven through 50 ohm from a source with 0.2 ns edges, and every
 * Q carries 20 fF. The deck supplies the sources clk_src, we_src, hold_src,
-* a0_src to a3_src, d_even_src and d_odd_src.
-
-vvdd vdd 0 {vdd}
-vvss vss 0 0
+* a0_src to a3_src, d_even_src and d_odd_src, and the supplies.
 
 * drivers
 rclk  clk_src  clk  50

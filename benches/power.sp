@@ -1,13 +1,17 @@
 * power  alternating write and read at 10 MHz from a written array
-.include ../spice/hutbit.spice
+.include ../spice/hb_periphery.spice
+.include ../spice/hb_array.spice
+.include ../spice/hutbit_body.spice
 .include pins.spice
-.include ic_checker.spice
+.include ../spice/cells_ic.spice
+.include ../spice/latches_ic.spice
 
-xdut vdd vss clk a3 a2 a1 a0
-+ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-+ we hold
-+ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
-+ hutbit
+* supplies
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+
+* checkerboard
+.param q_even=1 q_odd=0
 
 * stimulus
 * Cycle k rises at 50 + 100k ns and inputs move at 25 + 100k ns. Cycles write word 0
@@ -31,6 +35,16 @@ meas tran avg_w avg supply_power from=0 to=800n
 meas tran i_start find i(vvdd) at=1n
 let avg_uw = avg_w/1u
 let i_1ns_ua = -i_start/1u
-echo "avg_uw = $&avg_uw"
+
+* start state
+let sample = 0
+let sign_even = 1
+let sign_odd = -1
+.include ../spice/cells_retained.spice
+let start_bits = retained_bits
+echo "start_bits = $&start_bits"
+if start_bits = 256
+  echo "avg_uw = $&avg_uw"
+end
 echo "i_1ns_ua = $&i_1ns_ua"
 .endc

@@ -1,14 +1,14 @@
 * read  far word and bit, a 0 after a 1 and a 1 after a 0, wake from hold
-.include ../spice/hutbit.spice
+.include ../spice/hb_periphery.spice
+.include ../spice/hb_array.spice
+.include ../spice/hutbit_body.spice
 .include pins.spice
-.include nodeset_checker.spice
+.include ../spice/cells_hold.spice
 .option gmin=1e-15
 
-xdut vdd vss clk a3 a2 a1 a0
-+ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-+ we hold
-+ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
-+ hutbit
+* supplies
+vvdd vdd 0 {vdd}
+vvss vss 0 0
 
 * stimulus
 * The run starts in hold at its DC state, so every VGND sits at its settled hold
@@ -27,14 +27,24 @@ vd_e  d_even_src 0 pwl(0 {vdd} 45n {vdd} 45.2n 0 85n 0 85.2n {vdd})
 vd_o  d_odd_src  0 pwl(0 {vdd} 45n {vdd} 45.2n 0 85n 0 85.2n {vdd})
 
 .control
-save v(vdd) v(clk) v(hold) v(q15) v(xdut.rwl15) v(xdut.wwl15) v(xdut.xarray.vgnd15)
+save v(vdd) v(clk) v(hold) v(q15) v(rwl15) v(wwl15)
 tran 0.02n 122n
 let half = v(vdd)[0]/2
 
+* start state
+* The run starts from the DC hold point of the checkerboard. access_ns stands only
+* where every latch of the array holds its pattern there.
+let sample = 0
+let sign_even = 1
+let sign_odd = -1
+.include ../spice/cells_retained.spice
+let start_bits = retained_bits
+echo "start_bits = $&start_bits"
+
 * wake
 meas tran hold_fall when v(hold)=half fall=1
-meas tran vgnd_hold find v(xdut.xarray.vgnd15) at=1n
-meas tran vgnd_low when v(xdut.xarray.vgnd15)=0.01 fall=1
+meas tran vgnd_hold find v(xarray.vgnd15) at=1n
+meas tran vgnd_low when v(xarray.vgnd15)=0.01 fall=1
 let t_wake_ns = (vgnd_low - hold_fall)/1n
 
 * access
@@ -49,9 +59,9 @@ let access_ns = (access0_ns + access1_ns + abs(access0_ns - access1_ns))/2
 
 * wordline fall after CLK falls
 meas tran clk_down_read when v(clk)=half fall=4
-meas tran rwl_down when v(xdut.rwl15)=half fall=2
+meas tran rwl_down when v(rwl15)=half fall=2
 meas tran clk_down_write when v(clk)=half fall=5
-meas tran wwl_down when v(xdut.wwl15)=half fall=3
+meas tran wwl_down when v(wwl15)=half fall=3
 let rwl_fall_ns = (rwl_down - clk_down_read)/1n
 let wwl_fall_ns = (wwl_down - clk_down_write)/1n
 
@@ -60,7 +70,9 @@ echo "vgnd_hold_mv = $&vgnd_hold_mv"
 echo "t_wake_ns = $&t_wake_ns"
 echo "access0_ns = $&access0_ns"
 echo "access1_ns = $&access1_ns"
-echo "access_ns = $&access_ns"
+if start_bits = 256
+  echo "access_ns = $&access_ns"
+end
 echo "rwl_fall_ns = $&rwl_fall_ns"
 echo "wwl_fall_ns = $&wwl_fall_ns"
 .endc

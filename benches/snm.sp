@@ -30,23 +30,42 @@ op
 let vgnd_hold = v(vgnd)
 let vgnd_mv = vgnd_hold*1000
 echo "vgnd_mv = $&vgnd_mv"
+
+* start state
+* The DC hold point is not unique. Every latch of the word must hold its pattern
+* (even cells Q high) with over half of VDD less VGND across it, or no SNM is printed.
+* ngspice reads $&cell.q as one variable, so the separators come from variables.
+set node_q = .q
+set node_qb = .qb
+let start_bits = 0
+let cell = 0
+while cell < 16
+  let sign = 1 - 2*(cell - 2*floor(cell/2))
+  let held = (v(x$&cell$node_q) - v(x$&cell$node_qb))*sign
+  let start_bits = start_bits + (held gt 0.5*(v(vdd) - v(vgnd)))
+  let cell = cell + 1
+end
+echo "start_bits = $&start_bits"
 * A shell variable outlives the op plot, which the sweeps replace.
 set vgnd_v = "$&vgnd_hold"
 
 * butterfly
-alter vfix dc = $vgnd_v
-alter rfix = 1m
-alter rforce_q = 1m
-tran 2.5u 1m
-let forced = v(force_q)
-setscale forced
-wrdata vtc_q.dat v(x0.qb)
-alter rforce_q = 1e18
-alter rforce_qb = 1m
-tran 2.5u 1m
-let forced = v(force_qb)
-setscale forced
-wrdata vtc_qb.dat v(x0.q)
+* Without a held start the curves are not written, so the SNM script fails the run.
+if start_bits = 16
+  alter vfix dc = $vgnd_v
+  alter rfix = 1m
+  alter rforce_q = 1m
+  tran 2.5u 1m
+  let forced = v(force_q)
+  setscale forced
+  wrdata vtc_q.dat v(x0.qb)
+  alter rforce_q = 1e18
+  alter rforce_qb = 1m
+  tran 2.5u 1m
+  let forced = v(force_qb)
+  setscale forced
+  wrdata vtc_qb.dat v(x0.q)
+end
 
 * VGND at the default gmin
 * ngspice's 1e-12 per junction exceeds the real cold leakage of a word.

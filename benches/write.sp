@@ -1,13 +1,17 @@
 * write  2 ns wordline pulse at the far word and bit, both values
-.include ../spice/hutbit.spice
+.include ../spice/hb_periphery.spice
+.include ../spice/hb_array.spice
+.include ../spice/hutbit_body.spice
 .include pins.spice
-.include ic_checker.spice
+.include ../spice/cells_ic.spice
+.include ../spice/latches_ic.spice
 
-xdut vdd vss clk a3 a2 a1 a0
-+ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-+ we hold
-+ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
-+ hutbit
+* supplies
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+
+* checkerboard
+.param q_even=1 q_odd=0
 
 * stimulus
 * Word 15 starts at 0xAAAA, so bit 15 holds 1. Cycle 0 writes 0x0000, cycle 1 writes
@@ -23,19 +27,27 @@ vd_e  d_even_src 0 pwl(0 0 25n 0 25.2n {vdd})
 vd_o  d_odd_src  0 pwl(0 0 25n 0 25.2n {vdd})
 
 .control
-save v(vdd) v(clk) v(q15) v(xdut.wwl15) v(xdut.xarray.xc15_15.q) v(xdut.xarray.xc15_15.qb)
+save v(vdd) v(clk) v(q15) v(wwl15) v(xarray.xc15_15.q) v(xarray.xc15_15.qb)
 tran 0.02n 56n
 let half = v(vdd)[0]/2
 let high = 0.9*v(vdd)[0]
 
+* start state
+let sample = 0
+let sign_even = 1
+let sign_odd = -1
+.include ../spice/cells_retained.spice
+let start_bits = retained_bits
+echo "start_bits = $&start_bits"
+
 * write 0 then 1
 * The written node is the one that rises, since it ends on the weak pull-up.
-meas tran wwl_rise0 when v(xdut.wwl15)=half rise=1
-meas tran wwl_fall0 when v(xdut.wwl15)=half fall=1
-meas tran node0     when v(xdut.xarray.xc15_15.qb)=high rise=1 from=10n to=30n
-meas tran wwl_rise1 when v(xdut.wwl15)=half rise=2
-meas tran wwl_fall1 when v(xdut.wwl15)=half fall=2
-meas tran node1     when v(xdut.xarray.xc15_15.q)=high rise=1 from=30n to=50n
+meas tran wwl_rise0 when v(wwl15)=half rise=1
+meas tran wwl_fall0 when v(wwl15)=half fall=1
+meas tran node0     when v(xarray.xc15_15.qb)=high rise=1 from=10n to=30n
+meas tran wwl_rise1 when v(wwl15)=half rise=2
+meas tran wwl_fall1 when v(wwl15)=half fall=2
+meas tran node1     when v(xarray.xc15_15.q)=high rise=1 from=30n to=50n
 let write0_ns = (node0 - wwl_rise0)/1n
 let write1_ns = (node1 - wwl_rise1)/1n
 let write_ns = (write0_ns + write1_ns + abs(write0_ns - write1_ns))/2
@@ -49,7 +61,9 @@ let readback_ok = q_read gt half
 
 echo "write0_ns = $&write0_ns"
 echo "write1_ns = $&write1_ns"
-echo "write_ns = $&write_ns"
+if start_bits = 256
+  echo "write_ns = $&write_ns"
+end
 echo "wwl_pulse_ns = $&wwl_pulse_ns"
 echo "readback_ok = $&readback_ok"
 .endc

@@ -32,10 +32,13 @@ proc write_file {path text} {
 }
 
 # array
-proc array_netlist {name} {
+# The drawn array's netlist has no wire loads, since extraction brings them; the
+# schematic array keeps the estimates for the benches that stay on the schematic.
+proc array_netlist {name loads} {
     global words bits wordline_ff bitline_ff vgnd_ff
     set ports [concat [bus WWL $words] [bus RWL $words] [bus BL $bits] [bus BLB $bits] [bus RBL $bits] ACT VDD VSS]
-    set text [banner $name.spice "16 x 16 bit cells, tails and wire loads"]
+    set title [expr {$loads ? "16 x 16 bit cells, tails and wire loads" : "16 x 16 bit cells and tails"}]
+    set text [banner $name.spice $title]
     append text "\n.subckt $name"
     foreach port $ports {
         if {[string length $text] - [string last "\n" $text] > 90} { append text "\n+" }
@@ -50,16 +53,18 @@ proc array_netlist {name} {
         }
         append text [format "xt%d VGND%d ACT VSS hb_tail\n" $word $word]
     }
-    append text "\n* estimated wire loads, scaled by the kit's field-oxide capacitance factor\n"
-    for {set word 0} {$word < $words} {incr word} {
-        foreach net [list WWL$word RWL$word] {
-            append text [format "c%s %s VSS {%gf*sw_fox_cap}\n" [string tolower $net] $net [expr {$wordline_ff * $bits}]]
+    if {$loads} {
+        append text "\n* estimated wire loads, scaled by the kit's field-oxide capacitance factor\n"
+        for {set word 0} {$word < $words} {incr word} {
+            foreach net [list WWL$word RWL$word] {
+                append text [format "c%s %s VSS {%gf*sw_fox_cap}\n" [string tolower $net] $net [expr {$wordline_ff * $bits}]]
+            }
+            append text [format "cvgnd%d VGND%d VSS {%gf*sw_fox_cap}\n" $word $word [expr {$vgnd_ff * $bits}]]
         }
-        append text [format "cvgnd%d VGND%d VSS {%gf*sw_fox_cap}\n" $word $word [expr {$vgnd_ff * $bits}]]
-    }
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        foreach net [list BL$bit BLB$bit RBL$bit] {
-            append text [format "c%s %s VSS {%gf*sw_fox_cap}\n" [string tolower $net] $net [expr {$bitline_ff * $words}]]
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            foreach net [list BL$bit BLB$bit RBL$bit] {
+                append text [format "c%s %s VSS {%gf*sw_fox_cap}\n" [string tolower $net] $net [expr {$bitline_ff * $words}]]
+            }
         }
     }
     append text ".ends $name\n"
@@ -67,39 +72,108 @@ proc array_netlist {name} {
 }
 
 # top level on the schematic array
-proc schematic_top {} {
-    global root
-    set in [open [file join $root spice hutbit.spice]]
+proc read_file {path} {
+    set in [open $path]
     set text [read $in]
     close $in
+    return $text
+}
+
+proc schematic_top {} {
+    global root
+    set text [read_file [file join $root spice hutbit.spice]]
     set body [string range $text [string first ".include" $text] end]
     regsub -all {\mhb_array\M} $body hb_array_sch body
     regsub -all {\mhutbit\M} $body hutbit_sch body
+    regsub -all {\mhutbit_body\M} $body hutbit_sch_body body
     return "[banner hutbit_sch.spice {Hutbit top level on the schematic array}]$body"
 }
 
+proc schematic_body {} {
+    global root
+    set text [read_file [file join $root spice hutbit_body.spice]]
+    set body [string range $text [string first "xperiph" $text] end]
+    regsub -all {\mhb_array\M} $body hb_array_sch body
+    return "[banner hutbit_sch_body.spice {Hutbit top-level instances on the schematic array}]\n$body"
+}
+
 # start states
-proc start_state {name card pattern} {
+proc cell_saves {} {
     global words bits
-    set text [banner $name "$pattern in every cell, read latches at 0"]
+    set text "\n* nodes that cells_retained.spice reads\n"
     for {set word 0} {$word < $words} {incr word} {
+        set line ".save v(xarray.vgnd$word)"
         for {set bit 0} {$bit < $bits} {incr bit} {
-            set one [checker $word $bit]
-            if {$pattern eq "inverse"} { set one [expr {!$one}] }
-            set q  [expr {$one ? "{vdd}" : "0"}]
-            set qb [expr {$one ? "0" : "{vdd}"}]
-            append text "$card v(xdut.xarray.xc${word}_$bit.q)=$q v(xdut.xarray.xc${word}_$bit.qb)=$qb\n"
+            append line " v(xarray.xc${word}_$bit.q) v(xarray.xc${word}_$bit.qb)"
         }
-    }
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        append text "$card v(xdut.xperiph.xlatch$bit.x)=0 v(xdut.xperiph.xlatch$bit.y)={vdd}\n"
+        append text "$line\n"
     }
     return $text
 }
 
-write_file [file join $root spice hb_array.spice]     [array_netlist hb_array]
-write_file [file join $root spice hb_array_sch.spice] [array_netlist hb_array_sch]
-write_file [file join $root spice hutbit_sch.spice]   [schematic_top]
-write_file [file join $root benches ic_checker.spice]      [start_state ic_checker.spice .ic checkerboard]
-write_file [file join $root benches ic_inverse.spice]      [start_state ic_inverse.spice .ic inverse]
-write_file [file join $root benches nodeset_checker.spice] [start_state nodeset_checker.spice .nodeset checkerboard]
+# The deck sets q_even and q_odd, the value of Q in the cells whose word and bit add up
+# to an even or an odd number: 1 0 is the checkerboard, 0 1 its inverse, 1 1 all ones.
+proc cell_state {name card} {
+    global words bits
+    set text [banner $name "every cell's latch, by q_even and q_odd"]
+    for {set word 0} {$word < $words} {incr word} {
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set value [expr {[checker $word $bit] ? "q_even" : "q_odd"}]
+            append text "$card v(xarray.xc${word}_$bit.q)=\{vdd*$value\} v(xarray.xc${word}_$bit.qb)=\{vdd*(1-$value)\}\n"
+        }
+    }
+    return "$text[cell_saves]"
+}
+
+# A DC point of the array in hold is not unique, and .nodeset alone can land on the
+# metastable point of every latch. Holding only the high node of each latch at VDD
+# through the operating point leaves one solution, with VGND at its settled level.
+proc hold_state {} {
+    global words bits
+    set text [banner cells_hold.spice "checkerboard hold point, high node of each latch"]
+    for {set word 0} {$word < $words} {incr word} {
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set node [expr {[checker $word $bit] ? "q" : "qb"}]
+            append text ".ic v(xarray.xc${word}_$bit.$node)=\{vdd\}\n"
+        }
+    }
+    return "$text[cell_saves]"
+}
+
+proc latch_state {} {
+    global bits
+    set text [banner latches_ic.spice "read latches at 0"]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        append text ".ic v(xperiph.xlatch$bit.x)=0 v(xperiph.xlatch$bit.y)=\{vdd\}\n"
+    }
+    return $text
+}
+
+# retained count
+# Control lines: the deck sets sample, a point of the plot, and sign_even and sign_odd
+# (1 where Q should be high, -1 where low).
+proc retained_count {} {
+    global words bits
+    set text [banner cells_retained.spice "count of latches holding their pattern"]
+    append text "* A latch counts when it holds over half of its own supply, VDD less its VGND,\n"
+    append text "* so a metastable latch (Q = QB) never counts.\n"
+    append text "let retained_bits = 0\n"
+    for {set word 0} {$word < $words} {incr word} {
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set sign [expr {[checker $word $bit] ? "sign_even" : "sign_odd"}]
+            set cell "xarray.xc${word}_$bit"
+            append text "let retained_bits = retained_bits + ((((v($cell.q)\[sample\] - v($cell.qb)\[sample\])*$sign)\
+                gt 0.5*(v(vdd)\[sample\] - v(xarray.vgnd$word)\[sample\])))\n"
+        }
+    }
+    return $text
+}
+
+write_file [file join $root spice hb_array.spice]        [array_netlist hb_array 0]
+write_file [file join $root spice hb_array_sch.spice]    [array_netlist hb_array_sch 1]
+write_file [file join $root spice hutbit_sch.spice]      [schematic_top]
+write_file [file join $root spice hutbit_sch_body.spice] [schematic_body]
+write_file [file join $root spice cells_ic.spice]        [cell_state cells_ic.spice .ic]
+write_file [file join $root spice cells_hold.spice]      [hold_state]
+write_file [file join $root spice latches_ic.spice]      [latch_state]
+write_file [file join $root spice cells_retained.spice]  [retained_count]

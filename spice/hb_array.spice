@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* hb_array.spice  16 x 16 bit cells, tails and wire loads
+* hb_array.spice  16 x 16 bit cells and tails
 * ----------------------------------------------------------------------------
 * Typed by scripts/hb_netlists.tcl; edit the script, not this file.
 
@@ -312,102 +312,4 @@ xc15_13 WWL15 RWL15 BL13 BLB13 RBL13 VGND15 VDD VSS hb_bitcell
 xc15_14 WWL15 RWL15 BL14 BLB14 RBL14 VGND15 VDD VSS hb_bitcell
 xc15_15 WWL15 RWL15 BL15 BLB15 RBL15 VGND15 VDD VSS hb_bitcell
 xt15 VGND15 ACT VSS hb_tail
-
-* estimated wire loads, scaled by the kit's field-oxide capacitance factor
-cwwl0 WWL0 VSS {12.8f*sw_fox_cap}
-crwl0 RWL0 VSS {12.8f*sw_fox_cap}
-cvgnd0 VGND0 VSS {12.8f*sw_fox_cap}
-cwwl1 WWL1 VSS {12.8f*sw_fox_cap}
-crwl1 RWL1 VSS {12.8f*sw_fox_cap}
-cvgnd1 VGND1 VSS {12.8f*sw_fox_cap}
-cwwl2 WWL2 VSS {12.8f*sw_fox_cap}
-crwl2 RWL2 VSS {12.8f*sw_fox_cap}
-cvgnd2 VGND2 VSS {12.8f*sw_fox_cap}
-cwwl3 WWL3 VSS {12.8f*sw_fox_cap}
-crwl3 RWL3 VSS {12.8f*sw_fox_cap}
-cvgnd3 VGND3 VSS {12.8f*sw_fox_cap}
-cwwl4 WWL4 VSS {12.8f*sw_fox_cap}
-crwl4 RWL4 VSS {12.8f*sw_fox_cap}
-cvgnd4 VGND4 VSS {12.8f*sw_fox_cap}
-cwwl5 WWL5 VSS {12.8f*sw_fox_cap}
-crwl5 RWL5 VSS {12.8f*sw_fox_cap}
-cvgnd5 VGND5 VSS {12.8f*sw_fox_cap}
-cwwl6 WWL6 VSS {12.8f*sw_fox_cap}
-crwl6 RWL6 VSS {12.8f*sw_fox_cap}
-cvgnd6 VGND6 VSS {12.8f*sw_fox_cap}
-cwwl7 WWL7 VSS {12.8f*sw_fox_cap}
-crwl7 RWL7 VSS {12.8f*sw_fox_cap}
-cvgnd7 VGND7 VSS {12.8f*sw_fox_cap}
-cwwl8 WWL8 VSS {12.8f*sw_fox_cap}
-crwl8 RWL8 VSS {12.8f*sw_fox_cap}
-cvgnd8 VGND8 VSS {12.8f*sw_fox_cap}
-cwwl9 WWL9 VSS {12.8f*sw_fox_cap}
-crwl9 RWL9 VSS {12.8f*sw_fox_cap}
-cvgnd9 VGND9 VSS {12.8f*sw_fox_cap}
-cwwl10 WWL10 VSS {12.8f*sw_fox_cap}
-crwl10 RWL10 VSS {12.8f*sw_fox_cap}
-cvgnd10 VGND10 VSS {12.8f*sw_fox_cap}
-cwwl11 WWL11 VSS {12.8f*sw_fox_cap}
-crwl11 RWL11 VSS {12.8f*sw_fox_cap}
-cvgnd11 VGND11 VSS {12.8f*sw_fox_cap}
-cwwl12 WWL12 VSS {12.8f*sw_fox_cap}
-crwl12 RWL12 VSS {12.8f*sw_fox_cap}
-cvgnd12 VGND12 VSS {12.8f*sw_fox_cap}
-cwwl13 WWL13 VSS {12.8f*sw_fox_cap}
-crwl13 RWL13 VSS {12.8f*sw_fox_cap}
-cvgnd13 VGND13 VSS {12.8f*sw_fox_cap}
-cwwl14 WWL14 VSS {12.8f*sw_fox_cap}
-crwl14 RWL14 VSS {12.8f*sw_fox_cap}
-cvgnd14 VGND14 VSS {12.8f*sw_fox_cap}
-cwwl15 WWL15 VSS {12.8f*sw_fox_cap}
-crwl15 RWL15 VSS {12.8f*sw_fox_cap}
-cvgnd15 VGND15 VSS {12.8f*sw_fox_cap}
-cbl0 BL0 VSS {9.6f*sw_fox_cap}
-cblb0 BLB0 VSS {9.6f*sw_fox_cap}
-crbl0 RBL0 VSS {9.6f*sw_fox_cap}
-cbl1 BL1 VSS {9.6f*sw_fox_cap}
-cblb1 BLB1 VSS {9.6f*sw_fox_cap}
-crbl1 RBL1 VSS {9.6f*sw_fox_cap}
-cbl2 BL2 VSS {9.6f*sw_fox_cap}
-cblb2 BLB2 VSS {9.6f*sw_fox_cap}
-crbl2 RBL2 VSS {9.6f*sw_fox_cap}
-cbl3 BL3 VSS {9.6f*sw_fox_cap}
-cblb3 BLB3 VSS {9.6f*sw_fox_cap}
-crbl3 RBL3 VSS {9.6f*sw_fox_cap}
-cbl4 BL4 VSS {9.6f*sw_fox_cap}
-cblb4 BLB4 VSS {9.6f*sw_fox_cap}
-crbl4 RBL4 VSS {9.6f*sw_fox_cap}
-cbl5 BL5 VSS {9.6f*sw_fox_cap}
-cblb5 BLB5 VSS {9.6f*sw_fox_cap}
-crbl5 RBL5 VSS {9.6f*sw_fox_cap}
-cbl6 BL6 VSS {9.6f*sw_fox_cap}
-cblb6 BLB6 VSS {9.6f*sw_fox_cap}
-crbl6 RBL6 VSS {9.6f*sw_fox_cap}
-cbl7 BL7 VSS {9.6f*sw_fox_cap}
-cblb7 BLB7 VSS {9.6f*sw_fox_cap}
-crbl7 RBL7 VSS {9.6f*sw_fox_cap}
-cbl8 BL8 VSS {9.6f*sw_fox_cap}
-cblb8 BLB8 VSS {9.6f*sw_fox_cap}
-crbl8 RBL8 VSS {9.6f*sw_fox_cap}
-cbl9 BL9 VSS {9.6f*sw_fox_cap}
-cblb9 BLB9 VSS {9.6f*sw_fox_cap}
-crbl9 RBL9 VSS {9.6f*sw_fox_cap}
-cbl10 BL10 VSS {9.6f*sw_fox_cap}
-cblb10 BLB10 VSS {9.6f*sw_fox_cap}
-crbl10 RBL10 VSS {9.6f*sw_fox_cap}
-cbl11 BL11 VSS {9.6f*sw_fox_cap}
-cblb11 BLB11 VSS {9.6f*sw_fox_cap}
-crbl11 RBL11 VSS {9.6f*sw_fox_cap}
-cbl12 BL12 VSS {9.6f*sw_fox_cap}
-cblb12 BLB12 VSS {9.6f*sw_fox_cap}
-crbl12 RBL12 VSS {9.6f*sw_fox_cap}
-cbl13 BL13 VSS {9.6f*sw_fox_cap}
-cblb13 BLB13 VSS {9.6f*sw_fox_cap}
-crbl13 RBL13 VSS {9.6f*sw_fox_cap}
-cbl14 BL14 VSS {9.6f*sw_fox_cap}
-cblb14 BLB14 VSS {9.6f*sw_fox_cap}
-crbl14 RBL14 VSS {9.6f*sw_fox_cap}
-cbl15 BL15 VSS {9.6f*sw_fox_cap}
-cblb15 BLB15 VSS {9.6f*sw_fox_cap}
-crbl15 RBL15 VSS {9.6f*sw_fox_cap}
 .ends hb_array

@@ -1,0 +1,113 @@
+=========================
+Hutbit array layout
+=========================
+
+1. Design
+=========
+
+The drawn array ``hb_array`` holds 256 ``hb_bitcell`` instances in 16 rows of 16 and one
+``hb_tail`` at the right end of each row. ``layout/hb_array.tcl`` paints both cells in
+Magic under the kit's logic rules and places them, and ``make layout`` writes
+``build/layout/hb_array.gds`` with the ``.mag`` views beside it. Instances carry the
+netlist's names (``xc<word>_<bit>`` and ``xt<word>``). Even rows stand upright with VSS
+below, and odd rows are flipped, so each row shares its VSS rail with one neighbour and
+its VDD rail with the other. The VGND rail of every word runs inside its own row and
+reaches only that word's tail.
+
+The cell is a symmetric latch. Both pull-downs share one VGND contact and both pull-ups
+share one VDD contact. Each access device shares its drain contact with the pull-down
+beside it. The read stack lies on its own diffusion strip below the latch, and its middle
+gate is the QB gate of the latch continued downwards. A p-tap strip runs under every VSS
+rail and an n-tap strip under every VDD rail, in the bit cells and the tails alike, so
+the wells are tied inside the array.
+
+.. image:: hb_bitcell.png
+
+2. Floorplan
+============
+
+The layers that carry each line are listed below. Heights are measured from the cell's
+VSS edge and apply to upright rows.
+
+=========  ===============  ==========  ==============================================
+Line       Layer            Direction   Place in the cell
+=========  ===============  ==========  ==============================================
+VSS        metal1, p-tap    across      rail centred on the lower edge, 0.34 um wide
+RWL        metal1, poly     across      metal1 at 0.355 to 0.585 um, strapped once a cell
+                                        to a poly bar at 0.20 to 0.35 um
+VGND       metal1           across      1.675 to 1.905 um, one rail a word
+WWL        metal1           across      2.58 to 2.81 um, strapped to both access gates
+VDD        metal1, n-tap    across      rail centred on the upper edge, 0.34 um wide
+BL         metal2           down        x = 0.15 to 0.41 um
+RBL        metal2           down        x = 1.585 to 1.845 um
+BLB        metal2           down        x = 2.57 to 2.83 um
+Q, QB      li               local       cross-coupling and gate contacts
+ACT        metal2           down        tail column, x = 0.315 to 0.575 um in the tail
+VSS, VDD   metal2           down        tail straps that join the rails of all rows
+=========  ===============  ==========  ==============================================
+
+The tail holds the footer as two fingers of W = 2 um and L = 0.15 um, gated by ACT,
+and the clamp of W = 0.42 um and L = 2 um with its gate and drain on VGND. The n-well
+and the VDD rail pass through the tail, whose devices sit in the substrate below it.
+
+Every port is labelled on metal in the top cell: WWL, RWL, VDD and VSS at the left
+edge in metal1, and BL, BLB, RBL and ACT at the bottom edge in metal2. VGND0 to VGND15
+are labelled on each tail's VGND rail but are not ports. The bit cell labels Q and QB
+in li, so the extracted nets keep the schematic's names.
+
+3. Pitches and areas
+====================
+
+The pitches and areas below are those of the drawn cells, from
+``layout/hb_array.tcl``. The bounding box is that of ``build/layout/hb_array.gds``,
+including the n-well margin and the implant overhang at the edges, and equals the
+``hb_array.area_um2`` figure of the sign-off run.
+
+===========================  ==================  ===========
+Item                         Size (um)           Area (um2)
+===========================  ==================  ===========
+bit cell pitch               2.98 x 4.19         12.49
+tail pitch                   3.4 x 4.19          14.25
+array pitch with tails       51.08 x 67.04       3424
+array bounding box           51.48 x 67.58       3479
+===========================  ==================  ===========
+
+The bit cell is 4 % over its goal of 12 um2. Its height is set by two poly contact
+rows between the latch strips and by the poly spacing of the read stack's RWL gates to
+the pull-down gates above them.
+
+.. image:: hb_array.png
+
+4. Verification
+===============
+
+The checks below were run on the whole array with the commands given. DRC runs both
+the kit's KLayout deck and Magic's full rules, and LVS compares the flattened extraction
+with ``spice/hb_array.spice``, ``build/xschem/hb_bitcell.spice`` and
+``build/xschem/hb_tail.spice``.
+
+=========================================================================  ====================================
+Command                                                                    Result
+=========================================================================  ====================================
+``make layout``                                                            GDS written in about 1 s
+``signoff run signoff/hb_array.toml --only drc,lvs,pex -j 2``              DRC: no violation in either deck
+                                                                           LVS: 2336 devices and 83 ports match
+                                                                           PEX: 1406 fF of wiring capacitance
+``signoff extract signoff/hb_array.toml hb_array``                         nets ``xc15_15_q``, ``xc15_15_qb``
+                                                                           and ``vgnd15`` present
+``signoff run signoff/hb_array.toml --only faults -j 2``                   planted fault caught by LVS
+``signoff run signoff/hb_array.toml -j 2``                                 SIGNOFF PASS, with array_hold_leakage
+                                                                           1.61 nA at ff on the extracted array
+``make layout-png``                                                        ``doc/hb_array.png`` 108 kB,
+                                                                           ``doc/hb_bitcell.png`` 30 kB
+=========================================================================  ====================================
+
+The device count is after parallel merging, so each tail's two footer fingers count
+as one device. The extracted netlist ``build/extracted/hb_array.spice`` names the inner
+nets in lower case (``vgnd15`` for VGND15), which ngspice does not distinguish.
+
+The planted fault ``tests/faults/layout_shared_vgnd.patch`` draws the tail's VGND strap
+in metal2 up to the VDD edge of the cell, so each pair of mirrored tails joins two words'
+VGND rails across the shared VDD rail. The patched array has no violation of Magic's
+full rules (the KLayout deck was not run on it), and LVS reports eight merged VGND nets
+(1115 nets in the layout against 1123 in the schematic).
