@@ -32,8 +32,8 @@ let vgnd_mv = vgnd_hold*1000
 echo "vgnd_mv = $&vgnd_mv"
 
 * start state
-* The DC hold point is not unique. Every latch of the word must hold its pattern
-* (even cells Q high) with over half of VDD less VGND across it, or no SNM is printed.
+* The DC hold point is not unique. The row hold_snm_start_bits asks every latch of the
+* word to hold its pattern (even cells Q high) with over half of VDD less VGND across it.
 * ngspice reads $&cell.q as one variable, so the separators come from variables.
 set node_q = .q
 set node_qb = .qb
@@ -50,22 +50,19 @@ echo "start_bits = $&start_bits"
 set vgnd_v = "$&vgnd_hold"
 
 * butterfly
-* Without a held start the curves are not written, so the SNM script fails the run.
-if start_bits = 16
-  alter vfix dc = $vgnd_v
-  alter rfix = 1m
-  alter rforce_q = 1m
-  tran 2.5u 1m
-  let forced = v(force_q)
-  setscale forced
-  wrdata vtc_q.dat v(x0.qb)
-  alter rforce_q = 1e18
-  alter rforce_qb = 1m
-  tran 2.5u 1m
-  let forced = v(force_qb)
-  setscale forced
-  wrdata vtc_qb.dat v(x0.q)
-end
+alter vfix dc = $vgnd_v
+alter rfix = 1m
+alter rforce_q = 1m
+tran 2.5u 1m
+let forced = v(force_q)
+setscale forced
+wrdata vtc_q.dat v(x0.qb)
+alter rforce_q = 1e18
+alter rforce_qb = 1m
+tran 2.5u 1m
+let forced = v(force_qb)
+setscale forced
+wrdata vtc_qb.dat v(x0.q)
 
 * VGND at the default gmin
 * ngspice's 1e-12 per junction exceeds the real cold leakage of a word.

@@ -7,7 +7,8 @@ Hutbit design review
 
 The plan was reviewed against the specification before design work started, by
 reviewers who had no part in it and worked concrete cases through it. A second review
-of the plan added the self-test hold case (D1). Each finding is listed below with its
+of the plan added the self-test hold case (D1). The first whole circuit was then run
+again from a clean clone with cases of the reviewers' own, which added R11. Each finding is listed below with its
 severity, the fix or the reason for none, the test or run that covers it, and whether
 that part is built. "Built" means that the test exists and runs in CI today.
 
@@ -105,8 +106,9 @@ The table below holds the findings, most serious first.
        finds 8 VGND nets against 16.
      - medium
      - Mirrored rows share only VSS and VDD, and each VGND stays inside its own row.
-     - LVS of the drawn array in its own configuration of kind analog.
-     - no
+     - LVS of the drawn array in its own configuration of kind analog, and the
+       planted layout fault that joins two mirrored words' VGND rails.
+     - yes
    * - R10
      - TEST used directly as the self-test's reset can release flip-flops on
        different edges, so a good part reports FAIL.
@@ -127,3 +129,55 @@ The table below holds the findings, most serious first.
        VGND past the 90 % level within nanoseconds, so ff gives no settling time.
        The self-test is not built.
      - no
+   * - R11
+     - The leak bench took its hold state from one DC operating point set only by
+       .nodeset. At ff, 1.62 V and 85 C half the latches sat on their metastable
+       point and it printed 2,144 nA with 128 of 256 bits retained. With every cell
+       storing 1 at ff, 1.98 V and 85 C it printed 14,200 nA. Only the checkerboard
+       was measured, and nothing counted the retained bits. The read bench had the
+       same flaw: at ss its DC start had no latch holding its pattern.
+     - high
+     - The leak and array_leak benches solve the operating point with the footers on
+       and every latch set by .ic, enter hold 2 ns into a transient and let VGND
+       settle for 2 ms. hold_na is the worst of checkerboard, all ones and all zeros,
+       printed only with all 256 bits retained and VGND15 drifting under 1 mV over
+       the last 0.2 ms. The read bench holds the high node of every latch through its
+       operating point, which leaves one DC solution. Every bench that starts from a
+       DC point or an .ic counts the latches holding their pattern there.
+     - The project row hold_retained_bits at ff, and hold_snm_start_bits with the SNM
+       samples. The leak bench at ff, 1.62 V, 85 C gave 1.60 nA with 256 bits
+       retained in every pattern (doc/failures/leak-metastable-hold-state.md).
+     - yes
+
+3. Cases of the corners and mismatch step
+=========================================
+
+The cases below were added when the corners were closed. Each has a bench and a row
+that CI runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Bench
+     - Row
+   * - Single-ended read under mismatch
+     - read_column: the far word's ``hb_wldrv`` with its row load, 16 cells on one
+       RBL with the unselected cells storing the value that fights the read,
+       ``hb_pre``, ``hb_sense`` and ``hb_olatch`` into 20 fF
+     - read_column_bits_fs_ss and read_column_access_fs_ss, 30 samples at fs and ss
+   * - Write under mismatch
+     - write_column: ``hb_wdrv`` and the far word's ``hb_wldrv`` with a 2 ns pulse
+     - write_column_fs, 30 samples at fs
+   * - R1 under mismatch
+     - wl_replica: ``hb_ctrl`` and ``hb_tailctl`` against the far WWL, with a hold
+       entry right after a write
+     - wl_replica_overlap, 30 samples at ss and ff
+   * - Power-up in hold
+     - powerup: the rail ramps from 0 V to 1.62 V in 10 us with HOLD high and CLK
+       low, then two words are written and read back
+     - powerup at tt, ss and ff
+   * - Crossings of the supply and temperature ranges
+     - each block's shortest bench, run once outside CI (doc/crossings.rst)
+     - none; a failing case would be kept as a row or listed

@@ -22,9 +22,13 @@ checkerboard, all ones and all zeros. hold_na is the worst of the three and is p
 only when all 256 bits are retained in each pattern and VGND15 moved less than 1 mV over
 the last 0.2 ms. The project row hold_retained_bits gates the count at ff.
 
-The read, snm and settle benches, which still start from a DC hold point, count the
-latches holding their pattern at that point and print their main figure only when all
-of them do. The benches that start from .ic count the same at time 0, which also shows
+The same count showed that the read bench, whose DC start in hold was guided by
+.nodeset too, had no latch holding its pattern at ss (VGND at 553 mV). It now holds
+the high node of every latch at VDD through the operating point (spice/cells_hold.spice),
+which leaves one solution, and started with 256 bits held and VGND at 453 mV at ss.
+The read, snm and settle benches count the latches holding their pattern at their DC
+point. The read and settle benches print their main figure only when all of them do,
+and the snm bench's count is gated by the row hold_snm_start_bits. The benches that start from .ic count the same at time 0, which also shows
 that the start state took hold on the extracted array.
 
 After the fix, `signoff sim signoff/hutbit.toml leak --corner ff --at vdd=1.62` gave
