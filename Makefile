@@ -53,66 +53,7 @@ signoff: netlists layout
 
 # supply, temperature and passive crossings, outside CI
 crossings: netlists layout
-	signoff sim signoff/hutbit.toml snm settle read_column write_column wl_replica \
-	    --corner ss --at vdd=1.62 --at temp=-40 --samples 0 -j 3 --out build/crossings-make/crossing1_short
-	signoff sim signoff/hutbit.toml snm settle read_column write_column wl_replica \
-	    --corner ff --at vdd=1.62 --at temp=85 --samples 0 -j 3 --out build/crossings-make/crossing2_short
-	signoff sim signoff/hutbit.toml snm settle read_column write_column wl_replica \
-	    --corner ff --at vdd=1.98 --at temp=-40 --samples 0 -j 3 --out build/crossings-make/crossing3_short
-	signoff sim signoff/hutbit.toml snm settle read_column write_column wl_replica \
-	    --corner ss --at vdd=1.98 --at temp=85 --samples 0 -j 3 --out build/crossings-make/crossing4_short
-	signoff sim signoff/hutbit.toml snm settle read_column write_column wl_replica \
-	    --corner fs --at vdd=1.98 --at temp=-40 --samples 0 -j 3 --out build/crossings-make/crossing5_short
-	signoff sim signoff/hutbit.toml snm settle read_column write_column wl_replica \
-	    --corner ss --at vdd=1.98 --at temp=-40 --samples 0 -j 3 --out build/crossings-make/crossing6_short
-	signoff sim signoff/hutbit.toml snm settle read_column write_column wl_replica \
-	    --corner sf --at vdd=1.98 --at temp=85 --samples 0 -j 3 --out build/crossings-make/crossing7_short
-	signoff sim doc/crossings.toml snm settle read_column write_column wl_replica \
-	    --corner ff_res_cap_high --at vdd=1.98 --at temp=85 --samples 0 -j 3 --out build/crossings-make/crossing8_short
-	signoff sim doc/crossings.toml snm settle read_column write_column wl_replica \
-	    --corner ss_res_cap_low --at vdd=1.62 --at temp=-40 --samples 0 -j 3 --out build/crossings-make/crossing9_short
-	signoff sim signoff/hutbit.toml read \
-	    --corner ss --at vdd=1.62 --at temp=-40 -j 3 --out build/crossings-make/crossing1_read
-	signoff sim signoff/hutbit.toml read \
-	    --corner ff --at vdd=1.62 --at temp=85 -j 3 --out build/crossings-make/crossing2_read
-	signoff sim signoff/hutbit.toml read \
-	    --corner ff --at vdd=1.98 --at temp=-40 -j 3 --out build/crossings-make/crossing3_read
-	signoff sim signoff/hutbit.toml read \
-	    --corner ss --at vdd=1.98 --at temp=85 -j 3 --out build/crossings-make/crossing4_read
-	signoff sim signoff/hutbit.toml read \
-	    --corner fs --at vdd=1.98 --at temp=-40 -j 3 --out build/crossings-make/crossing5_read
-	signoff sim signoff/hutbit.toml read \
-	    --corner ss --at vdd=1.98 --at temp=-40 -j 3 --out build/crossings-make/crossing6_read
-	signoff sim signoff/hutbit.toml read \
-	    --corner sf --at vdd=1.98 --at temp=85 -j 3 --out build/crossings-make/crossing7_read
-	signoff sim doc/crossings.toml read \
-	    --corner ff_res_cap_high --at vdd=1.98 --at temp=85 -j 3 --out build/crossings-make/crossing8_read
-	signoff sim doc/crossings.toml read \
-	    --corner ss_res_cap_low --at vdd=1.62 --at temp=-40 -j 3 --out build/crossings-make/crossing9_read
-	signoff sim signoff/hutbit.toml leak \
-	    --corner ss --at vdd=1.62 --at temp=-40 -j 3 --out build/crossings-make/crossing1_leak
-	signoff sim signoff/hutbit.toml leak \
-	    --corner ff --at vdd=1.62 --at temp=85 -j 3 --out build/crossings-make/crossing2_leak
-	signoff sim signoff/hutbit.toml leak \
-	    --corner ff --at vdd=1.98 --at temp=-40 -j 3 --out build/crossings-make/crossing3_leak
-	signoff sim signoff/hutbit.toml leak \
-	    --corner ss --at vdd=1.98 --at temp=85 -j 3 --out build/crossings-make/crossing4_leak
-	signoff sim signoff/hutbit.toml leak \
-	    --corner fs --at vdd=1.98 --at temp=-40 -j 3 --out build/crossings-make/crossing5_leak
-	signoff sim signoff/hutbit.toml leak \
-	    --corner ss --at vdd=1.98 --at temp=-40 -j 3 --out build/crossings-make/crossing6_leak
-	signoff sim signoff/hutbit.toml leak \
-	    --corner sf --at vdd=1.98 --at temp=85 -j 3 --out build/crossings-make/crossing7_leak
-	signoff sim doc/crossings.toml leak \
-	    --corner ff_res_cap_high --at vdd=1.98 --at temp=85 -j 3 --out build/crossings-make/crossing8_leak
-	signoff sim doc/crossings.toml leak \
-	    --corner ss_res_cap_low --at vdd=1.62 --at temp=-40 -j 3 --out build/crossings-make/crossing9_leak
-	signoff sim signoff/hutbit.toml snm read_column \
-	    --corner ss --at vdd=1.62 --at temp=-40 --samples 30 -j 3 --out build/crossings-make/crossing1_mismatch
-	signoff sim signoff/hutbit.toml snm read_column \
-	    --corner fs --at vdd=1.98 --at temp=-40 --samples 30 -j 3 --out build/crossings-make/crossing5_mismatch
-	signoff sim signoff/hutbit.toml snm read_column \
-	    --corner ss --at vdd=1.98 --at temp=-40 --samples 30 -j 3 --out build/crossings-make/crossing6_mismatch
+	tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf build

@@ -50,6 +50,9 @@ echo "start_bits = $&start_bits"
 set vgnd_v = "$&vgnd_hold"
 
 * butterfly
+* Gear integration, because trapezoidal steps ring by a few mV at the foot of the
+* steep cold transfer curve, and the SNM script refuses a curve that travels back.
+option method=gear
 alter vfix dc = $vgnd_v
 alter rfix = 1m
 alter rforce_q = 1m

@@ -8,7 +8,8 @@ Hutbit design review
 The plan was reviewed against the specification before design work started, by
 reviewers who had no part in it and worked concrete cases through it. A second review
 of the plan added the self-test hold case (D1). The first whole circuit was then run
-again from a clean clone with cases of the reviewers' own, which added R11. Each finding is listed below with its
+again from a clean clone with cases of the reviewers' own, which added R11, and the
+crossings of the supply and temperature ranges added R12. Each finding is listed below with its
 severity, the fix or the reason for none, the test or run that covers it, and whether
 that part is built. "Built" means that the test exists and runs in CI today.
 
@@ -147,6 +148,17 @@ The table below holds the findings, most serious first.
      - The project row hold_retained_bits at ff, and hold_snm_start_bits with the SNM
        samples. The leak bench at ff, 1.62 V, 85 C gave 1.60 nA with 256 bits
        retained in every pattern (doc/failures/leak-metastable-hold-state.md).
+     - yes
+   * - R12
+     - At the crossing ss, 1.98 V, 85 C the leak bench gave 7,106 nA, and every
+       figure at ss rested on a pull-up model bin with a negative Dsub and Pclm. The
+       kit's ss section narrows the W = 0.42 um pull-up by 45 nm, out of the range
+       its bin was fitted for, and the off device's threshold fell to 55 mV.
+     - high
+     - Pull-ups at W = 0.5 um, L = 0.5 um, whose bin passes ngspice's model check at
+       every corner. Every other device size of the design passed the check at ss.
+     - The crossings (doc/crossings.rst) and every row at ss, run again after the
+       change (doc/failures/pullup-model-bin-at-ss.md).
      - yes
 
 3. Cases of the corners and mismatch step

@@ -14,9 +14,10 @@ below, and odd rows are flipped, so each row shares its VSS rail with one neighb
 its VDD rail with the other. The VGND rail of every word runs inside its own row and
 reaches only that word's tail.
 
-The cell is a symmetric latch. Both pull-downs share one VGND contact and both pull-ups
-share one VDD contact. Each access device shares its drain contact with the pull-down
-beside it. The read stack lies on its own diffusion strip below the latch, and its middle
+The cell is a symmetric latch. Its pull-ups are pfet_01v8_hvt of W = 0.5 um and
+L = 0.5 um, its pull-downs nfet_01v8 of W = 0.84 um and L = 0.3 um. Both pull-downs
+share one VGND contact and both pull-ups share one VDD contact. Each access device
+shares its drain contact with the pull-down beside it. The read stack lies on its own diffusion strip below the latch, and its middle
 gate is the QB gate of the latch continued downwards. A p-tap strip runs under every VSS
 rail and an n-tap strip under every VDD rail, in the bit cells and the tails alike, so
 the wells are tied inside the array.
@@ -66,48 +67,59 @@ including the n-well margin and the implant overhang at the edges, and equals th
 ===========================  ==================  ===========
 Item                         Size (um)           Area (um2)
 ===========================  ==================  ===========
-bit cell pitch               2.98 x 4.19         12.49
-tail pitch                   3.4 x 4.19          14.25
-array pitch with tails       51.08 x 67.04       3424
-array bounding box           51.48 x 67.58       3479
+bit cell pitch               2.98 x 4.27         12.72
+tail pitch                   3.4 x 4.27          14.52
+array pitch with tails       51.08 x 68.32       3490
+array bounding box           51.48 x 68.86       3545
 ===========================  ==================  ===========
 
-The bit cell is 4 % over its goal of 12 um2. Its height is set by two poly contact
-rows between the latch strips and by the poly spacing of the read stack's RWL gates to
-the pull-down gates above them.
+The bit cell is 6 % over its goal of 12 um2. Its height is set by two poly contact
+rows between the latch strips, by the poly spacing of the read stack's RWL gates to
+the pull-down gates above them, and by the pull-up width. The pull-ups' p-diffusion
+starts 0.235 um above the QB gate contact and runs 0.5 um up, and the n-tap strip under
+the VDD rail sits 0.27 um above it, so the 0.5 um pull-ups make the cell 0.08 um taller
+than the 0.42 um ones of the first drawing (4.19 um). A trial at 4.26 um failed the
+diffusion-to-tap spacing (difftap.3) in both DRC decks.
 
 .. image:: hb_array.png
 
 4. Verification
 ===============
 
-The checks below were run on the whole array with the commands given. DRC runs both
-the kit's KLayout deck and Magic's full rules, and LVS compares the flattened extraction
-with ``spice/hb_array.spice``, ``build/xschem/hb_bitcell.spice`` and
-``build/xschem/hb_tail.spice``.
+The checks below were run on the whole array with the commands given, after the
+pull-ups were widened to W = 0.5 um. DRC runs both the kit's KLayout deck and Magic's
+full rules, and LVS compares the flattened extraction with ``spice/hb_array.spice``,
+``build/xschem/hb_bitcell.spice`` and ``build/xschem/hb_tail.spice``.
 
 =========================================================================  ====================================
 Command                                                                    Result
 =========================================================================  ====================================
 ``make layout``                                                            GDS written in about 1 s
-``signoff run signoff/hb_array.toml --only drc,lvs,pex -j 2``              DRC: no violation in either deck
-                                                                           LVS: 2336 devices and 83 ports match
-                                                                           PEX: 1406 fF of wiring capacitance
+``signoff run signoff/hb_array.toml -j 3``                                 DRC: no violation in either deck
+                                                                           LVS: 2336 devices and 83 ports match,
+                                                                           pull-ups extracted at W = 0.5 um
+                                                                           and L = 0.5 um
+                                                                           PEX: 1420 fF of wiring capacitance
+                                                                           array_hold_leakage 1.63 nA at ff on
+                                                                           the extracted array, 256 bits
+                                                                           retained in each pattern
+                                                                           faults: planted fault caught by LVS
+                                                                           SIGNOFF PASS in 82 s
 ``signoff extract signoff/hb_array.toml hb_array``                         nets ``xc15_15_q``, ``xc15_15_qb``
                                                                            and ``vgnd15`` present
-``signoff run signoff/hb_array.toml --only faults -j 2``                   planted fault caught by LVS
-``signoff run signoff/hb_array.toml -j 2``                                 SIGNOFF PASS, with array_hold_leakage
-                                                                           1.61 nA at ff on the extracted array
-``make layout-png``                                                        ``doc/hb_array.png`` 108 kB,
-                                                                           ``doc/hb_bitcell.png`` 30 kB
+``make layout-png``                                                        ``doc/hb_array.png`` 112 kB,
+                                                                           ``doc/hb_bitcell.png`` 31 kB
 =========================================================================  ====================================
 
 The device count is after parallel merging, so each tail's two footer fingers count
 as one device. The extracted netlist ``build/extracted/hb_array.spice`` names the inner
-nets in lower case (``vgnd15`` for VGND15), which ngspice does not distinguish.
+nets in lower case (``vgnd15`` for VGND15), which ngspice does not distinguish. The
+hold current is the worst of three patterns (all zeros, 1.63 nA; checkerboard 1.61 nA;
+all ones 1.60 nA), with VGND15 at 113 mV.
 
 The planted fault ``tests/faults/layout_shared_vgnd.patch`` draws the tail's VGND strap
 in metal2 up to the VDD edge of the cell, so each pair of mirrored tails joins two words'
-VGND rails across the shared VDD rail. The patched array has no violation of Magic's
-full rules (the KLayout deck was not run on it), and LVS reports eight merged VGND nets
-(1115 nets in the layout against 1123 in the schematic).
+VGND rails across the shared VDD rail. On a patched copy,
+``signoff run signoff/hb_array.toml --only drc,lvs -j 2`` found no violation in either
+DRC deck, and LVS reported eight merged VGND nets (1115 nets in the layout against 1123
+in the schematic).

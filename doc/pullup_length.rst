@@ -1,5 +1,5 @@
 ==========================
-Bit cell pull-up length
+Bit cell pull-up size
 ==========================
 
 The pull-up length was set from the cell_leak bench before the array was built. The
@@ -25,4 +25,12 @@ At L = 0.5 um the off pull-up is ten times below a minimum-length one, and a lon
 device gains nothing, because the drain junction then dominates. The pull-ups are
 therefore L = 0.5 um, the least length that the design review allows. The kit's
 ngspice models give far less off current than its hd Liberty suggests, so the
-whole cell leaks about 7 pA in hold, against a budget of 1.2 nA a cell.
+whole cell leaks about 7 pA in hold, against a budget of 1.2 nA a cell. The figures
+above are from the first cell, whose pull-ups were W = 0.42 um.
+
+The width was later raised to 0.5 um. At ss the kit narrows every device by 45 nm, and
+its model bin for W = 0.42 um and L = 0.5 um then has a negative Dsub and Pclm, which
+ngspice's model check refuses, and an off current near 28 nA
+(doc/failures/pullup-model-bin-at-ss.md). At W = 0.5 um the check passes at every
+corner, and the off current scales with width, so the cell's hold current grows by
+about a fifth.

@@ -8,8 +8,9 @@
 drc off
 set root   [pwd]
 set cell_w 2.98
-set cell_h 4.19
+set cell_h 4.27
 set tail_w 3.4
+set well_y 3.175
 set words  16
 set bits   16
 
@@ -29,7 +30,7 @@ proc pin {name layer x1 y1 x2 y2 {port 1}} {
 proc rails {width height contacts} {
     rect psd    0 -0.145 $width 0.145
     rect nsd    0 [expr {$height - 0.145}] $width [expr {$height + 0.145}]
-    rect nwell  0 3.175 $width [expr {$height + 0.325}]
+    rect nwell  0 $::well_y $width [expr {$height + 0.325}]
     rect locali 0 -0.085 $width 0.085
     rect locali 0 [expr {$height - 0.085}] $width [expr {$height + 0.085}]
     rect metal1 0 -0.17 $width 0.17
@@ -96,19 +97,21 @@ foreach x {0.28 2.53} {
 }
 rect metal1  0     2.58  $cell_w 2.81
 
-# pull-ups
-rect pdiff   0.565 3.355 2.415 3.775
-rect poly    0.85  2.90  1.35  3.905
-rect poly    1.63  2.90  2.13  3.905
-rect pfethvt 0.85  3.355 1.35  3.775
-rect pfethvt 1.63  3.355 2.13  3.775
+# pull-ups, W = 0.5 um and L = 0.5 um
+# The n-tap strip above sits 0.27 um from the p-diffusion, so the cell height
+# follows the pull-up width.
+rect pdiff   0.565 3.355 2.415 3.855
+rect poly    0.85  2.90  1.35  3.985
+rect poly    1.63  2.90  2.13  3.985
+rect pfethvt 0.85  3.355 1.35  3.855
+rect pfethvt 1.63  3.355 2.13  3.855
 foreach x {0.625 1.405 2.185} {
-    rect pdc $x 3.48 [expr {$x + 0.17}] 3.65
+    rect pdc $x 3.52 [expr {$x + 0.17}] 3.69
 }
 
 # cross-coupling in li
-rect locali  0.625 2.045 0.795 3.73
-rect locali  2.185 2.045 2.355 3.73
+rect locali  0.625 2.045 0.795 3.77
+rect locali  2.185 2.045 2.355 3.77
 rect locali  0.625 2.61  1.98  2.78
 rect locali  1.00  2.95  2.355 3.12
 rect poly    1.63  2.56  1.98  2.90
@@ -246,8 +249,8 @@ for {set word 0} {$word < $words} {incr word} {
 
 # n-well margin around the end taps of every VDD rail
 for {set row 1} {$row < $words} {incr row 2} {
-    set y1 [expr {$row * $cell_h - 1.015}]
-    set y2 [expr {$row * $cell_h + 1.015}]
+    set y1 [expr {($row - 1) * $cell_h + $well_y}]
+    set y2 [expr {($row + 1) * $cell_h - $well_y}]
     rect nwell -0.2 $y1 0 $y2
     rect nwell $array_w $y1 [expr {$array_w + 0.2}] $y2
 }

@@ -7,7 +7,9 @@ E {}
 T {hb_bitcell.sch  Hutbit 10T bit cell, latch on VGND} -400 -560 0 0 0.4 0.4 {}
 T {latch} -400 -480 0 0 0.3 0.3 {}
 T {Pull-ups are hvt with L = 0.5 um, set from the one-cell hold leakage run at ff, 1.98 V, 85 C.
-The off pull-up carries most of the hold current, and the raised VGND barely cuts it.} -400 -450 0 0 0.2 0.2 {}
+The off pull-up carries most of the hold current, and the raised VGND barely cuts it.
+W = 0.5 um, not 0.42 um: ss narrows the device by 45 nm, and the kit's bin for W = 0.42 um
+then has a negative Dsub and Pclm, which ngspice refuses and gives a 28 nA off current.} -400 -450 0 0 0.2 0.2 {}
 T {Pull-downs at W = 0.84 um, L = 0.3 um keep the threshold sigma near 12 mV for the hold SNM.} -400 -60 0 0 0.2 0.2 {}
 T {write access} 400 -480 0 0 0.3 0.3 {}
 T {read stack, RBL falls for a stored 0} 800 -480 0 0 0.3 0.3 {}
@@ -20,7 +22,7 @@ C {iopin.sym} -380 -260 0 0 {name=p5 lab=RBL}
 C {iopin.sym} -380 -230 0 0 {name=p6 lab=VGND}
 C {iopin.sym} -380 -200 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -380 -170 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -300 0 0 {name=MPU1 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -300 0 0 {name=MPU1 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l1 lab=QB}
 C {lab_pin.sym} 20 -330 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -300 0 1 {name=l3 lab=VDD}
@@ -30,7 +32,7 @@ C {lab_pin.sym} -20 -150 0 0 {name=l5 lab=QB}
 C {lab_pin.sym} 20 -180 0 1 {name=l6 lab=Q}
 C {lab_pin.sym} 20 -150 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -120 0 1 {name=l8 lab=VGND}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -300 0 0 {name=MPU2 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -300 0 0 {name=MPU2 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 180 -300 0 0 {name=l9 lab=Q}
 C {lab_pin.sym} 220 -330 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 220 -300 0 1 {name=l11 lab=VDD}

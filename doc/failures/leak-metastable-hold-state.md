@@ -25,12 +25,15 @@ the last 0.2 ms. The project row hold_retained_bits gates the count at ff.
 The same count showed that the read bench, whose DC start in hold was guided by
 .nodeset too, had no latch holding its pattern at ss (VGND at 553 mV). It now holds
 the high node of every latch at VDD through the operating point (spice/cells_hold.spice),
-which leaves one solution, and started with 256 bits held and VGND at 453 mV at ss.
+which leaves one solution, and started with 256 bits held and VGND at 453 mV at ss
+(with the first pull-ups, whose model bin was invalid at ss; see
+pullup-model-bin-at-ss.md).
 The read, snm and settle benches count the latches holding their pattern at their DC
 point. The read and settle benches print their main figure only when all of them do,
 and the snm bench's count is gated by the row hold_snm_start_bits. The benches that start from .ic count the same at time 0, which also shows
 that the start state took hold on the extracted array.
 
-After the fix, `signoff sim signoff/hutbit.toml leak --corner ff --at vdd=1.62` gave
-1.575, 1.553 and 1.597 nA for the three patterns with 256 bits retained in each, VGND15
+After the fix, and with the first pull-ups of W = 0.42 um,
+`signoff sim signoff/hutbit.toml leak --corner ff --at vdd=1.62` gave 1.575, 1.553 and
+1.597 nA for the three patterns with 256 bits retained in each, VGND15
 at 83 mV and a drift under 0.005 mV (schematic array).
