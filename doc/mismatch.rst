@@ -103,7 +103,8 @@ below it, so an edit to a deck gives a new set of samples.
 ==========
 
 The figures below are from the schematic, with estimated wire loads, and come from
-these commands, run from the project root::
+these commands, run from the project root with the bit cell's pull-ups at
+W = 0.5 um::
 
     signoff sim signoff/hutbit.toml read_column --corner fs,ss --samples 30 -j 3 --out build/signoff-mm/read_column
     signoff sim signoff/hutbit.toml write_column --corner fs --samples 30 -j 3 --out build/signoff-mm/write_column
@@ -169,23 +170,23 @@ largest value for times and the smallest for gaps and counts.
    * - write_column
      - fs
      - write_ns
-     - 0.573
-     - 0.631
+     - 0.553
+     - 0.611
      - 0.025
      - ns
    * - write_column
      - fs
      - write0_ns
-     - 0.572
-     - 0.623
+     - 0.552
+     - 0.603
      - 0.024
      - ns
    * - write_column
      - fs
      - write1_ns
-     - 0.550
-     - 0.631
-     - 0.028
+     - 0.534
+     - 0.611
+     - 0.027
      - ns
    * - write_column
      - fs
@@ -212,7 +213,7 @@ largest value for times and the smallest for gaps and counts.
      - ss
      - holdi_gap_ns
      - 0.745
-     - 0.692
+     - 0.691
      - 0.026
      - ns
    * - wl_replica
@@ -240,7 +241,7 @@ largest value for times and the smallest for gaps and counts.
      - ff
      - wpre_gap_ns
      - 0.331
-     - 0.321
+     - 0.320
      - 0.004
      - ns
    * - wl_replica
@@ -261,15 +262,17 @@ largest value for times and the smallest for gaps and counts.
 The slowest read, 1.73 ns at ss from REN, leaves 6.27 ns of margin to the 8 ns
 limit, and adding the slowest CLK to REN of wl_replica at ss (0.62 ns) gives 2.34 ns. The reads of 0 set the access time in every sample. While the 1 is read,
 RBL never fell more than 0.3 mV below VDD at either corner, because the unselected
-stacks leak almost nothing cold. The slowest write takes 0.63 ns of its 2 ns pulse
+stacks leak almost nothing cold. The slowest write takes 0.61 ns of its 2 ns pulse
 (the wordline pulse measured 1.99 to 2.02 ns). The replica releases the bitline
 precharge and HOLDI at least 0.31 ns after the far WWL falls through VDD/2. At ff,
 where the gaps are shortest, the mean gap is more than 35 times its standard
 deviation.
 
-The same benches were run once without mismatch at ss, fs and ff with
+Before the pull-ups were widened from W = 0.42 um to 0.5 um, the same benches were
+run once without mismatch at ss, fs and ff with
 ``--samples 0 --out build/signoff-mm/nominal``, to compare them with the whole-circuit
-benches of the README, which start from CLK. The figures below are in ns.
+benches of that revision on the schematic array, which start from CLK. The figures
+below are in ns and were not taken again after the change.
 
 .. list-table::
    :header-rows: 1
@@ -304,7 +307,8 @@ benches of the README, which start from CLK. The figures below are in ns.
 ===========
 
 Each run is one single-threaded ngspice process. Its time is taken from its deck to
-the end of its log, averaged over the 30 samples of the runs above, and is listed
+the end of its log, averaged over the 30 samples of the first runs (pull-ups at
+W = 0.42 um), and is listed
 below in seconds. The whole ``signoff sim`` command's CPU time, from
 ``/usr/bin/time``, is given beside it.
 
