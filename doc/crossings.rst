@@ -44,7 +44,8 @@ and ``signoff validate doc/crossings.toml`` accepts it.
 The benches and the blocks that each holds are listed below. The short benches simulate
 the xschem netlists of the leaf cells with their estimated wire loads. The read and leak
 benches hold the whole circuit, with the array extracted from its layout (capacitance
-only) and the periphery on its schematic.
+only) and the periphery on its schematic. The layout is the one redrawn for the W = 0.5 um
+pull-ups, with a bit cell of 2.98 x 4.27 um.
 
 ============  ==========================================  ===========  ============================
 Bench         Blocks                                      View         Figures judged
@@ -74,23 +75,52 @@ at the other crossings these limits are applied as bars, not as rows that are du
 3. Commands
 ===========
 
-Every run was made from the project root after ``make netlists layout``. Crossing 1 took
-the four commands below. The other crossings change ``--corner`` and ``--at`` as in
-section 1, crossings 8 and 9 name ``doc/crossings.toml`` in place of
-``signoff/hutbit.toml``, and the out folder is named after the crossing::
+Every run was made from the project root. ``make crossings`` builds the netlists and the
+layout and then runs ``tclsh scripts/crossings.tcl``. The script's table holds the
+crossings of section 1, four groups of benches and the crossings at which each group runs.
+It makes one ``signoff sim`` command for each crossing and group, 31 in all, writes the run
+to ``build/crossings/crossingN_GROUP`` and the printed output to
+``build/crossings/crossingN_GROUP.txt``, and goes on after a command that ends with status
+1, as one does when a row is missed or not measured. Group names given to the script
+(short, read, leak and mismatch) run those groups alone. At crossing 1 the script runs the
+four commands below::
 
     signoff sim signoff/hutbit.toml snm settle read_column write_column wl_replica --corner ss --at vdd=1.62 --at temp=-40 --samples 0 -j 3 --out build/crossings/crossing1_short
     signoff sim signoff/hutbit.toml read --corner ss --at vdd=1.62 --at temp=-40 -j 3 --out build/crossings/crossing1_read
     signoff sim signoff/hutbit.toml leak --corner ss --at vdd=1.62 --at temp=-40 -j 3 --out build/crossings/crossing1_leak
     signoff sim signoff/hutbit.toml snm read_column --corner ss --at vdd=1.62 --at temp=-40 --samples 30 -j 3 --out build/crossings/crossing1_mismatch
 
-The mismatch command was run at crossings 1, 5 and 6, and at crossing 4 with the snm
-bench alone. ``make crossings`` reruns all 31 commands, one after another, into
-``build/crossings-make/``, which takes about 75 minutes. Each of its lines ignores the
-exit status, because a missed row ends ``signoff sim`` with status 1. It was run once
-after the recorded runs and stopped during the read at crossing 6. The 14 commands that
-it finished (the short benches at every crossing and the read at crossings 1 to 5)
-printed exactly the figures recorded here.
+The other crossings change ``--corner`` and ``--at`` as in section 1, and crossings 8 and 9
+name ``doc/crossings.toml`` in place of ``signoff/hutbit.toml``. The mismatch group runs at
+crossings 1, 4, 5 and 6.
+
+``make crossings`` was not run as a whole for the figures below. The short and mismatch
+groups were run by ``tclsh scripts/crossings.tcl short mismatch``, and crossing 1's read and
+leak by the script itself. The read and leak at crossings 2 to 9 were run with the script's
+commands but with ``-j 1``, four commands at a time in the order below, and their printed
+output was kept in the same .txt files::
+
+    signoff sim signoff/hutbit.toml read --corner ff --at vdd=1.62 --at temp=85 -j 1 --out build/crossings/crossing2_read
+    signoff sim signoff/hutbit.toml read --corner ff --at vdd=1.98 --at temp=-40 -j 1 --out build/crossings/crossing3_read
+    signoff sim signoff/hutbit.toml read --corner ss --at vdd=1.98 --at temp=85 -j 1 --out build/crossings/crossing4_read
+    signoff sim signoff/hutbit.toml read --corner fs --at vdd=1.98 --at temp=-40 -j 1 --out build/crossings/crossing5_read
+    signoff sim signoff/hutbit.toml read --corner ss --at vdd=1.98 --at temp=-40 -j 1 --out build/crossings/crossing6_read
+    signoff sim signoff/hutbit.toml read --corner sf --at vdd=1.98 --at temp=85 -j 1 --out build/crossings/crossing7_read
+    signoff sim doc/crossings.toml read --corner ff_res_cap_high --at vdd=1.98 --at temp=85 -j 1 --out build/crossings/crossing8_read
+    signoff sim doc/crossings.toml read --corner ss_res_cap_low --at vdd=1.62 --at temp=-40 -j 1 --out build/crossings/crossing9_read
+    signoff sim signoff/hutbit.toml leak --corner ff --at vdd=1.62 --at temp=85 -j 1 --out build/crossings/crossing2_leak
+    signoff sim signoff/hutbit.toml leak --corner ff --at vdd=1.98 --at temp=-40 -j 1 --out build/crossings/crossing3_leak
+    signoff sim signoff/hutbit.toml leak --corner ss --at vdd=1.98 --at temp=85 -j 1 --out build/crossings/crossing4_leak
+    signoff sim signoff/hutbit.toml leak --corner fs --at vdd=1.98 --at temp=-40 -j 1 --out build/crossings/crossing5_leak
+    signoff sim signoff/hutbit.toml leak --corner ss --at vdd=1.98 --at temp=-40 -j 1 --out build/crossings/crossing6_leak
+    signoff sim signoff/hutbit.toml leak --corner sf --at vdd=1.98 --at temp=85 -j 1 --out build/crossings/crossing7_leak
+    signoff sim doc/crossings.toml leak --corner ff_res_cap_high --at vdd=1.98 --at temp=85 -j 1 --out build/crossings/crossing8_leak
+    signoff sim doc/crossings.toml leak --corner ss_res_cap_low --at vdd=1.62 --at temp=-40 -j 1 --out build/crossings/crossing9_leak
+
+Every run took the bit cell with W = 0.5 um pull-ups. The cell netlist of every short and
+mismatch run and the extracted array of every read and leak run hold pfet_01v8_hvt
+pull-ups of W = 0.5 um and L = 0.5 um, and the 18 read and leak runs took the same
+extracted array.
 
 ``--at`` takes one name a flag. The form ``--at vdd=1.98,temp=-40`` is refused with
 "at.vdd takes numbers", so supply and temperature are given as two flags. Given both,
@@ -110,7 +140,7 @@ and hold_retained_bits at every crossing. The mismatch runs use seeds 1 to 30, a
 =================================
 
 Every figure in this section comes from the schematic without mismatch, from the command
-``crossingN_short`` of section 3. Columns are crossings.
+``crossingN_short`` of section 3, and was read from the run logs. Columns are crossings.
 
 4.1 Hold SNM
 ------------
@@ -121,15 +151,16 @@ The snm bench printed the figures below.
 Figure          Unit  Limit   1      2      3      4      5      6      7      8      9
 ==============  ====  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====
 start_bits      bits  16      16     16     16     16     16     16     16     16     16
-vgnd_mv         mV            452.9  82.8   283.7  692.9  339.7  585.4  115.8  103.1  452.9
-hold_snm_mv     mV    >= 100  400.3  577.9  649.0  429.5  691.4  489.3  632.4  679.6  400.3
-vgnd_gmin12_mv  mV            452.1  99.1   308.0  692.9  355.5  585.4  127.6  120.8  452.1
+vgnd_mv         mV            248.2  83.3   286.6  99.7   342.4  324.2  117.0  104.9  248.2
+hold_snm_mv     mV    >= 100  518.3  579.9  648.7  696.5  689.1  632.7  637.4  684.1  518.3
+vgnd_gmin12_mv  mV            297.7  99.6   309.0  144.7  356.6  341.3  128.6  122.3  297.7
 ==============  ====  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
-The hold SNM stays above 400 mV at every crossing. It is lowest at ss, 1.62 V and
+The hold SNM stays above 500 mV at every crossing. It is lowest at ss, 1.62 V and
 -40 C (crossings 1 and 9), which is the locked ss corner, and the passives do not move
 it. vgnd_gmin12_mv is VGND solved again at the default gmin of 1e-12 per junction, for
-comparison.
+comparison. The first runs, with W = 0.42 um pull-ups, gave 400.3 mV at crossings 1 and 9
+and VGND of 453 to 693 mV at the ss crossings, from the invalid model bin of section 7.
 
 4.2 VGND settling
 -----------------
@@ -139,24 +170,24 @@ first rises through 90 % of its DC level, in a 300 us window with 0.1 us steps a
 window with 20 us steps. The bench lists both as measures that may fail, and "none" marks
 a miss.
 
-===========  ====  =====  =====  ====  =====  ======  =====  =====  =====  =====  =====
-Figure       Unit  Limit  1      2     3      4       5      6      7      8      9
-===========  ====  =====  =====  ====  =====  ======  =====  =====  =====  =====  =====
-start_bits   bits  16     16     16    16     16      16     16     16     16     16
-vgnd_dc_mv   mV           452.9  82.8  283.7  692.9   339.7  585.4  115.8  103.1  452.9
-t_fast       us           11.4   none  none   0.0220  none   0.310  18.1   23.2   11.0
-t_slow       us           11.3   none  2489   none    4169   0.469  18.1   22.9   10.9
-vgnd_end_mv  mV           452.9  82.8  283.7  692.9   339.7  585.4  115.8  103.1  452.9
-end_bits     bits  16     16     16    16     16      16     16     16     16     16
-===========  ====  =====  =====  ====  =====  ======  =====  =====  =====  =====  =====
+===========  ====  =====  =====  ====  =====  ====  =====  =====  =====  =====  =====
+Figure       Unit  Limit  1      2     3      4     5      6      7      8      9
+===========  ====  =====  =====  ====  =====  ====  =====  =====  =====  =====  =====
+start_bits   bits  16     16     16    16     16    16     16     16     16     16
+vgnd_dc_mv   mV           248.2  83.3  286.6  99.7  342.4  324.2  117.0  104.9  248.2
+t_fast       us           none   none  none   none  none   none   none   none   none
+t_slow       ms           30.5   none  2.30   none  3.88   3.19   none   none   29.2
+vgnd_end_mv  mV           248.1  83.3  286.6  99.7  342.4  324.2  117.0  104.9  248.1
+end_bits     bits  16     16     16    16     16    16     16     16     16     16
+===========  ====  =====  =====  ====  =====  ====  =====  =====  =====  =====  =====
 
-Every latch holds its pattern at the start and after 100 ms. The misses have three
-causes. At crossings 3 and 5 the cold rise takes longer than the 300 us window. At
-crossing 4 the rise takes 22 ns, which ends before the first stored point of the 100 ms
-window (0.2 us, where VGND is already at 649 mV). At crossing 2 VGND is already at
-106 mV at the first stored point (1 ns), above its DC level of 82.8 mV, and settles from
-above, so it never rises through the target. Both were seen in copies of the run decks
-that also wrote VGND out, run with ngspice alone.
+Every latch holds its pattern at the start and after 100 ms, and VGND ends within 0.12 mV
+of its DC level at every crossing. t_fast is missed at every crossing. At the cold
+crossings (1, 3, 5, 6 and 9) the rise takes longer than the 300 us window, and t_slow puts
+it at 2.3 to 30.5 ms. At the hot crossings (2, 4, 7 and 8) neither window records a rise
+through 90 %, and the cause was not looked into in these runs. In the first runs VGND at
+crossing 2 was already above its DC level at the first stored point and settled from
+above, and crossings 7 and 8 gave t_fast of 18.1 and 23.2 us.
 
 4.3 Read column
 ---------------
@@ -168,8 +199,8 @@ the path from CLK to REN (clk_to_ren_ns in section 4.5) adds to it.
 Figure      Unit  Limit  1       2       3       4       5       6       7       8       9
 ==========  ====  =====  ======  ======  ======  ======  ======  ======  ======  ======  ======
 access1_ns  ns           0.514   0.288   0.196   0.303   0.249   0.304   0.223   0.206   0.514
-access0_ns  ns           1.525   0.857   0.556   1.034   0.750   0.926   0.709   0.681   1.369
-access_ns   ns    <= 8   1.525   0.857   0.556   1.034   0.750   0.926   0.709   0.681   1.369
+access0_ns  ns           1.525   0.857   0.555   1.034   0.750   0.926   0.709   0.681   1.369
+access_ns   ns    <= 8   1.525   0.857   0.555   1.034   0.750   0.926   0.709   0.681   1.369
 bits_ok     bits  2      2       2       2       2       2       2       2       2       2
 rbl_low_mv  mV           1619.8  1618.1  1974.9  1978.7  1976.8  1979.6  1977.6  1975.5  1619.8
 ==========  ====  =====  ======  ======  ======  ======  ======  ======  ======  ======  ======
@@ -185,15 +216,15 @@ The write_column bench printed the figures below.
 ============  ====  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====
 Figure        Unit  Limit   1      2      3      4      5      6      7      8      9
 ============  ====  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====
-write0_ns     ns            0.523  0.462  0.287  0.375  0.342  0.323  0.370  0.323  0.503
-write1_ns     ns            0.508  0.442  0.275  0.365  0.329  0.314  0.355  0.310  0.488
-write_ns      ns    <= 2.0  0.523  0.462  0.287  0.375  0.342  0.323  0.370  0.323  0.503
+write0_ns     ns            0.789  0.444  0.275  0.450  0.329  0.415  0.355  0.312  0.765
+write1_ns     ns            0.753  0.427  0.264  0.434  0.318  0.399  0.341  0.302  0.730
+write_ns      ns    <= 2.0  0.789  0.444  0.275  0.450  0.329  0.415  0.355  0.312  0.765
 wwl_pulse_ns  ns            2.020  1.988  2.033  2.029  2.012  2.050  2.048  1.992  2.038
 bits_ok       bits  2       2      2      2      2      2      2      2      2      2
 ============  ====  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
-Both writes complete at every crossing. The slowest takes 0.523 ns of its 2 ns wordline
-pulse, at crossing 1.
+Both writes complete at every crossing. The slowest takes 0.789 ns of its 2 ns wordline
+pulse, at crossing 1, against 0.523 ns in the first runs with W = 0.42 um pull-ups.
 
 4.5 Wordline replica
 --------------------
@@ -221,7 +252,7 @@ at least 0.30 ns after the far wordline falls through VDD/2.
 
 Every figure in this section comes from the whole circuit with the extracted array and
 the schematic periphery, without mismatch, from the commands ``crossingN_read`` and
-``crossingN_leak`` of section 3.
+``crossingN_leak`` of section 3, and was read from the run logs.
 
 5.1 Read
 --------
@@ -232,17 +263,17 @@ The read bench printed the figures below.
 Figure        Unit  Limit  1      2      3      4      5      6      7      8      9
 ============  ====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 start_bits    bits  256    256    256    256    256    256    256    256    256    256
-vgnd_hold_mv  mV           452.9  91.2   283.7  692.9  339.7  585.4  124.6  111.4  452.9
-t_wake_ns     ns    <= 5   0.925  0.546  0.440  0.917  0.472  0.657  0.489  0.434  0.914
-access0_ns    ns           2.255  1.402  0.944  1.471  1.136  1.362  1.121  1.027  2.234
+vgnd_hold_mv  mV           248.1  91.6   286.6  134.1  342.4  324.2  125.8  113.1  248.1
+t_wake_ns     ns    <= 5   0.862  0.551  0.446  0.563  0.480  0.579  0.496  0.440  0.850
+access0_ns    ns           2.259  1.404  0.945  1.474  1.139  1.364  1.123  1.028  2.238
 access1_ns    ns           1.150  0.694  0.480  0.688  0.537  0.676  0.563  0.517  1.121
-access_ns     ns    <= 8   2.255  1.402  0.944  1.471  1.136  1.362  1.121  1.027  2.234
+access_ns     ns    <= 8   2.259  1.404  0.945  1.474  1.139  1.364  1.123  1.028  2.238
 rwl_fall_ns   ns           0.889  0.573  0.425  0.607  0.464  0.586  0.519  0.451  0.877
-wwl_fall_ns   ns           0.917  0.599  0.446  0.631  0.482  0.609  0.544  0.472  0.905
+wwl_fall_ns   ns           0.918  0.599  0.446  0.631  0.482  0.609  0.544  0.472  0.905
 ============  ====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 ``signoff sim`` reported read_access as met at every crossing. The slowest access,
-2.255 ns, is at crossing 1, and the longest wake, 0.925 ns, is at crossing 1 as well.
+2.259 ns, is at crossing 1, and the longest wake, 0.862 ns, is at crossing 1 as well.
 Every latch holds its pattern at the start.
 
 5.2 Hold leakage
@@ -252,127 +283,134 @@ The leak bench printed the figures below. Each pattern line gives the array's cu
 over the last tenth of its 2 ms hold, and hold_na is the worst of the three, printed only
 when every bit is retained and VGND drifts less than 1 mV over that tenth.
 
-====================  ====  ======  =====  =====  ======  =====  ======  =====  =====  =====  =====
-Figure                Unit  Limit   1      2      3       4      5       6      7      8      9
-====================  ====  ======  =====  =====  ======  =====  ======  =====  =====  =====  =====
-hold, checkerboard    nA            4.61   1.41   0.0516  7106   0.0586  237    2.22   1.59   4.61
-hold, all ones        nA            4.61   1.39   0.0534  7106   0.0608  237    2.20   1.58   4.61
-hold, all zeros       nA            4.61   1.43   0.0498  7106   0.0564  237    2.23   1.61   4.61
-VGND15, checkerboard  mV            452.7  91.2   199.0   692.8  197.4   585.6  124.7  111.4  452.7
-retained_bits         bits  256     256    256    256     256    256     256    256    256    256
-vgnd_drift_mv         mV    < 1     0.191  0.013  12.478  0.008  12.517  0.192  0.037  0.031  0.303
-hold_na               nA    <= 500  4.61   1.43   none    7106   none    237    2.23   1.61   4.61
-====================  ====  ======  =====  =====  ======  =====  ======  =====  =====  =====  =====
+====================  ====  ======  ======  =====  ======  =====  ======  ======  =====  =====  ======
+Figure                Unit  Limit   1       2      3       4      5       6       7      8      9
+====================  ====  ======  ======  =====  ======  =====  ======  ======  =====  =====  ======
+hold, checkerboard    nA            0.0183  1.41   0.0531  0.821  0.0594  0.0557  2.24   1.61   0.0183
+hold, all ones        nA            0.0187  1.39   0.0548  0.821  0.0616  0.0578  2.22   1.60   0.0187
+hold, all zeros       nA            0.0179  1.43   0.0513  0.821  0.0571  0.0535  2.25   1.63   0.0179
+VGND15, checkerboard  mV            23.2    91.6   208.1   133.9  206.7   214.5   125.8  113.2  23.3
+retained_bits         bits  256     256     256    256     256    256     256     256    256    256
+vgnd_drift_mv         mV    < 1     3.327   0.012  12.558  0.435  12.690  13.134  0.036  0.033  3.261
+hold_na               nA    <= 500  none    1.43   none    0.821  none    none    2.25   1.63   none
+====================  ====  ======  ======  =====  ======  =====  ======  ======  =====  =====  ======
 
-Every bit is retained at every crossing. ``signoff sim`` reported hold_leakage as met at
-crossings 1, 2, 6, 7, 8 and 9 and missed at crossing 4, and reported it as not measured
-at crossings 3 and 5, where VGND is still rising 12.5 mV over the last tenth. Cold, VGND
-settles over milliseconds, which is longer than the run, and the current there was
-0.05 to 0.06 nA when the run ended. hold_leakage_stretch was missed at crossings 4 and
-6.
+Every bit is retained at every crossing. ``signoff sim`` reported hold_leakage and
+hold_leakage_stretch as met at crossings 2, 4, 7 and 8, with at most 2.25 nA, and as not
+measured at crossings 1, 3, 5, 6 and 9, where VGND is still rising 3.3 to 13.1 mV over the
+last tenth. Cold, VGND settles over milliseconds (2.3 to 30.5 ms in section 4.2), which
+is longer than the run, and the current there was 0.018 to 0.062 nA when the run ended.
 
 6. Mismatch
 ===========
 
-The snm and read_column benches were run with 30 mismatch samples at crossings 1, 5 and
-6, and the snm bench alone at crossing 4, all on the schematic, from the commands
-``crossingN_mismatch`` of section 3. The table gives the mean, the worst sample and the
-standard deviation over the 30 samples. The worst is the smallest value for hold_snm_mv
-and the counts, and the largest for times and VGND.
+The snm and read_column benches were run with 30 mismatch samples at crossings 1, 4, 5
+and 6, on the schematic, from the commands ``crossingN_mismatch`` of section 3. The table
+gives the mean, the worst sample and the standard deviation over the 30 samples, from the
+run logs. The worst is the smallest value for hold_snm_mv and the counts, and the largest
+for times and VGND.
 
 ========  ===========  ===========  ====  =====  =====  ======  ==============
 Crossing  Bench        Figure       Unit  Mean   Worst  Sigma   Mean - 3 sigma
 ========  ===========  ===========  ====  =====  =====  ======  ==============
-1         snm          hold_snm_mv  mV    395.3  385.3  4.53    381.7
+1         snm          hold_snm_mv  mV    513.3  495.7  7.16    491.8
 1         snm          start_bits   bits  16     16     0
-1         snm          vgnd_mv      mV    453.4  464.4  4.59
+1         snm          vgnd_mv      mV    247.9  258.0  4.84
 1         read_column  access_ns    ns    1.543  1.727  0.0734
 1         read_column  access1_ns   ns    0.510  0.562  0.0203
 1         read_column  bits_ok      bits  2      2      0
-4         snm          hold_snm_mv  mV    424.2  412.0  5.18    408.7
+4         snm          hold_snm_mv  mV    690.4  674.1  7.53    667.8
 4         snm          start_bits   bits  16     16     0
-4         snm          vgnd_mv      mV    692.9  703.6  4.32
-5         snm          hold_snm_mv  mV    685.3  667.4  7.12    664.0
+4         snm          vgnd_mv      mV    101.0  107.7  3.23
+4         read_column  access_ns    ns    1.041  1.135  0.0364
+4         read_column  access1_ns   ns    0.300  0.335  0.0134
+4         read_column  bits_ok      bits  2      2      0
+5         snm          hold_snm_mv  mV    683.5  665.7  7.09    662.2
 5         snm          start_bits   bits  16     16     0
-5         snm          vgnd_mv      mV    339.4  350.4  5.23
+5         snm          vgnd_mv      mV    342.1  353.1  5.23
 5         read_column  access_ns    ns    0.755  0.824  0.0264
 5         read_column  access1_ns   ns    0.247  0.279  0.0119
 5         read_column  bits_ok      bits  2      2      0
-6         snm          hold_snm_mv  mV    483.8  472.2  4.92    469.1
+6         snm          hold_snm_mv  mV    627.3  609.5  7.19    605.8
 6         snm          start_bits   bits  16     16     0
-6         snm          vgnd_mv      mV    585.5  596.8  4.68
+6         snm          vgnd_mv      mV    323.9  334.9  5.21
 6         read_column  access_ns    ns    0.933  1.014  0.0314
 6         read_column  access1_ns   ns    0.301  0.335  0.0140
 6         read_column  bits_ok      bits  2      2      0
 ========  ===========  ===========  ====  =====  =====  ======  ==============
 
 ``signoff sim`` reported hold_snm, hold_snm_start_bits, read_column_bits_fs_ss and
-read_column_access_fs_ss as met at each of these crossings. At crossing 4 it reported
-hold_vgnd_level (VGND of at most 700 mV) as missed, because sample 30 settles at
-703.6 mV. That row is due at ss and 1.62 V only.
+read_column_access_fs_ss as met at each of these crossings.
 
 7. Misses
 =========
 
 No block stopped working at any crossing. Every read and write was correct, every latch
-held its data, and no wordline overlapped a precharge. The misses are listed below,
-with the run folder that holds each.
+held its data, and no wordline overlapped a precharge. No row was missed. The rows
+hold_leakage and hold_leakage_stretch were not measured at the five crossings below,
+because VGND was still rising at the end of the leak run. The table gives the run folder
+that holds each.
 
-==========  =================================  ===========  ===========================================
-Crossing    Figure                             Limit        Run folder
-==========  =================================  ===========  ===========================================
-4           leak.hold_na = 7106 nA             500 nA       build/crossings/crossing4_leak
-4           snm.vgnd_mv = 703.6 mV, sample 30  700 mV       build/crossings/crossing4_mismatch
-6           leak.hold_na = 237 nA              100 nA       build/crossings/crossing6_leak
-                                               (stretch)
-3, 5        leak.hold_na not printed           500 nA       build/crossings/crossing3_leak,
-                                                            build/crossings/crossing5_leak
-==========  =================================  ===========  ===========================================
+========  ========================================  ======  ==============================
+Crossing  Figure                                    Limit   Run folder
+========  ========================================  ======  ==============================
+1         leak.hold_na not printed, drift 3.33 mV   500 nA  build/crossings/crossing1_leak
+3         leak.hold_na not printed, drift 12.56 mV  500 nA  build/crossings/crossing3_leak
+5         leak.hold_na not printed, drift 12.69 mV  500 nA  build/crossings/crossing5_leak
+6         leak.hold_na not printed, drift 13.13 mV  500 nA  build/crossings/crossing6_leak
+9         leak.hold_na not printed, drift 3.26 mV   500 nA  build/crossings/crossing9_leak
+========  ========================================  ======  ==============================
 
-The hold current at the ss crossings is far above that of the other crossings at the same
-supply and temperature. Crossing 4 draws 7106 nA against 2.23 nA at crossing 7 (sf) and
-1.61 nA at crossing 8 (ff), and crossing 6 draws 237 nA against less than 0.1 nA at
-crossings 3 and 5. The current does not depend on the pattern. An operating point of the
-snm word at crossing 4, solved in a copy of its run deck with ngspice alone, shows the off
-pull-up of cell 0 (pfet_01v8_hvt, W = 0.42 um, L = 0.5 um) carrying 27.8 nA with 1.29 V
-across it and a threshold of 0.055 V, against 0.92 V for the on pull-up. Sixteen such
-cells carry 445 nA, which is the clamp's current and one sixteenth of 7106 nA. ngspice's
-model check refuses the kit's ss parameters for that device's bin (phighvt_model.45, L of
-0.5 to 1 um and W of 0.42 to 0.55 um) with "Dsub = -0.0586 is negative" and "Pclm = -0.145
-is not positive". The start-up file of ``signoff sim`` sets ``ng_nomodcheck``, so its runs
-go on with those values. The check fails in the snm deck of every ss crossing (1, 4, 6 and
-9) and passes at the ff, fs and sf crossings. The same current sets VGND at 453 to 693 mV
-at the ss crossings, against 83 to 340 mV at the others. The circuit was not changed here.
+The settle bench's t_fast and t_slow have no row, and their misses are described in
+section 4.2.
+
+The first runs, with W = 0.42 um pull-ups, found misses that are now gone. The leak bench
+gave 7106 nA at crossing 4, over 500 nA, and 237 nA at crossing 6, over the 100 nA stretch
+bar, and one mismatch sample of the snm word at crossing 4 settled VGND at 703.6 mV, over
+the 700 mV of the row hold_vgnd_level. The kit's ss section narrows that pull-up by 45 nm,
+out of the range of its model bin, where Dsub and Pclm turn negative and the off device's
+threshold fell to 55 mV. ngspice's model check refuses those values, but the start-up file
+of ``signoff sim`` turns the check off (failure note "Pull-up model bin invalid at ss",
+sections Cause and Fix, and finding R12 of the design review). With W = 0.5 um the array
+at crossing 4 draws 0.821 nA and the snm word's VGND sits at 99.7 mV. Crossing 6 is now
+among the crossings not measured, with 0.053 to 0.058 nA when the run ended. The row
+hold_vgnd_level was taken out of ``signoff/hutbit.toml`` in the same change, so these runs
+did not judge it, and the highest VGND of any mismatch sample is 353.1 mV, at crossing 5.
 
 8. Run time
 ===========
 
-Each ``signoff sim`` command's CPU time (user and system) and its wall time come from
-``/usr/bin/time``. They are listed below in seconds, with the wall time in parentheses.
-At most three ngspice runs ran at once. Crossing 4's mismatch command ran the snm bench
-alone (30 runs), and the others both benches (60 runs).
+``signoff sim`` prints no times, so each ngspice run's time was taken from its run folder,
+from the writing of its deck (run.sp) to the last write of its run.log. Every ngspice run
+is single-threaded, so this bounds its CPU time from above and comes close to it when the
+run had a core to itself. The table below gives, in seconds, the sum over the runs of each
+command, with the time from its first deck to its last log in parentheses where the
+command ran several runs at once. The short and mismatch commands ran up to three runs at
+once (``-j 3``), the read and leak commands at crossings 2 to 9 ran four commands at once,
+and each mismatch command ran 60 runs.
 
-========  =============  =========  =========  ========
-Crossing  Short benches  Read       Leak       Mismatch
-========  =============  =========  =========  ========
-1         15 (8)         269 (269)  124 (124)  139 (48)
-2         15 (8)         273 (272)  119 (119)  not run
-3         16 (8)         313 (313)  278 (277)  not run
-4         17 (8)         278 (277)  128 (128)  31 (12)
-5         16 (8)         299 (299)  131 (131)  149 (51)
-6         15 (8)         289 (289)  68 (68)    133 (46)
-7         16 (8)         268 (267)  121 (121)  not run
-8         16 (8)         281 (281)  116 (116)  not run
-9         15 (8)         270 (270)  134 (133)  not run
-========  =============  =========  =========  ========
+========  =============  ====  ====  ========
+Crossing  Short benches  Read  Leak  Mismatch
+========  =============  ====  ====  ========
+1         16 (8)         290   80    141 (49)
+2         17 (9)         297   114   not run
+3         18 (9)         349   279   not run
+4         17 (8)         314   131   142 (50)
+5         16 (9)         322   130   167 (58)
+6         16 (8)         338   68    153 (53)
+7         17 (8)         309   106   not run
+8         15 (8)         325   119   not run
+9         17 (8)         330   78    not run
+========  =============  ====  ====  ========
 
-The commands took 72.5 CPU-minutes in all. A short bench run takes 1 to 5 s, a read run
-4.4 to 5.2 minutes and a leak run 1.1 to 4.6 minutes.
+Measured this way, the runs took 78.8 minutes in all. A short bench run takes 1.0 to
+5.6 s, a read run 4.8 to 5.8 minutes and a leak run 1.1 to 4.7 minutes.
 
 9. Not run
 ==========
 
-Mismatch was run only at crossings 1, 4, 5 and 6, and at crossing 4 only on the snm
-bench. The write_column, wl_replica and settle benches ran without mismatch only. The
-leak bench was not run long enough to settle VGND cold (crossings 3 and 5). The tt corner
+Mismatch was run only at crossings 1, 4, 5 and 6. The write_column, wl_replica and settle
+benches ran without mismatch only. The leak bench was not run long enough to settle VGND
+cold (crossings 1, 3, 5, 6 and 9). The cause of the t_fast and t_slow misses at the hot
+crossings was not looked into. ``make crossings`` was not run as a whole. The tt corner
 and the function, power and power-up benches were not run at any crossing.

@@ -123,12 +123,13 @@ The table below holds the findings, most serious first.
        VGND passes the test and fails in the first real sleep.
      - high
      - The hold lasts at least twice the 90 % settling time of VGND at the test
-       temperature. The settle bench gives 2.67 ms at tt and 27 C and 41 us at sf and
-       85 C, so the self-test counts 2^18 CLK cycles (5.2 ms at 50 MHz). A tester
+       temperature. The settle bench gives 2.40 ms at tt and 27 C (30 ms at ss and
+       -40 C), so the self-test counts 2^18 CLK cycles (5.2 ms at 50 MHz). A tester
        colder than 27 C stops CLK low for a longer hold at that point.
-     - The settle bench, run by hand at tt and sf. At ff its start from .ic lifts
-       VGND past the 90 % level within nanoseconds, so ff gives no settling time.
-       The self-test is not built.
+     - The settle bench, run by hand at tt, ss and sf with the pull-ups at W = 0.5 um.
+       At the hot corners its start from .ic lifts VGND past the 90 % level before
+       the first stored point, so they give no settling time. The self-test is not
+       built.
      - no
    * - R11
      - The leak bench took its hold state from one DC operating point set only by
