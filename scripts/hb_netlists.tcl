@@ -113,13 +113,13 @@ proc cell_saves {} {
 
 # The deck sets q_even and q_odd, the value of Q in the cells whose word and bit add up
 # to an even or an odd number: 1 0 is the checkerboard, 0 1 its inverse, 1 1 all ones.
-proc cell_state {name card} {
+proc cell_state {} {
     global words bits
-    set text [banner $name "every cell's latch, by q_even and q_odd"]
+    set text [banner cells_ic.spice "every cell's latch, by q_even and q_odd"]
     for {set word 0} {$word < $words} {incr word} {
         for {set bit 0} {$bit < $bits} {incr bit} {
             set value [expr {[checker $word $bit] ? "q_even" : "q_odd"}]
-            append text "$card v(xarray.xc${word}_$bit.q)=\{vdd*$value\} v(xarray.xc${word}_$bit.qb)=\{vdd*(1-$value)\}\n"
+            append text ".ic v(xarray.xc${word}_$bit.q)=\{vdd*$value\} v(xarray.xc${word}_$bit.qb)=\{vdd*(1-$value)\}\n"
         }
     }
     return "$text[cell_saves]"
@@ -173,7 +173,7 @@ write_file [file join $root spice hb_array.spice]        [array_netlist hb_array
 write_file [file join $root spice hb_array_sch.spice]    [array_netlist hb_array_sch 1]
 write_file [file join $root spice hutbit_sch.spice]      [schematic_top]
 write_file [file join $root spice hutbit_sch_body.spice] [schematic_body]
-write_file [file join $root spice cells_ic.spice]        [cell_state cells_ic.spice .ic]
+write_file [file join $root spice cells_ic.spice]        [cell_state]
 write_file [file join $root spice cells_hold.spice]      [hold_state]
 write_file [file join $root spice latches_ic.spice]      [latch_state]
 write_file [file join $root spice cells_retained.spice]  [retained_count]
