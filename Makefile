@@ -7,7 +7,7 @@ LEAVES   := hb_bitcell hb_tail hb_tailctl hb_predec hb_wldrv hb_pre hb_sense \
             hb_wdrv hb_olatch hb_ctrl
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists typed func test signoff clean layout layout-png crossings
+.PHONY: all netlists typed func test signoff clean layout layout-png crossings plots
 
 all: netlists layout
 
@@ -50,6 +50,11 @@ test: netlists
 signoff: netlists layout
 	signoff run signoff/hb_array.toml
 	signoff run signoff/hutbit.toml
+
+# datasheet plots from a whole sign-off run, outside CI (needs gnuplot)
+RUN ?= build/signoff/hutbit
+plots:
+	tclsh scripts/datasheet_plots.tcl $(RUN) doc/plots
 
 # supply, temperature and passive crossings, outside CI
 crossings: netlists layout

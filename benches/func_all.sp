@@ -2,6 +2,7 @@
 .include ../spice/hb_periphery.spice
 .include ../spice/hb_array_sch.spice
 .include ../spice/hutbit_sch_body.spice
+.include ../spice/hb_bist_reset.spice
 .include pins.spice
 .include ../spice/cells_ic.spice
 .include ../spice/latches_ic.spice

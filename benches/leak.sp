@@ -1,6 +1,8 @@
 * leak  array hold current, worst of checkerboard, all ones and all zeros
 .include ../spice/hb_periphery.spice
 .include ../spice/hb_array.spice
+.include ../spice/hutbit_test.spice
+.include ../spice/hb_bist_reset.spice
 .include pins.spice
 .include ../spice/cells_ic.spice
 .include ../spice/latches_ic.spice
@@ -13,10 +15,11 @@ vvss vss 0 0
 .param q_even=1 q_odd=0
 
 * periphery and array
-* The wiring of hutbit_body.spice, with the array's VSS brought out to its own
-* ammeter so that the periphery's current stays out of the figure.
-xperiph vdd vss clk we hold a3 a2 a1 a0
-+ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+* The core wiring of hutbit_body.spice, with the array's VSS brought out to its
+* own ammeter so that the periphery's current stays out of the figure.
+xperiph vdd vss clk core_we core_hold core_a3 core_a2 core_a1 core_a0
++ core_d15 core_d14 core_d13 core_d12 core_d11 core_d10 core_d9 core_d8
++ core_d7 core_d6 core_d5 core_d4 core_d3 core_d2 core_d1 core_d0
 + q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0

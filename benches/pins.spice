@@ -2,8 +2,9 @@
 * pins.spice  Tester drivers and loads on the Hutbit pins
 * ----------------------------------------------------------------------------
 * Each pin is driven through 50 ohm from a source with 0.2 ns edges, and every
-* Q carries 20 fF. The deck supplies the sources clk_src, we_src, hold_src,
-* a0_src to a3_src, d_even_src and d_odd_src, and the supplies.
+* Q and PASS carry 20 fF. The deck supplies the sources clk_src, we_src,
+* hold_src, a0_src to a3_src, d_even_src and d_odd_src, and the supplies. TEST
+* is held low, so the self-test stays in reset.
 
 * drivers
 rclk  clk_src  clk  50
@@ -29,6 +30,8 @@ rd9   d_odd_src  d9  50
 rd11  d_odd_src  d11 50
 rd13  d_odd_src  d13 50
 rd15  d_odd_src  d15 50
+rtest test_src   test 50
+vtest test_src   0    0
 
 * loads
 cq0  q0  0 20f
@@ -47,3 +50,4 @@ cq12 q12 0 20f
 cq13 q13 0 20f
 cq14 q14 0 20f
 cq15 q15 0 20f
+cpass pass 0 20f

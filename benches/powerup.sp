@@ -1,11 +1,13 @@
 * powerup  rail ramp from 0 V in hold, then a write and read of two words
 .include ../spice/hutbit.spice
+.include ../spice/hb_bist_reset.spice
 .include pins.spice
 
 xdut vdd vss clk a3 a2 a1 a0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-+ we hold
++ we hold test
 + q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
++ pass
 + hutbit
 
 * supplies

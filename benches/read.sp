@@ -2,6 +2,7 @@
 .include ../spice/hb_periphery.spice
 .include ../spice/hb_array.spice
 .include ../spice/hutbit_body.spice
+.include ../spice/hb_bist_reset.spice
 .include pins.spice
 .include ../spice/cells_hold.spice
 .option gmin=1e-15

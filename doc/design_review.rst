@@ -49,9 +49,12 @@ The table below holds the findings, most serious first.
      - The self-test's SDC gives its outputs the pin hold and setup times, so the flow
        inserts hold delay and the hold-slack row guards it. t_wake is limited to 5 ns.
      - The read bench prints t_wake_ns and the wordline fall after CLK falls at every
-       corner, and the leak bench prints t_wake_ns from the settled VGND at ff. The
-       flow, the self-test bench and the whole March C- on transistors are not built.
-     - part
+       corner. The flow's hold-slack row flow_hold_slack holds the self-test's outputs
+       to t_h after the fall and t_su before the rise at its slow and fast corners.
+       The model gives X for an access within T_WAKE_NS of HOLD falling, and the bist
+       bench counts such accesses and unknown Q at every compare. ``make cosim`` runs
+       the whole March C- on the transistor memory, outside CI (doc/cosim.rst).
+     - yes
    * - R3
      - The kit's sf section has fast nfets and slow pfets, and fs the reverse, so the
        plan's first corners tested neither the worst write nor the worst retention.
@@ -115,8 +118,10 @@ The table below holds the findings, most serious first.
        different edges, so a good part reports FAIL.
      - low
      - A reset synchroniser that asserts at once and releases on a falling edge.
-     - The self-test bench raises TEST at several offsets around a falling edge.
-     - no
+     - The bist bench raises TEST 1 ns and 0.1 ns before, at, and 0.1 ns and 1 ns
+       after a falling edge, and PASS must rise each time. The bist_reset test checks
+       every output for unknowns after reset and after release at three offsets.
+     - yes
    * - D1
      - The self-test's hold has no stated length. A hold of a few cycles ends long
        before VGND rises, so an open clamp or a cell that loses its 1 at the raised
@@ -128,9 +133,11 @@ The table below holds the findings, most serious first.
        colder than 27 C stops CLK low for a longer hold at that point.
      - The settle bench, run by hand at tt, ss and sf with the pull-ups at W = 0.5 um.
        At the hot corners its start from .ic lifts VGND past the 90 % level before
-       the first stored point, so they give no settling time. The self-test is not
-       built.
-     - no
+       the first stored point, so they give no settling time. The bist bench checks
+       that the hold lasts exactly 2^18 cycles and that the model's VGND reached its
+       hold level, and injects a cell that loses its 1 only once it has. The planted
+       logic fault that ends the hold after 256 cycles must fail that bench.
+     - yes
    * - R11
      - The leak bench took its hold state from one DC operating point set only by
        .nodeset. At ff, 1.62 V and 85 C half the latches sat on their metastable

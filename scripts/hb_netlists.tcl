@@ -92,7 +92,7 @@ proc schematic_top {} {
 proc schematic_body {} {
     global root
     set text [read_file [file join $root spice hutbit_body.spice]]
-    set body [string range $text [string first "xperiph" $text] end]
+    set body [string range $text [string first ".include hutbit_test.spice" $text] end]
     regsub -all {\mhb_array\M} $body hb_array_sch body
     return "[banner hutbit_sch_body.spice {Hutbit top-level instances on the schematic array}]\n$body"
 }

@@ -1,0 +1,590 @@
+// ----------------------------------------------------------------------------
+// bist.sv  March C- self-test bench on the Hutbit model
+// ----------------------------------------------------------------------------
+`timescale 1ns/1ps
+`default_nettype none
+
+// ============================================================================
+// One self-test run on its own model
+// ============================================================================
+module selftest_run #(
+    parameter real   T_CLK_WL_NS  = -1.0,
+    parameter real   T_WL_Q_NS    = -1.0,
+    parameter real   T_WL_FALL_NS = -1.0,
+    parameter real   T_WAKE_NS    = -1.0,
+    parameter real   T_WRITE_NS   = -1.0,
+    parameter real   E_READ_PJ    = -1.0,
+    parameter real   E_WRITE_PJ   = -1.0,
+    parameter real   I_HOLD_NA    = -1.0,
+    parameter real   T_SETTLE_US  = -1.0,
+    parameter real   TEST_RISE_NS = 105.0,  // mid-way through the fifth low phase
+    parameter        NAME         = "good",
+    parameter int    OUTCOME      = 0,     // 0 pass, 1 fault caught, 2 known miss
+    parameter        MISS_REASON  = ""
+) (
+    input wire clk
+);
+
+    localparam int HOLD_CYCLES = 1 << 18;
+    localparam int WORDS       = 16;
+    localparam int WRITES      = 5 * WORDS;
+    localparam int FINAL_READS = WORDS;
+
+    logic       test = 1'b0;
+    wire [15:0] q;
+    wire        pass;
+
+    initial #(TEST_RISE_NS) test = 1'b1;
+
+    hutbit_model #(
+        .T_CLK_WL_NS  (T_CLK_WL_NS),
+        .T_WL_Q_NS    (T_WL_Q_NS),
+        .T_WL_FALL_NS (T_WL_FALL_NS),
+        .T_WAKE_NS    (T_WAKE_NS),
+        .T_WRITE_NS   (T_WRITE_NS),
+        .E_READ_PJ    (E_READ_PJ),
+        .E_WRITE_PJ   (E_WRITE_PJ),
+        .I_HOLD_NA    (I_HOLD_NA),
+        .T_SETTLE_US  (T_SETTLE_US)
+    ) dut (
+        .VDD (1'b1), .VSS (1'b0), .CLK (clk), .A (4'd0), .D (16'd0),
+        .WE (1'b0), .HOLD (1'b0), .TEST (test), .Q (q), .PASS (pass)
+    );
+
+    // set by the bench's fault processes
+    int injections = 0;
+
+    // ------------------------------------------------------------------------
+    // March C- order at the core
+    // ------------------------------------------------------------------------
+    // Writes: {w0}, then the write of each read-write pair. Every paired write
+    // follows a read of its own word, and {r0} reads the words upwards.
+    function automatic int write_address(input int index);
+        int element;
+        element = index / WORDS;
+        return (element >= 3) ? WORDS - 1 - index % WORDS : index % WORDS;
+    endfunction
+
+    function automatic logic [15:0] write_data(input int index);
+        int element;
+        element = index / WORDS;
+        return (element == 1 || element == 3) ? 16'hffff : 16'h0000;
+    endfunction
+
+    int  writes_seen       = 0;
+    int  final_reads       = 0;
+    int  order_errors      = 0;
+    int  writes_at_hold    = -1;
+    bit  last_was_read     = 1'b0;
+    int  last_read_address = -1;
+
+    always @(posedge clk) begin
+        if (test === 1'b1 && !dut.in_hold) begin
+            if (dut.core_we === 1'b1) begin
+                if (writes_seen >= WRITES
+                    || dut.core_a !== write_address(writes_seen)
+                    || dut.core_d !== write_data(writes_seen)
+                    || (writes_seen >= WORDS
+                        && !(last_was_read && last_read_address == dut.core_a)))
+                    order_errors++;
+                writes_seen++;
+                last_was_read = 1'b0;
+            end else begin
+                if (writes_seen == WRITES && final_reads < FINAL_READS) begin
+                    if (dut.core_a !== final_reads) order_errors++;
+                    final_reads++;
+                end
+                last_was_read     = 1'b1;
+                last_read_address = dut.core_a;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Hold and wake
+    // ------------------------------------------------------------------------
+    int  holds          = 0;
+    int  hold_cycles    = 0;
+    real hold_level     = 0.0;
+    bit  hold_settled   = 1'b0;
+    real wake_margin_ns = 1.0e30;
+    real hold_fall      = -1.0;
+
+    always @(posedge clk)
+        if (dut.in_hold) hold_cycles++;
+
+    always @(posedge dut.in_hold) begin
+        holds++;
+        writes_at_hold = writes_seen;
+    end
+
+    always @(negedge dut.in_hold) begin
+        hold_level   = dut.vgnd_level();
+        hold_settled = dut.vgnd_reached_hold;
+        hold_fall    = $realtime;
+    end
+
+    always @(posedge clk)
+        if (hold_fall >= 0.0 && $realtime - hold_fall < wake_margin_ns)
+            wake_margin_ns = $realtime - hold_fall;
+
+    // ------------------------------------------------------------------------
+    // Q at the self-test's compare edge
+    // ------------------------------------------------------------------------
+    // Q is known from the first read after {w0} on, so every falling edge
+    // after it must see a known word.
+    int  q_unknown     = 0;
+    int  reads_at_fill = -1;
+
+    always @(negedge clk) begin
+        if (writes_seen >= WORDS && reads_at_fill < 0) reads_at_fill = dut.read_count;
+        if (reads_at_fill >= 0 && dut.read_count > reads_at_fill && $isunknown(q))
+            q_unknown++;
+    end
+
+    // ------------------------------------------------------------------------
+    // PASS
+    // ------------------------------------------------------------------------
+    real pass_time      = -1.0;
+    real pass_energy_pj = 0.0;
+    int  writes_at_pass = -1;
+    int  final_at_pass  = -1;
+    int  pass_drops     = 0;
+
+    always @(posedge pass) begin
+        pass_time      = $realtime;
+        pass_energy_pj = dut.energy_now();
+        writes_at_pass = writes_seen;
+        final_at_pass  = final_reads;
+    end
+
+    always @(negedge pass)
+        if (pass_time >= 0.0) pass_drops++;
+
+    // ------------------------------------------------------------------------
+    // Verdict
+    // ------------------------------------------------------------------------
+    int failures = 0;
+
+    function automatic void fail(input string what);
+        $display("fail: %0s: %0s", NAME, what);
+        failures++;
+    endfunction
+
+    // Checks of the March itself, for every run
+    function automatic void check_march();
+        if (writes_seen != WRITES)
+            fail($sformatf("%0d writes, March C- has %0d", writes_seen, WRITES));
+        if (final_reads != FINAL_READS)
+            fail($sformatf("%0d reads in {r0}, expected %0d", final_reads, FINAL_READS));
+        if (order_errors != 0)
+            fail($sformatf("%0d accesses out of March C- order", order_errors));
+        if (holds != 1)
+            fail($sformatf("%0d holds, expected 1", holds));
+        if (writes_at_hold != 2 * WORDS)
+            fail($sformatf("hold entered after %0d writes, expected after up(r0,w1) at %0d",
+                           writes_at_hold, 2 * WORDS));
+        if (hold_cycles != HOLD_CYCLES)
+            fail($sformatf("hold of %0d CLK cycles, expected %0d", hold_cycles, HOLD_CYCLES));
+        if (!hold_settled)
+            fail("VGND never reached its hold level");
+        if (dut.wake_violations != 0)
+            fail($sformatf("%0d accesses inside T_WAKE_NS", dut.wake_violations));
+        if (q_unknown != 0)
+            fail($sformatf("Q unknown at %0d falling edges", q_unknown));
+    endfunction
+
+    function automatic string times(input int count);
+        if (count == 1) return "once";
+        return $sformatf("%0d times", count);
+    endfunction
+
+    function automatic int evaluate();
+        string summary;
+        check_march();
+        summary = $sformatf("hold of %0d cycles, VGND at %0.1f %% of its hold level, wake margin %0.2f ns",
+                            hold_cycles, hold_level * 100.0, wake_margin_ns);
+        if (pass_time >= 0.0)
+            summary = $sformatf("%0s, %0.1f pJ to PASS", summary, pass_energy_pj);
+        else
+            summary = $sformatf("%0s, PASS %b", summary, pass);
+
+        case (OUTCOME)
+            0: begin
+                if (pass !== 1'b1)
+                    fail($sformatf("PASS is %b at the end", pass));
+                else if (writes_at_pass != WRITES || final_at_pass != FINAL_READS)
+                    fail($sformatf("PASS rose after %0d writes and %0d final reads",
+                                   writes_at_pass, final_at_pass));
+                if (pass_drops != 0)
+                    fail("PASS fell after rising");
+            end
+            1: begin
+                if (injections == 0)
+                    fail("fault never injected");
+                if (pass !== 1'b0)
+                    fail($sformatf("fault not caught, PASS is %b", pass));
+            end
+        endcase
+
+        if (failures != 0)
+            $display("case %0s: FAIL, %0s", NAME, summary);
+        else if (OUTCOME == 0)
+            $display("case %0s: pass, %0s", NAME, summary);
+        else if (pass === 1'b0)
+            $display("case %0s: caught, PASS low, the fault acted %0s", NAME, times(injections));
+        else
+            $display("miss: %0s: %0s, the fault acted %0s", NAME, MISS_REASON, times(injections));
+        return failures;
+    endfunction
+
+endmodule
+
+// ============================================================================
+// Bench
+// ============================================================================
+module bist #(
+    parameter real T_CLK_WL_NS  = -1.0,
+    parameter real T_WL_Q_NS    = -1.0,
+    parameter real T_WL_FALL_NS = -1.0,
+    parameter real T_WAKE_NS    = -1.0,
+    parameter real T_WRITE_NS   = -1.0,
+    parameter real E_READ_PJ    = -1.0,
+    parameter real E_WRITE_PJ   = -1.0,
+    parameter real I_HOLD_NA    = -1.0,
+    parameter real T_SETTLE_US  = -1.0
+);
+
+    localparam real PERIOD_NS = 20.0;
+    localparam real END_NS    = ((1 << 18) + 1024) * PERIOD_NS;
+
+    // TEST rises mid-way through a low phase, or around the fall at FALL_NS
+    localparam real FALL_NS = 100.0;
+    localparam real TEST_NS = 105.0;
+
+    // CLK at 50 MHz, first rise at 10 ns
+    logic clk = 1'b0;
+    always #(PERIOD_NS / 2.0) clk = ~clk;
+
+    `define HB_PARAMETERS \
+        .T_CLK_WL_NS (T_CLK_WL_NS), .T_WL_Q_NS (T_WL_Q_NS), .T_WL_FALL_NS (T_WL_FALL_NS), \
+        .T_WAKE_NS (T_WAKE_NS), .T_WRITE_NS (T_WRITE_NS), .E_READ_PJ (E_READ_PJ), \
+        .E_WRITE_PJ (E_WRITE_PJ), .I_HOLD_NA (I_HOLD_NA), .T_SETTLE_US (T_SETTLE_US)
+
+    // ------------------------------------------------------------------------
+    // Good memory
+    // ------------------------------------------------------------------------
+    selftest_run #(`HB_PARAMETERS, .NAME ("good"), .TEST_RISE_NS (TEST_NS)) good (.clk (clk));
+
+    // TEST around a falling edge
+    selftest_run #(`HB_PARAMETERS, .NAME ("test_minus_1ns"),   .TEST_RISE_NS (FALL_NS - 1.0))
+        test_minus_1ns   (.clk (clk));
+    selftest_run #(`HB_PARAMETERS, .NAME ("test_minus_0p1ns"), .TEST_RISE_NS (FALL_NS - 0.1))
+        test_minus_0p1ns (.clk (clk));
+    selftest_run #(`HB_PARAMETERS, .NAME ("test_at_fall"),     .TEST_RISE_NS (FALL_NS))
+        test_at_fall     (.clk (clk));
+    selftest_run #(`HB_PARAMETERS, .NAME ("test_plus_0p1ns"),  .TEST_RISE_NS (FALL_NS + 0.1))
+        test_plus_0p1ns  (.clk (clk));
+    selftest_run #(`HB_PARAMETERS, .NAME ("test_plus_1ns"),    .TEST_RISE_NS (FALL_NS + 1.0))
+        test_plus_1ns    (.clk (clk));
+
+    // ------------------------------------------------------------------------
+    // Memory faults
+    // ------------------------------------------------------------------------
+    selftest_run #(`HB_PARAMETERS, .NAME ("stuck_at_1"),            .OUTCOME (1))
+        stuck      (.clk (clk));
+    selftest_run #(`HB_PARAMETERS, .NAME ("transition_0_to_1"),     .OUTCOME (1))
+        transition (.clk (clk));
+    selftest_run #(`HB_PARAMETERS, .NAME ("coupling_word_3_to_12"), .OUTCOME (1))
+        coupling   (.clk (clk));
+    selftest_run #(`HB_PARAMETERS, .NAME ("address_2_and_10"),      .OUTCOME (1))
+        aliased    (.clk (clk));
+    selftest_run #(`HB_PARAMETERS, .NAME ("retention_loses_1"),     .OUTCOME (1))
+        retention  (.clk (clk));
+
+    // Faults March C- on solid backgrounds cannot see, kept as listed misses
+    selftest_run #(`HB_PARAMETERS, .NAME ("retention_loses_0"), .OUTCOME (2),
+                   .MISS_REASON ("the only hold follows up(r0,w1), so every cell holds 1 in it"))
+        retention_zero (.clk (clk));
+    selftest_run #(`HB_PARAMETERS, .NAME ("coupling_in_word"),  .OUTCOME (2),
+                   .MISS_REASON ("solid backgrounds write bit 5 to 1 whenever bit 4 rises"))
+        in_word        (.clk (clk));
+
+    // Word 6 bit 9 stuck at 1
+    always @(stuck.dut.memory[6])
+        if (stuck.dut.memory[6][9] !== 1'b1) begin
+            stuck.dut.memory[6][9] = 1'b1;
+            stuck.injections++;
+        end
+
+    // Word 9 bit 2 cannot rise
+    logic transition_before = 1'bx;
+    always @(transition.dut.memory[9]) begin
+        if (transition_before === 1'b0 && transition.dut.memory[9][2] === 1'b1) begin
+            transition.dut.memory[9][2] = 1'b0;
+            transition.injections++;
+        end
+        transition_before = transition.dut.memory[9][2];
+    end
+
+    // A change of word 3 bit 7 inverts word 12 bit 7
+    logic coupling_before = 1'bx;
+    always @(coupling.dut.memory[3]) begin
+        if (!$isunknown(coupling_before) && !$isunknown(coupling.dut.memory[3][7])
+            && coupling.dut.memory[3][7] !== coupling_before) begin
+            coupling.dut.memory[12][7] = ~coupling.dut.memory[12][7];
+            coupling.injections++;
+        end
+        coupling_before = coupling.dut.memory[3][7];
+    end
+
+    // Addresses 2 and 10 reach one word
+    always @(aliased.dut.memory[2])
+        if (aliased.dut.memory[10] !== aliased.dut.memory[2]) begin
+            aliased.dut.memory[10] = aliased.dut.memory[2];
+            aliased.injections++;
+        end
+    always @(aliased.dut.memory[10])
+        if (aliased.dut.memory[2] !== aliased.dut.memory[10]) begin
+            aliased.dut.memory[2] = aliased.dut.memory[10];
+            aliased.injections++;
+        end
+
+    // Word 7 bit 11 loses its 1 once VGND has reached its hold level
+    always @(posedge retention.dut.vgnd_reached_hold)
+        if (retention.dut.in_hold && retention.dut.memory[7][11] === 1'b1) begin
+            retention.dut.memory[7][11] = 1'b0;
+            retention.injections++;
+        end
+
+    // Word 4 bit 0 loses its 0 once VGND has reached its hold level
+    always @(posedge retention_zero.dut.vgnd_reached_hold)
+        if (retention_zero.dut.in_hold && retention_zero.dut.memory[4][0] === 1'b0) begin
+            retention_zero.dut.memory[4][0] = 1'b1;
+            retention_zero.injections++;
+        end
+
+    // A rise of word 5 bit 4 sets bit 5
+    logic in_word_before = 1'bx;
+    always @(in_word.dut.memory[5]) begin
+        if (in_word_before === 1'b0 && in_word.dut.memory[5][4] === 1'b1
+            && in_word.dut.memory[5][5] !== 1'b1) begin
+            in_word.dut.memory[5][5] = 1'b1;
+            in_word.injections++;
+        end
+        in_word_before = in_word.dut.memory[5][4];
+    end
+
+    // ------------------------------------------------------------------------
+    // Direct model checks
+    // ------------------------------------------------------------------------
+    // A model of its own, driven from the pins with TEST low. Its wake time
+    // is the pin limit of 5 ns, so that an access 1 ns after HOLD falls is
+    // inside it whatever the parameter set.
+    localparam real WAKE_LONG_NS = 5.0;
+    localparam real STEP_NS      = 0.02;
+
+    logic        pin_vdd  = 1'b1;
+    logic        pin_clk  = 1'b0;
+    logic [3:0]  pin_a    = 4'd0;
+    logic [15:0] pin_d    = 16'd0;
+    logic        pin_we   = 1'b0;
+    logic        pin_hold = 1'b0;
+    wire  [15:0] pin_q;
+    wire         pin_pass;
+
+    hutbit_model #(
+        .T_CLK_WL_NS (T_CLK_WL_NS), .T_WL_Q_NS (T_WL_Q_NS), .T_WL_FALL_NS (T_WL_FALL_NS),
+        .T_WAKE_NS (WAKE_LONG_NS), .T_WRITE_NS (T_WRITE_NS), .E_READ_PJ (E_READ_PJ),
+        .E_WRITE_PJ (E_WRITE_PJ), .I_HOLD_NA (I_HOLD_NA), .T_SETTLE_US (T_SETTLE_US)
+    ) direct (
+        .VDD (pin_vdd), .VSS (1'b0), .CLK (pin_clk), .A (pin_a), .D (pin_d),
+        .WE (pin_we), .HOLD (pin_hold), .TEST (1'b0), .Q (pin_q), .PASS (pin_pass)
+    );
+
+    int  direct_failures = 0;
+    bit  direct_done     = 1'b0;
+    real hold_ns_total   = 0.0;
+
+    task automatic expect_q(input string what, input logic [15:0] expected);
+        if (pin_q !== expected) begin
+            $display("fail: model: %0s: Q is %h, expected %h", what, pin_q, expected);
+            direct_failures++;
+        end
+    endtask
+
+    task automatic expect_true(input string what, input bit condition);
+        if (!condition) begin
+            $display("fail: model: %0s", what);
+            direct_failures++;
+        end
+    endtask
+
+    // One cycle from a low phase: pins set, CLK high for high_ns, low 10 ns
+    task automatic access(input bit write, input logic [3:0] address,
+                          input logic [15:0] data, input real high_ns);
+        pin_we = write;
+        pin_a  = address;
+        pin_d  = data;
+        #(PERIOD_NS / 2.0);
+        pin_clk = 1'b1;
+        #(high_ns);
+        pin_clk = 1'b0;
+        #(PERIOD_NS / 2.0);
+    endtask
+
+    // Hold of hold_ns with CLK low, ended at the end of the task
+    task automatic hold_for(input real hold_ns);
+        pin_hold = 1'b1;
+        #(hold_ns);
+        pin_hold = 1'b0;
+        hold_ns_total += hold_ns;
+    endtask
+
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    real access_ns;
+    real write_high_ns;
+    real hold_started;
+    real settle_ns;
+    real hold_energy_pj;
+    real expected_pj;
+
+    initial begin
+        access_ns     = T_CLK_WL_NS + T_WL_Q_NS;
+        write_high_ns = T_CLK_WL_NS + T_WRITE_NS - T_WL_FALL_NS;
+        #(PERIOD_NS);
+
+        // Read timing
+        access(1, 4'd3, 16'h1234, PERIOD_NS / 2.0);
+        access(1, 4'd4, 16'habcd, PERIOD_NS / 2.0);
+        access(0, 4'd4, 16'h0000, PERIOD_NS / 2.0);
+        expect_q("read of word 4", 16'habcd);
+        pin_we = 1'b0;
+        pin_a  = 4'd3;
+        #(PERIOD_NS / 2.0);
+        pin_clk = 1'b1;
+        #(T_CLK_WL_NS - STEP_NS);
+        expect_q("Q before the wordline", 16'habcd);
+        #(2.0 * STEP_NS);
+        expect_q("Q after the wordline", 16'hxxxx);
+        #(T_WL_Q_NS - 2.0 * STEP_NS);
+        expect_q("Q just before the read access", 16'hxxxx);
+        #(2.0 * STEP_NS);
+        expect_q("Q just after the read access", 16'h1234);
+        #(PERIOD_NS / 2.0 - access_ns - STEP_NS);
+        pin_clk = 1'b0;
+        #(PERIOD_NS / 2.0);
+
+        // Write pulse length
+        access(1, 4'd3, 16'hffff, write_high_ns - STEP_NS);
+        access(0, 4'd3, 16'h0000, PERIOD_NS / 2.0);
+        expect_q("write with a short high phase", 16'bxxx1_xx1x_xx11_x1xx);
+        access(1, 4'd5, 16'h1111, PERIOD_NS / 2.0);
+        access(1, 4'd5, 16'h5555, write_high_ns + STEP_NS);
+        access(0, 4'd5, 16'h0000, PERIOD_NS / 2.0);
+        expect_q("write with a just long enough high phase", 16'h5555);
+
+        // Short hold, then an access inside the wake time
+        hold_for(10_000.0);
+        expect_true("flag set by a hold shorter than T_SETTLE_US", !direct.vgnd_reached_hold);
+        #(1.0);
+        pin_clk = 1'b1;
+        #(access_ns + STEP_NS);
+        expect_q("read 1 ns after HOLD falls", 16'hxxxx);
+        expect_true("wake violation not counted", direct.wake_violations == 1);
+        #(PERIOD_NS / 2.0 - access_ns - STEP_NS);
+        pin_clk = 1'b0;
+        #(PERIOD_NS / 2.0);
+        access(0, 4'd5, 16'h0000, PERIOD_NS / 2.0);
+        expect_q("read after the wake time", 16'h5555);
+
+        // Settled hold, with a write that must be ignored
+        pin_hold     = 1'b1;
+        hold_started = $realtime;
+        settle_ns    = T_SETTLE_US * 1000.0;
+        #(settle_ns / 2.0);
+        expect_true($sformatf("VGND at %0.6f at half the settling time, expected %0.6f",
+                              direct.vgnd_level(), 1.0 - 1.0 / $sqrt(10.0)),
+                    magnitude(direct.vgnd_level() - (1.0 - 1.0 / $sqrt(10.0))) < 1.0e-6);
+        access(1, 4'd5, 16'h0000, PERIOD_NS / 2.0);
+        #(hold_started + settle_ns - 1.0 - $realtime);
+        expect_true("flag set before T_SETTLE_US", !direct.vgnd_reached_hold);
+        #(2.0);
+        expect_true("flag not set after T_SETTLE_US", direct.vgnd_reached_hold);
+        expect_true($sformatf("VGND at %0.6f after T_SETTLE_US, expected 0.9", direct.vgnd_level()),
+                    magnitude(direct.vgnd_level() - 0.9) < 1.0e-4);
+        #(hold_started + settle_ns + 100_000.0 - $realtime);
+        pin_hold = 1'b0;
+        hold_ns_total += $realtime - hold_started;
+        expect_true("flag cleared after a settled hold", direct.vgnd_reached_hold);
+        #(WAKE_LONG_NS + 1.0);
+        access(0, 4'd5, 16'h0000, PERIOD_NS / 2.0);
+        expect_q("read after a settled hold", 16'h5555);
+
+        // Energy: 5 writes, 7 reads with the one in the wake time, and the holds
+        hold_energy_pj = I_HOLD_NA * 1.8 * hold_ns_total * 1.0e-6;
+        expected_pj    = 5.0 * E_WRITE_PJ + 7.0 * E_READ_PJ + hold_energy_pj;
+        expect_true($sformatf("%0d writes and %0d reads counted, expected 5 and 7",
+                              direct.write_count, direct.read_count),
+                    direct.write_count == 5 && direct.read_count == 7);
+        expect_true($sformatf("energy %0.6f pJ, expected %0.6f pJ", direct.energy_now(), expected_pj),
+                    magnitude(direct.energy_now() - expected_pj) < 1.0e-6 * expected_pj);
+        expect_true($sformatf("energy figure %0.6f pJ, expected %0.6f pJ", direct.energy_pj, expected_pj),
+                    magnitude(direct.energy_pj - expected_pj) < 1.0e-6 * expected_pj);
+
+        // Supply
+        pin_vdd = 1'b0;
+        #(1.0);
+        expect_q("Q with VDD low", 16'hxxxx);
+        pin_vdd = 1'bz;
+        #(1.0);
+        pin_vdd = 1'b1;
+        #(PERIOD_NS);
+        access(0, 4'd5, 16'h0000, PERIOD_NS / 2.0);
+        expect_q("read after a supply loss", 16'hxxxx);
+
+        expect_true("PASS not low with TEST low", pin_pass === 1'b0);
+        direct_done = 1'b1;
+    end
+
+    // ------------------------------------------------------------------------
+    // Verdict
+    // ------------------------------------------------------------------------
+    int failures = 0;
+
+    initial begin
+        #(END_NS);
+        failures += good.evaluate();
+        failures += test_minus_1ns.evaluate();
+        failures += test_minus_0p1ns.evaluate();
+        failures += test_at_fall.evaluate();
+        failures += test_plus_0p1ns.evaluate();
+        failures += test_plus_1ns.evaluate();
+        failures += stuck.evaluate();
+        failures += transition.evaluate();
+        failures += coupling.evaluate();
+        failures += aliased.evaluate();
+        failures += retention.evaluate();
+        failures += retention_zero.evaluate();
+        failures += in_word.evaluate();
+
+        if (!direct_done) begin
+            $display("fail: model: direct checks did not finish");
+            direct_failures++;
+        end
+        $display("case model: %0s, %0d checks failed", direct_failures == 0 ? "pass" : "FAIL",
+                 direct_failures);
+        failures += direct_failures;
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    `undef HB_PARAMETERS
+
+endmodule
+
+`default_nettype wire
