@@ -7,7 +7,7 @@ LEAVES   := hb_bitcell hb_tail hb_tailctl hb_predec hb_wldrv hb_pre hb_sense \
             hb_wdrv hb_olatch hb_ctrl
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists typed func test signoff clean layout layout-png crossings plots
+.PHONY: all netlists typed func test signoff clean layout layout-png crossings plots cosim
 
 all: netlists layout
 
@@ -59,6 +59,10 @@ plots:
 # supply, temperature and passive crossings, outside CI
 crossings: netlists layout
 	tclsh scripts/crossings.tcl
+
+# March C- self-test on transistors through d_cosim, outside CI
+cosim: netlists
+	tclsh scripts/cosim.tcl
 
 clean:
 	rm -rf build

@@ -406,11 +406,25 @@ Crossing  Short benches  Read  Leak  Mismatch
 Measured this way, the runs took 78.8 minutes in all. A short bench run takes 1.0 to
 5.6 s, a read run 4.8 to 5.8 minutes and a leak run 1.1 to 4.7 minutes.
 
-9. Not run
-==========
+9. Test mux
+===========
+
+The test mux (22 kit mux2 cells) and the reset view of the self-test came after the
+runs above. Their shortest bench on the whole circuit, powerup, was run once at each of
+the nine crossings with TEST low, on the extracted array, three runs at a time::
+
+    signoff sim CONFIG powerup --corner CORNER --at vdd=V --at temp=T -j 1
+
+Every crossing wrote and read back all 32 bits after the rail ramp. The nine runs took
+11.4 minutes in all. The other benches were not run again at the crossings after the
+mux was added.
+
+10. Not run
+===========
 
 Mismatch was run only at crossings 1, 4, 5 and 6. The write_column, wl_replica and settle
 benches ran without mismatch only. The leak bench was not run long enough to settle VGND
 cold (crossings 1, 3, 5, 6 and 9). The cause of the t_fast and t_slow misses at the hot
 crossings was not looked into. ``make crossings`` was not run as a whole. The tt corner
-and the function, power and power-up benches were not run at any crossing.
+and the function and power benches were not run at any crossing, and power-up only
+as section 9 gives.

@@ -181,6 +181,8 @@ set title 'VGND of one word after HOLD rises, tt, 1.8 V, 27 C'
 set xlabel 'time after HOLD (ms)'
 set ylabel 'VGND (mV)'
 set key bottom right
+set xrange \[0:10\]
+set yrange \[0:*\]
 plot '[file join $work settle.dat]' using 1:2 with lines lw 2 title 'VGND'
 "
 

@@ -1,0 +1,623 @@
+=====================================================
+Hutbit 16 x 16 always-on register memory, SKY130
+=====================================================
+
+1. Description
+==============
+
+Hutbit is a 16-word by 16-bit register memory for the always-on domain of a SKY130
+power-management IC. It keeps trim and sequencing state through sleep with the clock
+stopped, so its figure of merit is the current that it draws while retaining data.
+Each bit is a 10T cell with a cross-coupled latch, its own write access pair on
+complementary bitlines, and a private three-transistor read stack on a single-ended read
+bitline. The latches of each word return to a virtual ground (VGND). In operation a
+wide footer shorts VGND to VSS, and in hold the footer opens and a diode-connected
+NMOS clamps VGND about 0.1 V above VSS when hot and 0.25 V when cold. The raised VGND
+cuts the leakage of the array to about 1.6 nA at ff, 1.98 V and 85 C.
+
+The periphery is static CMOS: a predecoded 4-to-16 NAND-NOR decoder, clocked precharge
+of each read bitline, a skewed sense inverter with a keeper, a write driver of two
+NMOS pull-downs with the bitlines precharged high, and an inverter chain from the hold
+input to the footers. A March C- self-test in SystemVerilog reaches the memory through
+22 kit mux2 cells when TEST is high and reports on PASS. The bit-cell array with its
+tails is drawn in Magic. The other leaf cells are xschem schematics, wired by
+hand-written SPICE.
+
+Every figure in this sheet names where it comes from: the extracted array (drawn,
+extracted by Magic with capacitance only, with the periphery on its schematic), the
+schematic (xschem netlists with estimated wire loads), or the real-number model. Unless
+a section says otherwise, the figures come from one ``.ci/run`` on a clean clone of
+revision 2815118 ("March C- self-test with reset test and stock flow, real-number
+model and its bench, test mux, two planted faults"), run here on 2026-12-24 with an
+empty HOME, which ended ``SIGNOFF PASS`` for both sign-off configurations.
+
+2. Pins
+=======
+
+The pins are listed below. Every input but CLK is static.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V, one domain
+   * - VSS
+     - supply
+     - ground and substrate
+   * - CLK
+     - input
+     - clock from the tester or the system, up to 50 MHz, 50 % duty
+   * - A[3:0]
+     - input
+     - word address
+   * - D[15:0]
+     - input
+     - write data
+   * - WE
+     - input
+     - 1 writes, 0 reads
+   * - HOLD
+     - input
+     - 1 retains data with the footers open, wordlines low and bitlines parked high
+   * - TEST
+     - input
+     - 1 runs the March C- self-test, 0 holds it in reset
+   * - Q[15:0]
+     - output
+     - last word read, specified into 20 fF
+   * - PASS
+     - output
+     - 1 once the self-test has finished with no miscompare, specified into 20 fF
+
+3. Operation
+============
+
+3.1 Access cycle
+----------------
+
+While CLK is low every read bitline and both write bitlines of each column are
+precharged, all wordlines are low and the decoder settles on A. When CLK rises the read
+or write wordline of the addressed word rises. A read discharges the read bitline of
+every bit that stores 0, the sense inverter trips, and the output latch, which is open
+only in the high phase of a read, passes the word to Q. Q holds at all other times. A
+write pulls BL or BLB of each column low while the write wordline is high. When CLK
+falls the wordlines fall first, and the precharges start only once a replica of the
+wordline driver is low, so that a precharge never overlaps a high write wordline.
+
+3.2 Hold
+--------
+
+HOLD rises while CLK is low. The control block passes it on only once the wordlines are
+down, then holds every wordline low and every precharge on, and the tail control opens
+the footers. Each VGND then rises until the leakage of its 16 cells equals the clamp
+current. CLK is ignored in hold. HOLD falls while CLK is low, the footers pull VGND down,
+and the first access may start t_wake later.
+
+3.3 Self-test
+-------------
+
+TEST high releases the self-test from reset through a synchroniser that asserts at once
+and releases on a falling edge of CLK, so TEST may rise at any point of the cycle. The
+mux hands the core to the self-test as soon as TEST rises, so the tester must hold WE
+and HOLD low on the pins while it raises TEST. TEST falling stops the self-test at
+once, and an access in progress at that moment is undefined. The self-test then drives A, D, WE and HOLD
+through the test mux and runs March C- on solid backgrounds in the order {w0},
+up(r0,w1), hold, up(r1,w0), down(r0,w1), down(r1,w0), {r0}. It launches and compares on
+the falling edge of CLK and compares each read one cycle after it is sampled. The hold
+between the second and third elements lasts 2^18 CLK cycles with the tails engaged,
+which at 50 MHz is 5.24 ms, at least twice the 90 % settling time of VGND at 27 C
+(section 6.2). A tester colder than 27 C stops CLK low during the hold for longer, since
+the hold counts CLK cycles. PASS rises after the last read of the final element only if
+nothing miscompared, and stays low otherwise. The whole test takes the 2^18 cycles of
+the hold, 160 access cycles and a few cycles of reset release and compare, about
+5.25 ms at 50 MHz. In the bist bench the model's energy count stood at 543 pJ when PASS
+rose on the good memory.
+
+4. Timing
+=========
+
+The pin timing is listed below. The figures are from the read bench on the extracted
+array at each corner of the run, and the limits are the design's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 10 10 16
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Limit
+   * - read access, CLK rise to the last Q crossing (ns)
+     - 1.35
+     - 2.26
+     - 1.02
+     - 1.60
+     - 1.79
+     - 8 at most
+   * - t_wake, HOLD fall to VGND within 10 mV of VSS (ns)
+     - 0.72
+     - 1.17
+     - 0.56
+     - 0.90
+     - 0.85
+     - 5 at most
+   * - RWL fall, CLK fall to the far RWL at VDD/2 (ns)
+     - 0.57
+     - 0.89
+     - 0.44
+     - 0.70
+     - 0.65
+     - 1.5 (t_h)
+   * - WWL fall, CLK fall to the far WWL at VDD/2 (ns)
+     - 0.59
+     - 0.92
+     - 0.46
+     - 0.73
+     - 0.68
+     - 1.5 (t_h)
+
+A, D, WE and HOLD must be stable from t_su = 1 ns before CLK rises until t_h = 1.5 ns
+after CLK falls, because the far wordline is still falling up to 0.92 ns after CLK
+falls. HOLD rises and falls only while CLK is low, and falls at least 5 ns before the
+next rise. t_wake runs from the HOLD pin through the test mux, from the DC hold state.
+The project row function_hold_time moves A, D and WE exactly t_h after each fall at ss
+and ff and reads back every bit.
+
+5. Electrical characteristics
+=============================
+
+5.1 Specification rows
+----------------------
+
+Every row of the specification is listed below with its limit and its figure at each
+corner where it runs. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors
+and capacitors high), ff (1.98 V, 85 C, resistors and capacitors low), sf (fast nfets,
+slow pfets, 1.62 V, 85 C) and fs (slow nfets, fast pfets, 1.62 V, -40 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 8 8 8 8 8 14 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Netlist
+     - Status
+   * - function_tt, function (bits)
+     - 128
+     - 128
+     - 128
+     - 128
+     - 128
+     - 128
+     - extracted
+     - met
+   * - function_all_words (bits)
+     - 512
+     - 512
+     - 512
+     - 512
+     - 512
+     - 512
+     - schematic
+     - met
+   * - read_access (ns)
+     - 8 at most
+     - 1.35
+     - 2.26
+     - 1.02
+     - 1.60
+     - 1.79
+     - extracted
+     - met
+   * - hold_snm, mean - 3 sigma, 1.62 V, worse of -40 C and 85 C (mV)
+     - 100 at least
+     - 496
+     - 492
+     - 501
+     - 449
+     - 546
+     - schematic
+     - met
+   * - write_2ns (ns)
+     - 2 at most
+     -
+     - 0.922
+     -
+     -
+     -
+     - extracted
+     - met
+   * - hold_leakage, ff, 1.98 V, 85 C (nA)
+     - 500 at most
+     -
+     -
+     - 1.63
+     -
+     -
+     - extracted
+     - met
+   * - hold_leakage_stretch (nA)
+     - 100 at most
+     -
+     -
+     - 1.63
+     -
+     -
+     - extracted
+     - met (stretch)
+   * - array_hold_leakage, array alone (nA)
+     - 500 at most
+     -
+     -
+     - 1.63
+     -
+     -
+     - extracted
+     - met
+   * - power_10mhz (uW)
+     - 100 at most
+     - 28.1
+     -
+     -
+     -
+     -
+     - extracted
+     - met
+   * - model_read_access (%)
+     - 15 at most
+     - 1.15
+     -
+     -
+     -
+     -
+     - model against extracted
+     - met
+   * - bist_bench (failed checks)
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+     - model
+     - met
+   * - bist_reset (unknown outputs)
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+     - RTL
+     - met
+   * - flow_violations
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+     - routed
+     - met
+   * - flow_setup_slack (ns)
+     - 0 at least
+     - 1.613
+     -
+     -
+     -
+     -
+     - routed, slow and fast
+     - met
+   * - flow_hold_slack (ns)
+     - 0 at least
+     - 0.248
+     -
+     -
+     -
+     -
+     - routed, slow and fast
+     - met
+
+The hold leakage is the worst of the checkerboard, all ones and all zeros, each after a
+2 ms hold with all 256 bits retained. The hold SNM was lowest at -40 C at every corner.
+The slack rows come from the routed self-test at its slow and fast corners, not from a
+transistor corner, and are listed under tt because that is where signoff places them.
+
+5.2 Project rows
+----------------
+
+The project adds the rows below, from its design review and its mismatch benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 26 16 14
+
+   * - Row
+     - Limit
+     - Figure (corner)
+     - Netlist
+     - Status
+   * - function_hold_time (bits)
+     - 128
+     - 128 (ss and ff)
+     - extracted
+     - met
+   * - write_2ns_fs (ns)
+     - 2 at most
+     - 0.655 (fs)
+     - extracted
+     - met
+   * - hold_retained_bits (bits)
+     - 256
+     - 256 (ff)
+     - extracted
+     - met
+   * - array_retained_bits (bits)
+     - 256
+     - 256 (ff, array alone)
+     - extracted
+     - met
+   * - hold_leakage_temperature (nA)
+     - 500 at most
+     - 0.375 (ff, 55 C), 0.720 (ff, 70 C)
+     - extracted
+     - met
+   * - hold_snm_start_bits (bits)
+     - 16
+     - 16 (every corner, 30 samples)
+     - schematic
+     - met
+   * - powerup (bits)
+     - 32
+     - 32 (tt, ss, ff at 1.62 V)
+     - extracted
+     - met
+   * - read_column_bits_fs_ss (bits)
+     - 2
+     - 2 (fs and ss, 30 samples)
+     - schematic
+     - met
+   * - read_column_access_fs_ss (ns)
+     - 8 at most
+     - 1.73 (ss, 30 samples)
+     - schematic
+     - met
+   * - write_column_fs (ns)
+     - 2 at most
+     - 0.611 (fs, 30 samples)
+     - schematic
+     - met
+   * - wl_replica_overlap (ns)
+     - 0
+     - 0 (ss and ff, 30 samples)
+     - schematic
+     - met
+
+6. Retention
+============
+
+6.1 Hold current
+----------------
+
+The hold current of the array, with tails and parked bitlines and without the
+periphery, is taken after each of three patterns (checkerboard, all ones, all zeros)
+has been written, HOLD has risen and VGND has settled for 2 ms. It counts only with
+all 256 bits retained and VGND15 moving less than 1 mV over the last 0.2 ms. The plot
+shows the worst pattern at ff and 1.98 V against temperature. Below about 50 C, VGND
+needs longer than the bench's 2 ms hold to settle at ff, so the bench gives no figure
+there and the plot stops at 55 C.
+
+.. image:: plots/hold_leakage_temperature.png
+
+6.2 VGND settling
+-----------------
+
+The plot shows the VGND of one word after HOLD rises at tt, 1.8 V and 27 C, from the
+model bench's tail run (schematic cells with the extracted VGND capacitance). VGND
+reaches 90 % of its DC hold level of 164 mV in 2.37 ms. At ss and -40 C the settle bench, run by
+hand on the schematic, gives 30 ms.
+
+.. image:: plots/vgnd_settling.png
+
+6.3 Hold static noise margin
+----------------------------
+
+The hold SNM is taken on one word of schematic cells in hold at 1.62 V, with its VGND at
+the DC hold level, from the butterfly of one cell, and reported as the mean less three
+standard deviations of 30 fixed-seed mismatch samples. The plot shows the 30 butterflies
+at sf and -40 C, the worst case of the run.
+
+.. image:: plots/hold_butterfly.png
+
+7. Real-number model
+====================
+
+``model/hutbit_model.sv`` models the whole macro, test mux and self-test included, for
+records too long for the transistors. Its parameters are listed below with the values
+that the model bench wrote at tt in the run, from block simulations of the extracted
+array with the schematic periphery.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Parameter
+     - Value
+     - Block simulation
+   * - T_CLK_WL_NS
+     - 0.563
+     - CLK rise to the far read wordline at VDD/2: periphery, test mux and a cut of the extracted array (the far word and bit whole, every tail)
+   * - T_WL_Q_NS
+     - 0.776
+     - far read wordline to Q into 20 fF, worst of 0 after 1 and 1 after 0: one column with its wordline driver, precharge, sense and output latch on the array cut
+   * - T_WL_FALL_NS
+     - 0.593
+     - CLK fall to the far wordline at VDD/2, worse of RWL and WWL
+   * - T_WAKE_NS
+     - 0.720
+     - HOLD pin fall to VGND15 within 10 mV of VSS
+   * - T_WRITE_NS
+     - 0.125
+     - write wordline at VDD/2 to the latch crossing, worse of writing 1 and 0
+   * - E_READ_PJ
+     - 3.57
+     - supply energy of the whole circuit over one 20 ns read cycle
+   * - E_WRITE_PJ
+     - 2.80
+     - supply energy of the whole circuit over one 20 ns write cycle that flips all 16 bits
+   * - I_HOLD_NA
+     - 0.0645
+     - sixteen times the settled hold current of one word (schematic cells, extracted VGND capacitance)
+   * - T_SETTLE_US
+     - 2368
+     - HOLD rise to VGND at 90 % of its DC hold level, the same word
+
+The block runs took 278 s of CPU and the transistor read 248 s. The bist bench reads
+the same set from ``model/hutbit_typical.params``, a copy of the file that the model bench
+writes.
+
+The read access of the model is T_CLK_WL_NS + T_WL_Q_NS. The model gives X on Q, or
+writes X, for an access that starts less than T_WAKE_NS after HOLD falls. A hold
+shorter than T_SETTLE_US keeps the data, prints a note and leaves the flag
+``vgnd_reached_hold`` low. At tt the model's read access is 1.339 ns against
+1.355 ns for the transistor read of the whole circuit (extracted array), an error of
+1.15 %, against the specification's 15 %.
+
+8. Layout
+=========
+
+The array with its tails is drawn in Magic (``layout/hb_array.tcl``, doc/layout.rst).
+It passes the kit's KLayout DRC deck and Magic's full rules with no error, and LVS
+matches 2,336 devices and 83 ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Item
+     - Size (um)
+     - Area (um2)
+   * - bit cell
+     - 2.98 x 4.27
+     - 12.72
+   * - tail
+     - 3.4 x 4.27
+     - 14.52
+   * - array with tails, bounding box
+     - 51.48 x 68.86
+     - 3,545
+
+.. image:: hb_array.png
+
+9. Verification
+===============
+
+9.1 Self-test logic
+-------------------
+
+The self-test was taken through the kit's stock OpenROAD flow on sky130hd at 50 MHz,
+with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries, a 5 % derate,
+and its outputs held to the memory's t_su and t_h. The run placed and routed 318
+cells (423 with taps), among them 59 flip-flops and 84 buffers added by timing repair,
+with no routing, DRC or antenna violation and no unrouted net. The worst setup slack
+was 1.613 ns, on the Q sampling path at the slow corner, and the worst hold slack
+0.248 ns, on the memory outputs at the fast corner. The slack comes from the flow's own
+extraction, used at both timing corners.
+
+The self-test bench runs the self-test on the model at 50 MHz with the typical
+parameters. PASS rises on the good memory after a hold of exactly 2^18 cycles in which
+the model's VGND reached its hold level, and with TEST raised 1 ns and 0.1 ns before,
+at, and 0.1 ns and 1 ns after a falling edge. PASS stays low for each injected memory
+fault: a stuck-at bit, a transition fault, a coupling fault between two words, an
+address fault, and a cell that loses its 1 during a hold that reached VGND's hold level.
+Two faults that March C- on solid backgrounds cannot catch stay in as listed misses: a
+cell that loses its 0 in hold (every cell holds a 1 during the hold) and a coupling
+between two bits of one word (solid backgrounds write both alike). The self-test
+compares Q with ``!=``, so an unknown Q from the model counts as a match in its own
+verdict, and the bench catches it with its own check of Q at every compare. The reset
+test in Icarus counted no unknown output after reset.
+
+9.2 Whole test on transistors
+-----------------------------
+
+``make cosim``, outside CI, runs the whole March C- in ngspice at tt, 1.8 V and 27 C on
+the schematic memory (typed schematic array with wire loads, xschem periphery, test
+mux), with the self-test's RTL in Icarus through d_cosim and kit delay cells and
+buffers on its outputs (doc/cosim.rst). The hold is shortened to 64 CLK cycles, because
+2^18 cycles of a toggling clock on 4,059 MOSFETs is far beyond ngspice here, so the run
+checks the hold entry and exit sequence on transistors and not retention at a settled
+VGND. The one whole run passed: PASS rose at 4621.71 ns, 228 CLK cycles after TEST,
+the self-test found no miscompare, and all 1,280 bits of the 80 reads matched the march
+at the pins. HOLD fell 8.21 ns before the next CLK rise. The run took 27.9 CPU-minutes.
+No other corner was run.
+
+9.3 Planted faults
+------------------
+
+Each planted fault is a patch that signoff applies to a copy of the project. All four
+were caught in the run. The write-driver fault left every one of 30 samples at fs
+without a write of 0, and the logic fault gave 28 failed checks in the bist bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - layout_shared_vgnd
+     - the tail's VGND strap reaches the shared VDD edge, so mirrored words share one VGND
+     - LVS of hb_array
+   * - wdrv_data_gate
+     - the BL pull-down of ``hb_wdrv`` is gated by D instead of DN, so no 0 is written
+     - write_column_fs
+   * - sense_keeper_length
+     - the keeper of ``hb_sense`` is drawn at L = 0.15 um in place of 1 um
+     - read_column_bits_fs_ss
+   * - bist_hold_low_byte
+     - the hold element of ``hb_bist`` ends on the low byte of its counter, 256 cycles
+     - bist_bench
+
+The keeper fault also moves the model. The model bench run at tt on a copy of the
+project with that patch applied (``signoff sim signoff/hutbit.toml model --corner tt``,
+outside CI) gave T_WL_Q_NS = 1.083 ns against 0.776 ns, and a read access of 1.646 ns
+in the model against 1.667 ns on the transistors. read_error_pct stays at 1.29 %,
+because the model and the transistors move together, so the fault is caught by the
+read column under mismatch. In the run, 8 of its 60 samples at fs and ss gave no read
+of 0 with the patch applied.
+
+10. Limitations
+===============
+
+The points below bound what this sheet claims.
+
+* Only the bit-cell array with its tails is drawn. The periphery, the test mux and the
+  self-test are simulated from their schematics and the self-test's RTL, and the
+  self-test was placed and routed only as a block on its own.
+* The transistor benches hold TEST low and use a view of the self-test at its reset
+  level, kit tie cells on every output (``spice/hb_bist_reset.spice``). The self-test
+  runs on transistors only in ``make cosim``, outside CI, with a shortened hold
+  (section 9.2).
+* The model holds one parameter set for one corner and has no supply or temperature
+  input. CI makes the set at tt only. The model does not check t_su and t_h at the pins.
+* At ff the leak bench gives no hold current below about 50 C, and at the cold
+  corners none at all, because VGND needs longer than its 2 ms hold to settle (about
+  30 ms at ss and -40 C). Cold retention is covered by the hold SNM at the DC hold
+  level.
+* The bit cell is 12.72 um2, 6 % over the plan's goal of 12 um2.
+* The self-test's slack is taken with the flow's own extraction at both timing
+  corners, with no separate minimum and maximum RC.
+* A 1.2 V retention supply is later work.

@@ -8,11 +8,23 @@ single-ended read bitline (RBL). Each word shares a tail, the tenth transistor o
 cell, made of a wide footer that shorts VGND to VSS in operation and opens in hold,
 and a diode-connected NMOS that clamps VGND about 0.1 V above VSS when hot and 0.25 V
 when cold. The array is drawn in Magic and extracted. The periphery is plain static
-CMOS on the kit's hvt pull-ups and stays schematic.
+CMOS on the kit's hvt pull-ups and stays schematic. A March C- self-test in
+SystemVerilog reaches the memory through 22 kit mux2 cells when TEST is high and
+reports on PASS, and a real-number SystemVerilog model covers records too long for the
+transistors. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
 ```
+  A[3:0] D[15:0] WE HOLD    TEST          CLK
+     |      |     |   |       |            |
+  +--v------v-----v---v--+    |     +------v-----+
+  | test mux, 22 mux2_1  |<---+---->|  hb_bist   |<--- Q[15:0]
+  | S = TEST             |<---------|  March C-  |---> PASS
+  +----------+-----------+          +------------+
+             |
+             v  A[3:0], D[15:0], WE and HOLD of the core
+
             A[3:0]              CLK  WE  HOLD
               |                   |   |   |
       +-------v-------+      +----v---v---v-----+      +------------+
@@ -37,13 +49,14 @@ CMOS on the kit's hvt pull-ups and stays schematic.
 ## 2. Results
 
 The table below lists every row of the specification and the project's own rows. The
-figures come from one `.ci/run` on a clean clone of the revision "Mismatch figures with
-the wider pull-ups, review R12, failure notes", with an empty HOME, run here on
-2026-12-24. It ended `SIGNOFF PASS` for `signoff/hb_array.toml` and `SIGNOFF OPEN` for
-`signoff/hutbit.toml`, whose open rows are the model and the self-test, which are not
-built yet. "Extracted" means the drawn array, extracted by Magic with capacitance only,
-with the periphery on its schematic. "Schematic" means xschem netlists with estimated
-wire loads. The worst corner is given for rows that run at several.
+figures come from one `.ci/run` on a clean clone of revision 2815118 ("March C-
+self-test with reset test and stock flow, real-number model and its bench, test mux,
+two planted faults"), with an empty HOME, run here on 2026-12-24. It ended
+`SIGNOFF PASS` for both `signoff/hb_array.toml` and `signoff/hutbit.toml`.
+"Extracted" means the drawn array, extracted by Magic with capacitance only, with the
+periphery on its schematic. "Schematic" means xschem netlists with estimated wire
+loads. The worst corner is given for rows that run at several, and doc/datasheet.rst
+gives the figure at each corner.
 
 | Row                        | Limit          | Figure    | Worst corner                       | Netlist   | Status    |
 |----------------------------|----------------|-----------|------------------------------------|-----------|-----------|
@@ -55,14 +68,19 @@ wire loads. The worst corner is given for rows that run at several.
 | write_2ns                  | 2 ns or less   | 0.922 ns  | ss                                 | extracted | met       |
 | hold_leakage               | 500 nA or less | 1.63 nA   | ff                                 | extracted | met       |
 | hold_leakage_stretch       | 100 nA or less | 1.63 nA   | ff                                 | extracted | met (stretch) |
-| power_10mhz                | 100 uW or less | 27.0 uW   | tt                                 | extracted | met       |
+| power_10mhz                | 100 uW or less | 28.1 uW   | tt                                 | extracted | met       |
 | array_hold_leakage         | 500 nA or less | 1.63 nA   | ff, array alone                    | extracted | met       |
-| model_read_access          | 15 % or less   | none      |                                    | model     | not built |
-| bist_bench, bist_reset, flow_violations, flow_setup_slack, flow_hold_slack | as locked | none | | logic | not built |
+| model_read_access          | 15 % or less   | 1.15 %    | tt                                 | model against extracted | met |
+| bist_bench                 | 0 failed checks | 0        | model, typical parameters          | model     | met       |
+| bist_reset                 | 0 unknowns     | 0         | Icarus                             | RTL       | met       |
+| flow_violations            | 0              | 0         | routed self-test                   | routed    | met       |
+| flow_setup_slack           | 0 ns or more   | 1.613 ns  | slow, 5 % derate                   | routed    | met       |
+| flow_hold_slack            | 0 ns or more   | 0.248 ns  | fast, 5 % derate                   | routed    | met       |
 | function_hold_time (project)     | 128 bits     | 128 bits | ss and ff                     | extracted | met       |
 | write_2ns_fs (project)           | 2 ns or less | 0.655 ns | fs                            | extracted | met       |
 | hold_retained_bits (project)     | 256 bits     | 256 bits | ff, fewest of three patterns  | extracted | met       |
 | array_retained_bits (project)    | 256 bits     | 256 bits | ff, array alone               | extracted | met       |
+| hold_leakage_temperature (project) | 500 nA or less | 0.720 nA | ff, 70 C (0.375 nA at 55 C) | extracted | met       |
 | hold_snm_start_bits (project)    | 16 bits      | 16 bits  | every corner, 30 samples      | schematic | met       |
 | powerup (project)                | 32 bits      | 32 bits  | tt, ss and ff at 1.62 V       | extracted | met       |
 | read_column_bits_fs_ss (project) | 2 bits       | 2 bits   | fs and ss, 30 samples         | schematic | met       |
@@ -71,25 +89,25 @@ wire loads. The worst corner is given for rows that run at several.
 | wl_replica_overlap (project)     | 0 ns         | 0 ns     | ss and ff, 30 samples         | schematic | met       |
 
 Hutbit holds no feedback amplifier and no self-biased block, so it has no stability or
-start-up row. The hold leakage is the worst of the checkerboard, all ones and all zeros
-(1.61, 1.60 and 1.63 nA), each taken after a 2 ms hold with all 256 bits retained and
-VGND15 settled at 113 mV. The mismatch benches, their rows and their spread are
-described in doc/mismatch.rst, and the supply, temperature and passive crossings in
-doc/crossings.rst. The planted faults are described in section 2.3.
+start-up row. The hold leakage is the worst of the checkerboard, all ones and all zeros,
+each taken after a 2 ms hold with all 256 bits retained and VGND15 settled. The
+mismatch benches are described in doc/mismatch.rst, and the supply, temperature and
+passive crossings in doc/crossings.rst. After the test mux was added, only the
+power-up bench was run again at the nine crossings, and it passed at every one.
 
 The read bench also confirms the pin timing at every corner. Its figures from the same
-run are listed below, in ns. t_wake runs from HOLD falling to VGND within 10 mV of VSS,
-starting from the DC hold state, and the wordline fall from CLK falling to the far
-wordline at VDD/2. Every func_ext run printed an overlap of 0 ns between the far WWL
-and the precharge or footers.
+run are listed below, in ns. t_wake runs from the HOLD pin falling, through the test
+mux, to VGND within 10 mV of VSS, starting from the DC hold state, and the wordline
+fall from CLK falling to the far wordline at VDD/2. Every func_ext run printed an
+overlap of 0 ns between the far WWL and the precharge or footers.
 
 | Corner | Read access | t_wake | RWL fall | WWL fall |
 |--------|-------------|--------|----------|----------|
-| tt     | 1.35        | 0.55   | 0.57     | 0.59     |
-| ss     | 2.26        | 0.86   | 0.89     | 0.92     |
-| ff     | 1.02        | 0.44   | 0.44     | 0.46     |
-| sf     | 1.60        | 0.66   | 0.70     | 0.73     |
-| fs     | 1.79        | 0.65   | 0.65     | 0.68     |
+| tt     | 1.35        | 0.72   | 0.57     | 0.59     |
+| ss     | 2.26        | 1.17   | 0.89     | 0.92     |
+| ff     | 1.02        | 0.56   | 0.44     | 0.46     |
+| sf     | 1.60        | 0.90   | 0.70     | 0.73     |
+| fs     | 1.79        | 0.85   | 0.65     | 0.68     |
 
 The wake stays below the 5 ns limit and the wordlines are down well inside t_h = 1.5 ns.
 
@@ -112,44 +130,54 @@ ports.
 
 ### 2.2 Run time
 
-The same run took 15.9 minutes of wall time and 116 CPU-minutes on 8 cores. Each
-bench's CPU time is listed below, in minutes a corner, summed over the runs at that
-corner. It is taken as the wall time of each single-threaded ngspice run, from its
+The same run took 23.2 minutes of wall time and 146 CPU-minutes on 8 cores. Each
+ngspice bench's CPU time is listed below, in minutes a corner, summed over the runs at
+that corner. It is taken as the wall time of each single-threaded ngspice run, from its
 deck to the end of its log, with at most one run a core.
 
 | Bench        | tt   | ss   | ff   | sf   | fs   | Runs and notes                                  |
 |--------------|------|------|------|------|------|-------------------------------------------------|
-| func_ext     | 3.57 | 7.10 | 6.99 | 3.35 | 2.69 | ss and ff run twice, for function_hold_time too |
-| func_all     | 5.97 | 6.27 | 6.42 | 5.98 | 6.26 |                                                 |
-| read         | 5.62 | 5.11 | 5.68 | 4.86 | 5.89 |                                                 |
-| write        |      | 3.75 |      |      | 3.74 |                                                 |
-| leak         |      |      | 2.14 |      |      | three patterns, 2 ms hold each                  |
-| power        | 3.47 |      |      |      |      |                                                 |
-| powerup      | 1.08 | 1.15 | 1.05 |      |      | at 1.62 V                                       |
-| snm          | 1.05 | 1.17 | 1.04 | 1.07 | 1.09 | 60 runs a corner (30 samples, two temperatures) |
-| read_column  |      | 1.79 |      |      | 1.81 | 30 samples                                      |
-| write_column |      |      |      |      | 1.09 | 30 samples                                      |
-| wl_replica   |      | 2.42 | 3.02 |      |      | 30 samples                                      |
-| array_leak   |      |      | 1.16 |      |      | signoff/hb_array.toml                           |
+| func_ext     | 4.94 | 7.43 | 9.24 | 3.75 | 3.74 | ss and ff run twice, for function_hold_time too |
+| func_all     | 8.29 | 9.74 | 7.97 | 8.31 | 8.66 |                                                 |
+| read         | 7.15 | 7.14 | 7.36 | 7.52 | 7.59 |                                                 |
+| write        |      | 4.67 |      |      | 3.18 |                                                 |
+| leak         |      |      | 6.43 |      |      | 85 C, 55 C and 70 C, three patterns each        |
+| power        | 3.21 |      |      |      |      |                                                 |
+| powerup      | 1.21 | 1.24 | 1.04 |      |      | at 1.62 V                                       |
+| snm          | 1.37 | 1.70 | 1.56 | 1.20 | 1.12 | 60 runs a corner (30 samples, two temperatures) |
+| read_column  |      | 1.73 |      |      | 1.71 | 30 samples                                      |
+| write_column |      |      |      |      | 1.02 | 30 samples                                      |
+| wl_replica   |      | 2.50 | 2.87 |      |      | 30 samples                                      |
+| array_leak   |      |      | 1.45 |      |      | signoff/hb_array.toml                           |
+
+The command benches took, as wall time of the command: model 5.5 minutes at tt (its
+own ngspice runs: 278 s of CPU for the block simulations and 248 s for the transistor
+read, two at a time), bist 0.9 minutes, flow 2.1 minutes on 2 cores, and bist_reset
+under a second. The three faults of `signoff/hutbit.toml` took 111 s together.
 
 ### 2.3 Planted faults
 
 Each fault is a patch under tests/faults/ that signoff applies to a copy of the project.
-Both were caught in the same run.
+All four were caught in the same run.
 
 | Fault                 | Slip                                                      | Caught by |
 |-----------------------|-----------------------------------------------------------|-----------|
-| layout_shared_vgnd    | the tail's VGND strap reaches the shared VDD edge, so mirrored words share one VGND | LVS of hb_array: 1,115 nets against 1,123 |
+| layout_shared_vgnd    | the tail's VGND strap reaches the shared VDD edge, so mirrored words share one VGND | LVS of hb_array |
 | wdrv_data_gate        | the BL pull-down of `hb_wdrv` is gated by D instead of DN, so no 0 is written | write_column_fs: no write in any of 30 samples |
+| sense_keeper_length   | the keeper of `hb_sense` is drawn at L = 0.15 um in place of 1 um | read_column_bits_fs_ss: 8 of 60 samples gave no read of 0 |
+| bist_hold_low_byte    | the hold element of `hb_bist` ends on the low byte of its counter, 256 cycles | bist_bench: 28 failed checks |
 
-The circuit fault that must move a figure of the model, and the logic fault, come with
-the model and the self-test.
+The keeper fault moves the model's read parameter. The model bench at tt on a copy with
+the patch, run by hand, gave T_WL_Q_NS = 1.083 ns against 0.776 ns without it (read
+access 1.646 ns against 1.339 ns in the model). The model and the transistors move
+together, so read_error_pct stays near 1 % and the read column row catches the fault.
 
 ## 3. Pins and timing
 
 The pins are listed below. Inputs other than CLK are static. A, D, WE and HOLD are
 stable from t_su = 1 ns before CLK rises until t_h = 1.5 ns after CLK falls. HOLD rises
-and falls while CLK is low, and falls at least t_wake = 5 ns before the next rise.
+and falls while CLK is low, and falls at least t_wake = 5 ns before the next rise. TEST
+may rise at any point of the cycle, with WE and HOLD held low on the pins.
 
 | Pin     | Direction | Function                                   |
 |---------|-----------|--------------------------------------------|
@@ -160,35 +188,52 @@ and falls while CLK is low, and falls at least t_wake = 5 ns before the next ris
 | D[15:0] | input     | write data                                 |
 | WE      | input     | 1 writes, 0 reads                          |
 | HOLD    | input     | 1 retains data with the tails open         |
+| TEST    | input     | 1 runs the March C- self-test, 0 holds it in reset |
 | Q[15:0] | output    | last word read                             |
-
-TEST and PASS come with the self-test, which is not built yet.
+| PASS    | output    | 1 once the self-test has finished with no miscompare |
 
 ## 4. Self-test
 
-The self-test is not built yet. It will run March C- on solid backgrounds through 22
-kit mux2 cells on A, D, WE and HOLD, in the order {w0}, up(r0,w1), hold, up(r1,w0),
-down(r0,w1), down(r1,w0), {r0}, launching and comparing on the falling CLK edge, and
-raise PASS at the end if nothing miscompared. The hold between the second and third
-elements must last long enough for VGND to reach its hold level, or an open clamp or a
-cell that loses its 1 at the raised VGND would pass. The settle bench puts the 90 %
-settling time of a word's VGND at 2.40 ms at tt and 27 C and 30 ms at ss and -40 C
-(schematic, `signoff sim signoff/hutbit.toml settle --corner tt,sf,ss --samples 0`),
-so the self-test holds for 2^18 CLK cycles (5.2 ms at 50 MHz). A tester colder than
-27 C stops CLK low during the hold for longer. At the hot corners the bench's start
-lifts VGND past its 90 % level before the first stored point, so it gives no time there.
+`rtl/hb_bist.sv` runs March C- on solid backgrounds in the order {w0}, up(r0,w1), hold,
+up(r1,w0), down(r0,w1), down(r1,w0), {r0}, launching and comparing on the falling CLK
+edge, and raises PASS at the end if nothing miscompared. TEST high releases it through
+a synchroniser that asserts at once and releases on a falling edge. The hold between
+the second and third elements lasts 2^18 CLK cycles (5.2 ms at 50 MHz), at least twice
+the 90 % settling time of a word's VGND at 27 C (2.37 ms at tt in the model bench's
+tail run), so that an open clamp or a cell that loses its 1 at the raised VGND fails
+the test. A tester colder than 27 C stops CLK low during the hold for longer, since
+the hold counts CLK cycles.
 
-## 5. Tools
+The self-test is checked in three ways in CI: the bist bench runs it on the model with
+injected memory faults, bist_reset checks its outputs for unknowns after reset in
+Icarus, and flow takes it through the kit's stock OpenROAD flow on sky130hd with the
+memory's pin timing in its SDC (`flow/hb_bist.sdc`). The transistor benches hold TEST
+low and use a view of the self-test at its reset level (`spice/hb_bist_reset.spice`).
+`make cosim`, outside CI, runs the whole March C- through d_cosim on the transistor
+memory (doc/cosim.rst).
 
-The project needs the following, all present on the build machine: ngspice 45, xschem
-3.4, Magic 8.3, Netgen and KLayout (which signoff runs for DRC and LVS), Tcl 8.6 with
-tcltest, GNU make, the SKY130 kit under `$PDK_ROOT` (sky130A), and `signoff`, the
-sign-off command that judges every row. The layout pictures need KLayout's Python
-module in `$PYTHON_EXE` (`make layout-png`, outside CI). Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything
-that failed is on the list in signoff/pending, which is the state of this revision.
+## 5. Model
 
-## 6. Commands
+`model/hutbit_model.sv` is a real-number model of the whole macro with the test mux and
+the self-test. Its nine parameters (access, wordline fall, wake, write, read and write
+energy, hold current, VGND settling) come from block simulations that the model bench
+(`tools/model.tcl`) makes at tt on the extracted array, and the same bench compares the
+model's read access with a transistor read of the whole circuit: 1.339 ns against
+1.355 ns in the run above. doc/datasheet.rst lists the parameters.
+
+## 6. Tools
+
+The project needs the following, all present on the build machine: ngspice 45 with its
+XSPICE code models, xschem 3.4, Magic 8.3, Netgen and KLayout (which signoff runs for
+DRC and LVS), Icarus Verilog 13, Yosys with read_slang, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, Tcl 8.6 with tcltest, GNU make, the SKY130 kit
+under `$PDK_ROOT` (sky130A), and `signoff`, the sign-off command that judges every row.
+The layout pictures need KLayout's Python module in `$PYTHON_EXE` (`make layout-png`),
+and the datasheet plots need gnuplot from Debian (`make plots`), both outside CI. Only a
+last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
+everything that failed is on the list in signoff/pending.
+
+## 7. Commands
 
 The main job builds the netlists and the drawn array, runs the typical function bench
 on the extracted array and prints the words written and read, in hexadecimal:
@@ -202,22 +247,28 @@ The tests, which CI also runs, are:
 `bash .ci/run` installs what Debian provides, builds every netlist and the layout from
 source, checks that the typed netlists equal their script's output, runs the tests and
 then `signoff run` on each configuration in signoff/ (hb_array.toml for the drawn
-array, hutbit.toml for the whole circuit), and prints the open items. `make crossings`
-reruns the supply, temperature and passive crossings of doc/crossings.rst, outside CI.
+array, hutbit.toml for the whole circuit, the model and the self-test), and prints the
+open items. Outside CI, `make crossings` reruns the supply, temperature and passive
+crossings of doc/crossings.rst, `make cosim` runs the whole self-test on transistors,
+and `make plots RUN=DIR` draws the datasheet's plots from the build/signoff/hutbit
+folder of a whole sign-off run.
 
-## 7. Files
+## 8. Files
 
 | Path                        | Contents                                                        |
 |-----------------------------|-----------------------------------------------------------------|
 | xschem/                     | leaf cells, one block a file, netlisted into build/xschem       |
 | layout/hb_array.tcl         | the drawn array in Magic, built into build/layout               |
 | spice/hb_periphery.spice    | columns, decoder, control and tail control                      |
-| spice/hutbit.spice          | top level, with its instances in spice/hutbit_body.spice        |
+| spice/hutbit.spice          | top level, with its instances in spice/hutbit_body.spice and the test mux in spice/hutbit_test.spice |
+| spice/hb_bist_reset.spice, spice/hb_bist_cosim.spice | the self-test held in reset, and the self-test's RTL through d_cosim |
+| rtl/hb_bist.sv              | the March C- self-test                                          |
+| model/                      | the real-number model and its typical parameters               |
+| flow/                       | the self-test's stock flow settings, SDC and script             |
 | scripts/hb_netlists.tcl     | types hb_array, hb_array_sch, hutbit_sch, their bodies, the start states and the retained-bit count in spice/ |
-| scripts/crossings.tcl       | runs the crossings, outside CI                                  |
-| scripts/layout_png.py       | the array and bit-cell pictures in doc/                         |
-| benches/                    | ngspice decks, one a bench, and their shared pin drivers and hold-pattern control lines |
-| tools/snm.tcl               | butterfly hold SNM from two transfer curves                     |
+| scripts/                    | crossings, whole-test co-simulation, layout pictures and datasheet plots |
+| benches/                    | ngspice decks and SystemVerilog benches, one a bench, and their shared pin drivers and hold-pattern control lines |
+| tools/                      | the command benches (model, bist, bist_reset), their measurement and parameter readers, and the butterfly hold SNM |
 | signoff/                    | sign-off configurations, the locked limits and open items       |
-| tests/                      | tests of the SNM script, its cases and the planted faults       |
-| doc/                        | design review, layout, mismatch, crossings, design and failure notes |
+| tests/                      | tests of the measurement and parameter scripts, their cases and the planted faults |
+| doc/                        | datasheet, design review, layout, mismatch, crossings, co-simulation, design and failure notes |
