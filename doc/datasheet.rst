@@ -122,7 +122,8 @@ rose on the good memory.
 =========
 
 The pin timing is listed below. The figures are from the read bench on the extracted
-array at each corner of the run, and the limits are the design's own.
+array at each corner of the run. The read access limit is the specification's, and the
+others follow from the pin timing below.
 
 .. list-table::
    :header-rows: 1
@@ -531,11 +532,12 @@ matches 2,336 devices and 83 ports.
 The self-test was taken through the kit's stock OpenROAD flow on sky130hd at 50 MHz,
 with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries, a 5 % derate,
 and its outputs held to the memory's t_su and t_h. The run placed and routed 318
-cells (423 with taps), among them 59 flip-flops and 84 buffers added by timing repair,
-with no routing, DRC or antenna violation and no unrouted net. The worst setup slack
-was 1.613 ns, on the Q sampling path at the slow corner, and the worst hold slack
-0.248 ns, on the memory outputs at the fast corner. The slack comes from the flow's own
-extraction, used at both timing corners.
+cells (423 with taps), among them 59 flip-flops and 79 delay cells
+(``dlygate4sd3_1`` and ``clkdlybuf4s15_1``), with no routing,
+DRC or antenna violation and no unrouted net among its 349 routed nets. The worst setup
+slack, 1.613 ns, was at the slow corner, and the worst hold slack, 0.248 ns, at the
+fast corner. The slack comes from the flow's own extraction, used at both timing
+corners.
 
 The self-test bench runs the self-test on the model at 50 MHz with the typical
 parameters. PASS rises on the good memory after a hold of exactly 2^18 cycles in which
