@@ -8,6 +8,7 @@
 # build/cosim.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools model.tcl]
 set work [file join $root build cosim]
 set log  [file join $work cosim.log]
 set hold_log2 6
@@ -68,25 +69,12 @@ proc run {} {
     }
 
     # kit cells
-    set library [file join $kit libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    set channel [open $library]
-    set text [read $channel]
-    close $channel
-    set cells "* kit cells of the cosim bench, from $library\n\n"
-    foreach cell {mux2_1 dlygate4sd3_1 buf_2} {
-        set name sky130_fd_sc_hd__$cell
-        if {![regexp -line -indices "^\\.subckt $name .*\$" $text start]} {
-            fail "$name is not in $library"
-        }
-        set first [lindex $start 0]
-        set last [string first "\n.ends" $text $first]
-        if {$last < 0} {
-            fail "$name has no .ends in $library"
-        }
-        append cells "[string range $text $first [expr {$last + 5}]]\n\n"
+    set needed {sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__dlygate4sd3_1 sky130_fd_sc_hd__buf_2}
+    if {[catch {model::kit_cells $needed} cells]} {
+        fail $cells
     }
     set channel [open [file join $work cells.spice] w]
-    puts -nonewline $channel $cells
+    puts -nonewline $channel "* kit cells of the cosim bench\n\n$cells"
     close $channel
 
     # run deck
