@@ -4,7 +4,7 @@
 SHELL    := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := hb_bitcell hb_tail hb_tailctl hb_predec hb_wldrv hb_pre hb_sense \
-            hb_wdrv hb_olatch hb_ctrl
+            hb_wdrv hb_olatch hb_ctrl hb_header hb_pgood
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists typed func test signoff clean layout layout-png crossings plots cosim

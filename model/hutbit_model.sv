@@ -58,15 +58,33 @@ module hutbit_model #(
     // ------------------------------------------------------------------------
     // Test mux and self-test
     // ------------------------------------------------------------------------
+    // The model's self-test rail is up at once, so power-good follows TEST.
     wire [3:0]  bist_a;
     wire [15:0] bist_d;
     wire        bist_we;
     wire        bist_hold;
     wire        bist_pass;
+    wire        test_clk;
+    wire        test_clear_n;
+    wire        test_select;
+    wire        test_pass;
+    wire        test_enable;
+
+    hb_testctl control (
+        .clk        (CLK),
+        .test       (TEST),
+        .power_good (1'b1),
+        .bist_pass  (bist_pass),
+        .ten        (test_enable),
+        .bist_clk   (test_clk),
+        .clear_n    (test_clear_n),
+        .select     (test_select),
+        .pass       (test_pass)
+    );
 
     hb_bist bist (
-        .clk  (CLK),
-        .test (TEST),
+        .clk  (test_clk),
+        .test (test_clear_n),
         .q    (Q),
         .a    (bist_a),
         .d    (bist_d),
@@ -75,10 +93,10 @@ module hutbit_model #(
         .pass (bist_pass)
     );
 
-    wire [3:0]  core_a    = TEST ? bist_a    : A;
-    wire [15:0] core_d    = TEST ? bist_d    : D;
-    wire        core_we   = TEST ? bist_we   : WE;
-    wire        core_hold = TEST ? bist_hold : HOLD;
+    wire [3:0]  core_a    = test_select ? bist_a    : A;
+    wire [15:0] core_d    = test_select ? bist_d    : D;
+    wire        core_we   = test_select ? bist_we   : WE;
+    wire        core_hold = test_select ? bist_hold : HOLD;
 
     // ------------------------------------------------------------------------
     // State
@@ -89,7 +107,7 @@ module hutbit_model #(
     wire supply_good = (VDD === 1'b1) && (VSS === 1'b0);
 
     assign Q    = supply_good ? q_latch   : 'x;
-    assign PASS = supply_good ? bist_pass : 1'bx;
+    assign PASS = supply_good ? test_pass : 1'bx;
 
     // cycle bookkeeping
     int  read_count      = 0;

@@ -28,6 +28,7 @@ proc run_model {parameters} {
         {*}[model_params::iverilog_flags $parameters params_top] \
         [file join $::cases params_top.sv] \
         [file join $::root model hutbit_model.sv] \
+        [file join $::root model hb_testctl.sv] \
         [file join $::root rtl hb_bist.sv] 2>@1
     if {[catch {exec vvp -n $image 2>@1} output options]} {
         return [list 1 $output]

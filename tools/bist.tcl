@@ -30,6 +30,7 @@ set image   [file join $work bist.vvp]
 set sources [list \
     [file join $root benches bist.sv] \
     [file join $root model hutbit_model.sv] \
+    [file join $root model hb_testctl.sv] \
     [file join $root rtl hb_bist.sv]]
 file delete $image
 if {[catch {exec iverilog -g2012 -s bist -o $image \

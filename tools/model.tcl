@@ -476,6 +476,7 @@ proc model::model_access {parameters_file} {
     set sources [list \
         [file join $root benches model_read.sv] \
         [file join $root model hutbit_model.sv] \
+        [file join $root model hb_testctl.sv] \
         [file join $root rtl hb_bist.sv]]
     set reader [file join $root tools model_params.tcl]
     foreach path [concat $sources $reader] {
