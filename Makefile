@@ -21,10 +21,11 @@ build/xschem/%.spice: xschem/%.sch
 	    -o build/xschem -N $*.spice $<
 	@test -s $@
 
-# typed array, schematic top and start states
-# Always retyped, so that CI compares the script's output with the committed files.
-typed: scripts/hb_netlists.tcl spice/hutbit.spice spice/hutbit_body.spice
+# typed array, schematic top, start states and the self-test's gates
+# Always retyped, so that CI compares the scripts' output with the committed files.
+typed: scripts/hb_netlists.tcl scripts/hb_bist_gates.tcl spice/hutbit.spice spice/hutbit_body.spice
 	tclsh scripts/hb_netlists.tcl
+	yosys -q -c scripts/hb_bist_gates.tcl
 
 # drawn array
 layout: build/layout/hb_array.gds

@@ -2,6 +2,7 @@
 .include ../spice/hb_array.spice
 .include ../spice/cells_ic.spice
 .option gmin=1e-15 noinit
+.param vhigh={vdd}
 
 .param q_even=1 q_odd=0
 

@@ -16,14 +16,15 @@ vrbl rbl  0 {vdd}
 
 xcell wwl rwl bl blb rbl vgnd vdd vss hb_bitcell
 
-* off pull-ups of three lengths on their own supply, drain at VGND
+* off pull-ups of three lengths on their own supply, drain at VGND, at the cell's
+* own width of 0.5 um (the kit's bin for 0.42 um is refused at ss)
 vref   ref   0 {vdd}
 vd015  d015  0 {vgnd_hold}
 vd050  d050  0 {vgnd_hold}
 vd100  d100  0 {vgnd_hold}
-xpu015 d015 ref ref ref sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpu050 d050 ref ref ref sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpu100 d100 ref ref ref sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu015 d015 ref ref ref sky130_fd_pr__pfet_01v8_hvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpu050 d050 ref ref ref sky130_fd_pr__pfet_01v8_hvt W=0.5 L=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpu100 d100 ref ref ref sky130_fd_pr__pfet_01v8_hvt W=0.5 L=1    ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .nodeset v(xcell.q)={vdd} v(xcell.qb)={vgnd_hold}
 

@@ -5,6 +5,7 @@
 .include ../spice/hb_bist_cosim.spice
 .include ../spice/cells_ic.spice
 .include ../spice/latches_ic.spice
+.param vhigh={vdd}
 
 * The deck supplies vdd, hold_cycles_log2 (as compiled into hb_bist.vvp) and
 * cut_time, which ends the run early when above 0.

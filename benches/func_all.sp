@@ -6,6 +6,7 @@
 .include pins.spice
 .include ../spice/cells_ic.spice
 .include ../spice/latches_ic.spice
+.param vhigh={vdd}
 
 * supplies
 vvdd vdd 0 {vdd}

@@ -61,45 +61,76 @@ rq13 q0 q13 1
 rq14 q0 q14 1
 rq15 q0 q15 1
 
-* worst power-up states
-* The synchroniser and the pass flip-flop of the self-test start at 1.
-.ic v(xbist.sync0)={vdd} v(xbist.reset_n)={vdd} v(bist_pass)={vdd}
+* start states
+* Run 1 starts from the empty rail that the discharge device leaves while TEST is
+* low. Run 2 starts with VDDT part-charged and the synchroniser and pass
+* flip-flops at 1 in their slave latches, the worst state they can power up in.
+.param vddt_start=0 flop_start=0
+.ic v(vddt)={vddt_start}
+.ic v(xbist.xreg_sync0.a_1108_47#)={flop_start} v(xbist.xreg_sync0.a_1283_21#)=0
+.ic v(xbist.xreg_reset_n.a_1108_47#)={flop_start} v(xbist.xreg_reset_n.a_1283_21#)=0
+.ic v(xbist.xreg_pass.a_1108_47#)={flop_start} v(xbist.xreg_pass.a_1283_21#)=0
+
+.save v(vdd) v(vddt) v(test) v(ten) v(main_n) v(weak_n) v(test_clear_n) v(test_select)
++ v(xbist.sync0) v(xbist.reset_n) v(bist_pass) v(bist_clk) v(pass)
 
 .control
-save v(vdd) v(vddt) v(test) v(ten) v(main_n) v(weak_n) v(test_clear_n) v(test_select)
-+ v(xbist.sync0) v(xbist.reset_n) v(bist_pass) v(bist_clk) v(pass) i(vsupply)
-tran 1n 3u
+let vdd_level = @vsupply[dc]
 
-* VDDT rise and power-good
-let vdd_level = v(vdd)[0]
+* run 1: empty rail
+* It stops when the select rises; the self-test is still in clear until then.
+let stop_level = 0.95*vdd_level
+stop when v(test_select) > $&stop_level
+tran 1n 5u
 meas tran test_rise when v(test)=vdd_level/2 rise=1
 meas tran vddt_up when v(vddt)=0.9*vdd_level rise=1
 meas tran ten_rise when v(ten)=vdd_level/2 rise=1
 meas tran select_rise when v(test_select)=vdd_level/2 rise=1
+meas tran vdd_low min v(vdd) from=test_rise to=select_rise
 let vddt_rise_us = (vddt_up - test_rise)/1u
 let ten_us = (ten_rise - test_rise)/1u
+let vdd_droop_mv = (vdd_level - vdd_low)*1000
+let run_end = select_rise + 200n
+wrdata header_empty.dat v(vdd) v(vddt) v(main_n) v(ten) v(test_select)
+* a new run starts a new plot, so run 1's figures go on in shell variables
+set vddt_rise_us = "$&vddt_rise_us"
+set ten_us = "$&ten_us"
+set vdd_droop_mv = "$&vdd_droop_mv"
+set run_end = "$&run_end"
+
+* run 2: part-charged rail, flip-flops at 1
+* It runs 200 ns past run 1's select, which comes later than its own, so that
+* the self-test sees about ten clock edges on its rail.
+delete all
+let half_level = vdd_level/2
+alterparam vddt_start=$&half_level
+alterparam flop_start=$&half_level
+reset
+tran 1n $run_end
+meas tran ten_rise2 when v(ten)=vdd_level/2 rise=1
+meas tran select_rise2 when v(test_select)=vdd_level/2 rise=1
 
 * clear held until power-good
-* Each of the three flip-flops counts when its output is low at power-good.
-meas tran sync0_ten find v(xbist.sync0) at=ten_rise
-meas tran reset_ten find v(xbist.reset_n) at=ten_rise
-meas tran pass_ten find v(bist_pass) at=ten_rise
-meas tran vddt_ten find v(vddt) at=ten_rise
-let cleared_bits = (sync0_ten lt 0.1*vddt_ten) + (reset_ten lt 0.1*vddt_ten) + (pass_ten lt 0.1*vddt_ten)
-
-* always-on rail
-meas tran vdd_low min v(vdd) from=test_rise to=3u
-let vdd_droop_mv = (vdd_level - vdd_low)*1000
+* Each of the three flip-flops counts when its output is low as the clear lets go,
+* and VDDT there must be up.
+meas tran clear_rise2 when v(test_clear_n)=vdd_level/2 rise=1
+meas tran sync0_clear find v(xbist.sync0) at=clear_rise2
+meas tran reset_clear find v(xbist.reset_n) at=clear_rise2
+meas tran pass_clear find v(bist_pass) at=clear_rise2
+meas tran vddt_clear find v(vddt) at=clear_rise2
+let cleared_bits = (sync0_clear lt 0.1*vddt_clear) + (reset_clear lt 0.1*vddt_clear) + (pass_clear lt 0.1*vddt_clear)
+let vddt_clear_pct = 100*vddt_clear/vdd_level
 
 * self-test rail while the March runs
-meas tran vddt_low min v(vddt) from=select_rise to=3u
-meas tran vdd_run avg v(vdd) from=select_rise to=3u
+meas tran vddt_low min v(vddt) from=select_rise2 to=$run_end
+meas tran vdd_run avg v(vdd) from=select_rise2 to=$run_end
 let vddt_drop_mv = (vdd_run - vddt_low)*1000
 
-echo "vddt_rise_us = $&vddt_rise_us"
-echo "ten_us = $&ten_us"
+echo "vddt_rise_us = $vddt_rise_us"
+echo "ten_us = $ten_us"
 echo "cleared_bits = $&cleared_bits"
-echo "vdd_droop_mv = $&vdd_droop_mv"
+echo "vddt_clear_pct = $&vddt_clear_pct"
+echo "vdd_droop_mv = $vdd_droop_mv"
 echo "vddt_drop_mv = $&vddt_drop_mv"
-wrdata header.dat v(vdd) v(vddt) v(main_n) v(ten) v(test_select) v(xbist.reset_n) v(bist_pass)
+wrdata header.dat v(vdd) v(vddt) v(main_n) v(ten) v(test_select) v(test_clear_n) v(xbist.reset_n) v(bist_pass)
 .endc

@@ -9,7 +9,11 @@
 .option gmin=1e-15 noinit
 
 * supplies
-vvdd vdd 0 {vdd}
+* retention=1 takes the corner's retention level vret in place of its VDD.
+.param retention=0
+.param vsup={retention > 0.5 ? vret : vdd}
+.param vhigh={vsup}
+vvdd vdd 0 {vsup}
 vvss vss 0 0
 
 .param q_even=1 q_odd=0
@@ -50,7 +54,7 @@ va2   a2_src     0 0
 va3   a3_src     0 0
 vd_e  d_even_src 0 0
 vd_o  d_odd_src  0 0
-vhold hold_src   0 pwl(0 0 2n 0 2.2n {vdd})
+vhold hold_src   0 pwl(0 0 2n 0 2.2n {vsup})
 
 * A save command in .control is dropped by reset, so the saves are cards.
 .save v(vdd) v(hold) i(varray)

@@ -7,6 +7,7 @@
 .include ../spice/cells_ic.spice
 .include ../spice/latches_ic.spice
 .option gmin=1e-15
+.param vhigh={vdd}
 
 * supplies
 vvdd vdd 0 {vdd}

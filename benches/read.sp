@@ -6,6 +6,7 @@
 .include pins.spice
 .include ../spice/cells_hold.spice
 .option gmin=1e-15
+.param vhigh={vdd}
 
 * supplies
 vvdd vdd 0 {vdd}

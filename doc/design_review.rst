@@ -9,7 +9,8 @@ The plan was reviewed against the specification before design work started, by
 reviewers who had no part in it and worked concrete cases through it. A second review
 of the plan added the self-test hold case (D1). The first whole circuit was then run
 again from a clean clone with cases of the reviewers' own, which added R11, and the
-crossings of the supply and temperature ranges added R12. Each finding is listed below with its
+crossings of the supply and temperature ranges added R12. The plan's section on the
+standby current and the retention mode added R13 to R17. Each finding is listed below with its
 severity, the fix or the reason for none, the test or run that covers it, and whether
 that part is built. "Built" means that the test exists and runs in CI today.
 
@@ -167,6 +168,72 @@ The table below holds the findings, most serious first.
        every corner. Every other device size of the design passed the check at ss.
      - The crossings (doc/crossings.rst) and every row at ss, run again after the
        change (doc/failures/pullup-model-bin-at-ss.md).
+     - yes
+   * - R13
+     - The self-test's only clear was TEST. With its rail off while TEST is low, TEST
+       rising would release the clear as VDDT starts to rise, so its flip-flops could
+       power up in any state: the synchroniser at 11 skips the reset, and a pass flag
+       that comes up at 1 shows PASS whatever the March finds. The mux would also hand
+       the core to the self-test while VDDT is still rising.
+     - high
+     - ``hb_pgood`` on VDD senses VDDT; TEN = TEST and power-good holds the self-test's
+       clear (a kit flip-flop on VDD, reset by TEN, clocked on the falling edge), and
+       the mux select and the PASS isolation follow one falling edge later. The
+       header's discharge device empties VDDT while TEST is low, so every power-up
+       starts from an empty rail. The model carries the same enable
+       (``model/hb_testctl.sv``).
+     - bist_power_up (Icarus, twelve cases from power-up states with power-good after
+       TEST: PASS stays 0 until the last read; row bist_power_up). The header bench at
+       ss and ff starts the synchroniser and pass flip-flops at 1 in their latches and
+       counts them low as the clear lets go (row test_power_up_clear).
+     - yes
+   * - R14
+     - The stock platform keeps lpflow cells out and ties every cell's VPWR and well to
+       one net, so the self-test, header and isolation cannot go through it as one
+       block; and ``lpflow_inputiso0p_1`` wired to TEST would clamp in test and pass
+       outside it, which no bench holding TEST low with a tie-0 view would see.
+     - high
+     - The self-test alone through the flow, on one supply that is VDDT at the top.
+       The header, the detector, the enable and one ``lpflow_inputiso0n_1`` on PASS
+       (X = A and SLEEP_B, SLEEP_B from the select) sit beside the mux on VDD in
+       ``spice/hutbit_test.spice``, with VDDT a net of its own.
+     - pass_isolated: a view of the self-test with every output high
+       (``spice/hb_bist_high.spice``); PASS stays 0 while VDDT charges, in clear and
+       after TEST falls, and follows the self-test after the select, at ss and ff. The
+       planted fault iso_sleep_inverted is caught by it. LVS of the joining level is
+       not run: that level is SPICE until it is drawn.
+     - yes, but for the LVS of the joining level
+   * - R15
+     - A header sized for the clock-edge peak is wide and leaky, and switched into an
+       empty VDDT in one step it takes its charge from the always-on rail at once.
+       Ideal supplies in the benches would hide the droop.
+     - medium
+     - ``hb_header``: a weak pfet_01v8_hvt (W = 0.42 um, L = 1 um) from TEST, and a main
+       one (W = 50 um, L = 0.5 um) sized for the self-test's average current, turned on
+       slowly by a long nfet once VDDT is within about a threshold of VDD; about 5 pF of
+       decoupling on VDDT for one clock edge's charge. Power-good comes from VDDT, not
+       an edge count.
+     - The header bench at ss and ff, VDD through 10 ohm with 20 pF: the VDD droop when
+       TEST rises (row test_power_up, 16 mV or less), the VDDT rise time and the VDDT
+       droop at the clock edges of the running self-test.
+     - yes
+   * - R16
+     - The SNM bench solves its hold at the supply it runs at, so at vret it finds VGND
+       settled there. In the mode HOLD rises at the access supply, and VGND cannot
+       follow a ramp to vret, so the latch holds vret less the higher VGND.
+     - medium
+     - retention_snm takes the worse of the two states: the hold settled at vret, and
+       the hold solved at the corner's access supply with VGND left there at vret.
+     - retention_snm and retention_snm_start_bits, 30 samples, both temperature ends,
+       every corner. The ss run that ramps after a 2 ms hold at 1.62 V is listed in
+       section 4 below.
+     - yes
+   * - R17
+     - The new benches add CPU time to a run of about 130 CPU-minutes.
+     - medium
+     - A CPU budget for each new bench (architecture 9.4); retention reads four words
+       and counts all 256 latches from their nodes.
+     - The README lists each bench's CPU time from the clean-clone run.
      - yes
 
 3. Cases of the corners and mismatch step

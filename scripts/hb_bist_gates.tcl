@@ -81,6 +81,10 @@ foreach {whole cell name pins} [regexp -all -inline \
         }
         lappend nodes [dict get $net $port]
     }
+    # a flip-flop is named after its output, so that benches can reach its latch
+    if {[dict exists $net Q] && [string match *df* $cell]} {
+        set name reg_[dict get $net Q]
+    }
     lappend instances [list x[spice_net $name] $nodes $cell]
     dict incr counts $cell
 }

@@ -112,14 +112,15 @@ proc cell_saves {} {
 }
 
 # The deck sets q_even and q_odd, the value of Q in the cells whose word and bit add up
-# to an even or an odd number: 1 0 is the checkerboard, 0 1 its inverse, 1 1 all ones.
+# to an even or an odd number: 1 0 is the checkerboard, 0 1 its inverse, 1 1 all ones,
+# and vhigh, the supply of its operating point.
 proc cell_state {} {
     global words bits
     set text [banner cells_ic.spice "every cell's latch, by q_even and q_odd"]
     for {set word 0} {$word < $words} {incr word} {
         for {set bit 0} {$bit < $bits} {incr bit} {
             set value [expr {[checker $word $bit] ? "q_even" : "q_odd"}]
-            append text ".ic v(xarray.xc${word}_$bit.q)=\{vdd*$value\} v(xarray.xc${word}_$bit.qb)=\{vdd*(1-$value)\}\n"
+            append text ".ic v(xarray.xc${word}_$bit.q)=\{vhigh*$value\} v(xarray.xc${word}_$bit.qb)=\{vhigh*(1-$value)\}\n"
         }
     }
     return "$text[cell_saves]"
@@ -128,23 +129,25 @@ proc cell_state {} {
 # A DC point of the array in hold is not unique, and .nodeset alone can land on the
 # metastable point of every latch. Holding only the high node of each latch at VDD
 # through the operating point leaves one solution, with VGND at its settled level.
+# The deck sets vhigh, the supply at which it solves the hold.
 proc hold_state {} {
     global words bits
     set text [banner cells_hold.spice "checkerboard hold point, high node of each latch"]
     for {set word 0} {$word < $words} {incr word} {
         for {set bit 0} {$bit < $bits} {incr bit} {
             set node [expr {[checker $word $bit] ? "q" : "qb"}]
-            append text ".ic v(xarray.xc${word}_$bit.$node)=\{vdd\}\n"
+            append text ".ic v(xarray.xc${word}_$bit.$node)=\{vhigh\}\n"
         }
     }
     return "$text[cell_saves]"
 }
 
+# The deck sets vhigh, the supply of its operating point.
 proc latch_state {} {
     global bits
     set text [banner latches_ic.spice "read latches at 0"]
     for {set bit 0} {$bit < $bits} {incr bit} {
-        append text ".ic v(xperiph.xlatch$bit.x)=0 v(xperiph.xlatch$bit.y)=\{vdd\}\n"
+        append text ".ic v(xperiph.xlatch$bit.x)=0 v(xperiph.xlatch$bit.y)=\{vhigh\}\n"
     }
     return $text
 }

@@ -163,65 +163,6 @@ x_238_ address0 _043_ _065_ VSS VSS VDD VDD _105_ sky130_fd_sc_hd__o21ai_0
 x_239_ address0 _061_ _105_ VSS VSS VDD VDD _033_ sky130_fd_sc_hd__o21a_1
 x_240_ element1 _115_ _037_ element0 is_write VSS VSS VDD VDD _106_ sky130_fd_sc_hd__o221ai_1
 x_241_ D0 is_write _106_ VSS VSS VDD VDD _034_ sky130_fd_sc_hd__o21a_1
-x_242_ CLK _034_ reset_n VSS VSS VDD VDD D0 sky130_fd_sc_hd__dfrtn_1
-x_243_ CLK _026_ reset_n VSS VSS VDD VDD count0 sky130_fd_sc_hd__dfrtn_1
-x_244_ CLK _025_ reset_n VSS VSS VDD VDD count1 sky130_fd_sc_hd__dfrtn_1
-x_245_ CLK _024_ reset_n VSS VSS VDD VDD count2 sky130_fd_sc_hd__dfrtn_1
-x_246_ CLK _023_ reset_n VSS VSS VDD VDD count3 sky130_fd_sc_hd__dfrtn_1
-x_247_ CLK _022_ reset_n VSS VSS VDD VDD count4 sky130_fd_sc_hd__dfrtn_1
-x_248_ CLK _021_ reset_n VSS VSS VDD VDD count5 sky130_fd_sc_hd__dfrtn_1
-x_249_ CLK _020_ reset_n VSS VSS VDD VDD count6 sky130_fd_sc_hd__dfrtn_1
-x_250_ CLK _019_ reset_n VSS VSS VDD VDD count7 sky130_fd_sc_hd__dfrtn_1
-x_251_ CLK _018_ reset_n VSS VSS VDD VDD count8 sky130_fd_sc_hd__dfrtn_1
-x_252_ CLK _017_ reset_n VSS VSS VDD VDD count9 sky130_fd_sc_hd__dfrtn_1
-x_253_ CLK _016_ reset_n VSS VSS VDD VDD count10 sky130_fd_sc_hd__dfrtn_1
-x_254_ CLK _015_ reset_n VSS VSS VDD VDD count11 sky130_fd_sc_hd__dfrtn_1
-x_255_ CLK _014_ reset_n VSS VSS VDD VDD count12 sky130_fd_sc_hd__dfrtn_1
-x_256_ CLK _009_ reset_n VSS VSS VDD VDD count13 sky130_fd_sc_hd__dfrtn_1
-x_257_ CLK _008_ reset_n VSS VSS VDD VDD count14 sky130_fd_sc_hd__dfrtn_1
-x_258_ CLK _007_ reset_n VSS VSS VDD VDD count15 sky130_fd_sc_hd__dfrtn_1
-x_259_ CLK _006_ reset_n VSS VSS VDD VDD count16 sky130_fd_sc_hd__dfrtn_1
-x_260_ CLK _032_ reset_n VSS VSS VDD VDD count17 sky130_fd_sc_hd__dfrtn_1
-x_261_ CLK _010_ reset_n VSS VSS VDD VDD phase sky130_fd_sc_hd__dfrtn_1
-x_262_ CLK _033_ reset_n VSS VSS VDD VDD address0 sky130_fd_sc_hd__dfrtn_1
-x_263_ CLK _030_ reset_n VSS VSS VDD VDD address1 sky130_fd_sc_hd__dfrtn_1
-x_264_ CLK _029_ reset_n VSS VSS VDD VDD address2 sky130_fd_sc_hd__dfrtn_1
-x_265_ CLK _011_ reset_n VSS VSS VDD VDD address3 sky130_fd_sc_hd__dfrtn_1
-x_266_ CLK _028_ reset_n VSS VSS VDD VDD element0 sky130_fd_sc_hd__dfrtn_1
-x_267_ CLK _027_ reset_n VSS VSS VDD VDD element1 sky130_fd_sc_hd__dfrtn_1
-x_268_ CLK _012_ reset_n VSS VSS VDD VDD element2 sky130_fd_sc_hd__dfrtn_1
-x_269_ CLK _013_ reset_n VSS VSS VDD VDD failed sky130_fd_sc_hd__dfrtn_1
-x_270_ CLK _031_ reset_n VSS VSS VDD VDD PASS sky130_fd_sc_hd__dfrtn_1
-x_271_ CLK _119_ TEST VSS VSS VDD VDD sync0 sky130_fd_sc_hd__dfrtn_1
-x_272_ CLK sync0 TEST VSS VSS VDD VDD reset_n sky130_fd_sc_hd__dfrtn_1
-x_273_ CLK _001_ reset_n VSS VSS VDD VDD A0 sky130_fd_sc_hd__dfrtn_1
-x_274_ CLK _002_ reset_n VSS VSS VDD VDD A1 sky130_fd_sc_hd__dfrtn_1
-x_275_ CLK _003_ reset_n VSS VSS VDD VDD A2 sky130_fd_sc_hd__dfrtn_1
-x_276_ CLK _004_ reset_n VSS VSS VDD VDD A3 sky130_fd_sc_hd__dfrtn_1
-x_277_ CLK is_write reset_n VSS VSS VDD VDD WE sky130_fd_sc_hd__dfrtn_1
-x_278_ CLK _000_ reset_n VSS VSS VDD VDD HOLD sky130_fd_sc_hd__dfrtn_1
-x_279_ CLK is_read reset_n VSS VSS VDD VDD launched_read sky130_fd_sc_hd__dfrtn_1
-x_280_ CLK read_value reset_n VSS VSS VDD VDD launched_value sky130_fd_sc_hd__dfrtn_1
-x_281_ CLK _005_ reset_n VSS VSS VDD VDD launched_last sky130_fd_sc_hd__dfrtn_1
-x_282_ CLK launched_read reset_n VSS VSS VDD VDD sampled_read sky130_fd_sc_hd__dfrtn_1
-x_283_ CLK launched_value reset_n VSS VSS VDD VDD sampled_value sky130_fd_sc_hd__dfrtn_1
-x_284_ CLK launched_last reset_n VSS VSS VDD VDD sampled_last sky130_fd_sc_hd__dfrtn_1
-x_285_ CLK Q0 reset_n VSS VSS VDD VDD sample0 sky130_fd_sc_hd__dfrtn_1
-x_286_ CLK Q1 reset_n VSS VSS VDD VDD sample1 sky130_fd_sc_hd__dfrtn_1
-x_287_ CLK Q2 reset_n VSS VSS VDD VDD sample2 sky130_fd_sc_hd__dfrtn_1
-x_288_ CLK Q3 reset_n VSS VSS VDD VDD sample3 sky130_fd_sc_hd__dfrtn_1
-x_289_ CLK Q4 reset_n VSS VSS VDD VDD sample4 sky130_fd_sc_hd__dfrtn_1
-x_290_ CLK Q5 reset_n VSS VSS VDD VDD sample5 sky130_fd_sc_hd__dfrtn_1
-x_291_ CLK Q6 reset_n VSS VSS VDD VDD sample6 sky130_fd_sc_hd__dfrtn_1
-x_292_ CLK Q7 reset_n VSS VSS VDD VDD sample7 sky130_fd_sc_hd__dfrtn_1
-x_293_ CLK Q8 reset_n VSS VSS VDD VDD sample8 sky130_fd_sc_hd__dfrtn_1
-x_294_ CLK Q9 reset_n VSS VSS VDD VDD sample9 sky130_fd_sc_hd__dfrtn_1
-x_295_ CLK Q10 reset_n VSS VSS VDD VDD sample10 sky130_fd_sc_hd__dfrtn_1
-x_296_ CLK Q11 reset_n VSS VSS VDD VDD sample11 sky130_fd_sc_hd__dfrtn_1
-x_297_ CLK Q12 reset_n VSS VSS VDD VDD sample12 sky130_fd_sc_hd__dfrtn_1
-x_298_ CLK Q13 reset_n VSS VSS VDD VDD sample13 sky130_fd_sc_hd__dfrtn_1
-x_299_ CLK Q14 reset_n VSS VSS VDD VDD sample14 sky130_fd_sc_hd__dfrtn_1
-x_300_ CLK Q15 reset_n VSS VSS VDD VDD sample15 sky130_fd_sc_hd__dfrtn_1
 x_301_ VSS VSS VDD VDD _119_ _301__lo sky130_fd_sc_hd__conb_1
 x_302_ D0 VSS VSS VDD VDD D1 sky130_fd_sc_hd__buf_2
 x_303_ D0 VSS VSS VDD VDD D2 sky130_fd_sc_hd__buf_2
@@ -238,4 +179,63 @@ x_313_ D0 VSS VSS VDD VDD D12 sky130_fd_sc_hd__buf_2
 x_314_ D0 VSS VSS VDD VDD D13 sky130_fd_sc_hd__buf_2
 x_315_ D0 VSS VSS VDD VDD D14 sky130_fd_sc_hd__buf_2
 x_316_ D0 VSS VSS VDD VDD D15 sky130_fd_sc_hd__buf_2
+xreg_A0 CLK _001_ reset_n VSS VSS VDD VDD A0 sky130_fd_sc_hd__dfrtn_1
+xreg_A1 CLK _002_ reset_n VSS VSS VDD VDD A1 sky130_fd_sc_hd__dfrtn_1
+xreg_A2 CLK _003_ reset_n VSS VSS VDD VDD A2 sky130_fd_sc_hd__dfrtn_1
+xreg_A3 CLK _004_ reset_n VSS VSS VDD VDD A3 sky130_fd_sc_hd__dfrtn_1
+xreg_address0 CLK _033_ reset_n VSS VSS VDD VDD address0 sky130_fd_sc_hd__dfrtn_1
+xreg_address1 CLK _030_ reset_n VSS VSS VDD VDD address1 sky130_fd_sc_hd__dfrtn_1
+xreg_address2 CLK _029_ reset_n VSS VSS VDD VDD address2 sky130_fd_sc_hd__dfrtn_1
+xreg_address3 CLK _011_ reset_n VSS VSS VDD VDD address3 sky130_fd_sc_hd__dfrtn_1
+xreg_count0 CLK _026_ reset_n VSS VSS VDD VDD count0 sky130_fd_sc_hd__dfrtn_1
+xreg_count1 CLK _025_ reset_n VSS VSS VDD VDD count1 sky130_fd_sc_hd__dfrtn_1
+xreg_count2 CLK _024_ reset_n VSS VSS VDD VDD count2 sky130_fd_sc_hd__dfrtn_1
+xreg_count3 CLK _023_ reset_n VSS VSS VDD VDD count3 sky130_fd_sc_hd__dfrtn_1
+xreg_count4 CLK _022_ reset_n VSS VSS VDD VDD count4 sky130_fd_sc_hd__dfrtn_1
+xreg_count5 CLK _021_ reset_n VSS VSS VDD VDD count5 sky130_fd_sc_hd__dfrtn_1
+xreg_count6 CLK _020_ reset_n VSS VSS VDD VDD count6 sky130_fd_sc_hd__dfrtn_1
+xreg_count7 CLK _019_ reset_n VSS VSS VDD VDD count7 sky130_fd_sc_hd__dfrtn_1
+xreg_count8 CLK _018_ reset_n VSS VSS VDD VDD count8 sky130_fd_sc_hd__dfrtn_1
+xreg_count9 CLK _017_ reset_n VSS VSS VDD VDD count9 sky130_fd_sc_hd__dfrtn_1
+xreg_count10 CLK _016_ reset_n VSS VSS VDD VDD count10 sky130_fd_sc_hd__dfrtn_1
+xreg_count11 CLK _015_ reset_n VSS VSS VDD VDD count11 sky130_fd_sc_hd__dfrtn_1
+xreg_count12 CLK _014_ reset_n VSS VSS VDD VDD count12 sky130_fd_sc_hd__dfrtn_1
+xreg_count13 CLK _009_ reset_n VSS VSS VDD VDD count13 sky130_fd_sc_hd__dfrtn_1
+xreg_count14 CLK _008_ reset_n VSS VSS VDD VDD count14 sky130_fd_sc_hd__dfrtn_1
+xreg_count15 CLK _007_ reset_n VSS VSS VDD VDD count15 sky130_fd_sc_hd__dfrtn_1
+xreg_count16 CLK _006_ reset_n VSS VSS VDD VDD count16 sky130_fd_sc_hd__dfrtn_1
+xreg_count17 CLK _032_ reset_n VSS VSS VDD VDD count17 sky130_fd_sc_hd__dfrtn_1
+xreg_D0 CLK _034_ reset_n VSS VSS VDD VDD D0 sky130_fd_sc_hd__dfrtn_1
+xreg_element0 CLK _028_ reset_n VSS VSS VDD VDD element0 sky130_fd_sc_hd__dfrtn_1
+xreg_element1 CLK _027_ reset_n VSS VSS VDD VDD element1 sky130_fd_sc_hd__dfrtn_1
+xreg_element2 CLK _012_ reset_n VSS VSS VDD VDD element2 sky130_fd_sc_hd__dfrtn_1
+xreg_failed CLK _013_ reset_n VSS VSS VDD VDD failed sky130_fd_sc_hd__dfrtn_1
+xreg_HOLD CLK _000_ reset_n VSS VSS VDD VDD HOLD sky130_fd_sc_hd__dfrtn_1
+xreg_launched_last CLK _005_ reset_n VSS VSS VDD VDD launched_last sky130_fd_sc_hd__dfrtn_1
+xreg_launched_read CLK is_read reset_n VSS VSS VDD VDD launched_read sky130_fd_sc_hd__dfrtn_1
+xreg_launched_value CLK read_value reset_n VSS VSS VDD VDD launched_value sky130_fd_sc_hd__dfrtn_1
+xreg_PASS CLK _031_ reset_n VSS VSS VDD VDD PASS sky130_fd_sc_hd__dfrtn_1
+xreg_phase CLK _010_ reset_n VSS VSS VDD VDD phase sky130_fd_sc_hd__dfrtn_1
+xreg_reset_n CLK sync0 TEST VSS VSS VDD VDD reset_n sky130_fd_sc_hd__dfrtn_1
+xreg_sample0 CLK Q0 reset_n VSS VSS VDD VDD sample0 sky130_fd_sc_hd__dfrtn_1
+xreg_sample1 CLK Q1 reset_n VSS VSS VDD VDD sample1 sky130_fd_sc_hd__dfrtn_1
+xreg_sample2 CLK Q2 reset_n VSS VSS VDD VDD sample2 sky130_fd_sc_hd__dfrtn_1
+xreg_sample3 CLK Q3 reset_n VSS VSS VDD VDD sample3 sky130_fd_sc_hd__dfrtn_1
+xreg_sample4 CLK Q4 reset_n VSS VSS VDD VDD sample4 sky130_fd_sc_hd__dfrtn_1
+xreg_sample5 CLK Q5 reset_n VSS VSS VDD VDD sample5 sky130_fd_sc_hd__dfrtn_1
+xreg_sample6 CLK Q6 reset_n VSS VSS VDD VDD sample6 sky130_fd_sc_hd__dfrtn_1
+xreg_sample7 CLK Q7 reset_n VSS VSS VDD VDD sample7 sky130_fd_sc_hd__dfrtn_1
+xreg_sample8 CLK Q8 reset_n VSS VSS VDD VDD sample8 sky130_fd_sc_hd__dfrtn_1
+xreg_sample9 CLK Q9 reset_n VSS VSS VDD VDD sample9 sky130_fd_sc_hd__dfrtn_1
+xreg_sample10 CLK Q10 reset_n VSS VSS VDD VDD sample10 sky130_fd_sc_hd__dfrtn_1
+xreg_sample11 CLK Q11 reset_n VSS VSS VDD VDD sample11 sky130_fd_sc_hd__dfrtn_1
+xreg_sample12 CLK Q12 reset_n VSS VSS VDD VDD sample12 sky130_fd_sc_hd__dfrtn_1
+xreg_sample13 CLK Q13 reset_n VSS VSS VDD VDD sample13 sky130_fd_sc_hd__dfrtn_1
+xreg_sample14 CLK Q14 reset_n VSS VSS VDD VDD sample14 sky130_fd_sc_hd__dfrtn_1
+xreg_sample15 CLK Q15 reset_n VSS VSS VDD VDD sample15 sky130_fd_sc_hd__dfrtn_1
+xreg_sampled_last CLK launched_last reset_n VSS VSS VDD VDD sampled_last sky130_fd_sc_hd__dfrtn_1
+xreg_sampled_read CLK launched_read reset_n VSS VSS VDD VDD sampled_read sky130_fd_sc_hd__dfrtn_1
+xreg_sampled_value CLK launched_value reset_n VSS VSS VDD VDD sampled_value sky130_fd_sc_hd__dfrtn_1
+xreg_sync0 CLK _119_ TEST VSS VSS VDD VDD sync0 sky130_fd_sc_hd__dfrtn_1
+xreg_WE CLK is_write reset_n VSS VSS VDD VDD WE sky130_fd_sc_hd__dfrtn_1
 .ends hb_bist

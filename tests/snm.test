@@ -188,4 +188,34 @@ test snm-6.3 {command line on a garbled file exits non-zero} -body {
     list $status [string match "snm: *non-numeric*" $output] [string match *hold_snm_mv* $output]
 } -result {1 1 0}
 
+# Two hold states of one cell: the least margin is the figure, in either order.
+# The low pair is a gain-2 ramp on a 1.2 V supply, knees at 0.3 V and 0.9 V.
+test snm-6.4 {two pairs print each state and the least, ramp first} -body {
+    lassign [run [file join $cases ramp_vtc_q.dat] [file join $cases ramp_vtc_qb.dat] \
+        [file join $cases low_ramp_vtc_q.dat] [file join $cases low_ramp_vtc_qb.dat]] status output
+    list $status $output
+} -result {0 {state1_snm_mv = 450.000
+state2_snm_mv = 300.000
+hold_snm_mv = 300.000}}
+
+test snm-6.5 {two pairs print each state and the least, low ramp first} -body {
+    lassign [run [file join $cases low_ramp_vtc_q.dat] [file join $cases low_ramp_vtc_qb.dat] \
+        [file join $cases ramp_vtc_q.dat] [file join $cases ramp_vtc_qb.dat]] status output
+    list $status $output
+} -result {0 {state1_snm_mv = 300.000
+state2_snm_mv = 450.000
+hold_snm_mv = 300.000}}
+
+test snm-6.6 {an odd count of files exits 2 and prints no figure} -body {
+    lassign [run [file join $cases ramp_vtc_q.dat] [file join $cases ramp_vtc_qb.dat] \
+        [file join $cases low_ramp_vtc_q.dat]] status output
+    list $status [string match "snm: usage:*" $output] [string match *hold_snm_mv* $output]
+} -result {2 1 0}
+
+test snm-6.7 {a bad file in the second pair fails the whole figure} -body {
+    lassign [run [file join $cases ramp_vtc_q.dat] [file join $cases ramp_vtc_qb.dat] \
+        [file join $cases low_ramp_vtc_q.dat] [file join $cases garbled.dat]] status output
+    list $status [string match "snm: *non-numeric*" $output] [string match *hold_snm_mv* $output]
+} -result {1 1 0}
+
 cleanupTests

@@ -224,19 +224,33 @@ proc snm::hold_snm {vtc_q_path vtc_qb_path} {
 
 # Command line
 
+# One pair of files gives its margin. Several pairs, one for each hold state of
+# the same cell, give each state's margin and the least of them as the figure.
 proc snm::main {arguments} {
-    if {[llength $arguments] != 2} {
-        puts stderr "snm: usage: tclsh snm.tcl VTC_Q_FILE VTC_QB_FILE"
+    set count [llength $arguments]
+    if {$count < 2 || $count % 2 != 0} {
+        puts stderr "snm: usage: tclsh snm.tcl VTC_Q_FILE VTC_QB_FILE ?VTC_Q_FILE VTC_QB_FILE ...?"
         exit 2
     }
-    if {[catch {hold_snm {*}$arguments} result]} {
-        if {![string match "snm:*" $result]} {
-            set result "snm: $result"
+    set margins {}
+    foreach {vtc_q vtc_qb} $arguments {
+        if {[catch {hold_snm $vtc_q $vtc_qb} result]} {
+            if {![string match "snm:*" $result]} {
+                set result "snm: $result"
+            }
+            puts stderr $result
+            exit 1
         }
-        puts stderr $result
-        exit 1
+        lappend margins $result
     }
-    puts [format "hold_snm_mv = %.3f" [expr {$result * 1000.0}]]
+    if {$count > 2} {
+        set state 1
+        foreach margin $margins {
+            puts [format "state%d_snm_mv = %.3f" $state [expr {$margin * 1000.0}]]
+            incr state
+        }
+    }
+    puts [format "hold_snm_mv = %.3f" [expr {[tcl::mathfunc::min {*}$margins] * 1000.0}]]
     exit 0
 }
 

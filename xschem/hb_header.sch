@@ -34,3 +34,12 @@ C {lab_pin.sym} 640 -420 0 0 {name=l9 lab=VDDT}
 C {lab_pin.sym} 680 -450 0 1 {name=l10 lab=VSS}
 C {lab_pin.sym} 680 -420 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 680 -390 0 1 {name=l12 lab=VSS}
+T {discharge} 980 -560 0 0 0.3 0.3 {}
+T {On while TEST is low: holds VDDT at VSS, so the self-test draws nothing and every
+power-up starts from an empty rail. The header then leaks across the whole supply, about
+20 pA at ff and 85 C. L = 1 um empties 5 pF in about a microsecond after TEST falls.} 980 -530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -420 0 0 {name=MDIS W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 -420 0 0 {name=l13 lab=WEAK_N}
+C {lab_pin.sym} 1020 -450 0 1 {name=l14 lab=VDDT}
+C {lab_pin.sym} 1020 -420 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 1020 -390 0 1 {name=l16 lab=VSS}

@@ -1,0 +1,107 @@
+* standby  whole macro in hold, self-test gates on VDDT behind the open header
+.include ../spice/hb_periphery.spice
+.include ../spice/hb_array.spice
+.include ../spice/hutbit_test.spice
+.include ../spice/hb_bist_gates.spice
+.include pins.spice
+.include ../spice/cells_hold.spice
+.include ../spice/latches_ic.spice
+.option gmin=1e-15
+
+* supply
+* retention=1 takes the corner's retention level vret in place of its VDD. The
+* hold is solved at that supply, so VGND is the one that settles there.
+.param retention=0
+.param vsup={retention > 0.5 ? vret : vdd}
+.param vhigh={vsup}
+vvdd vdd 0 {vsup}
+vvss vss 0 0
+
+* periphery and array
+* The core wiring of hutbit_body.spice, with the array's VSS brought out to its
+* own ammeter. VDD's ammeter carries the whole macro: array, periphery, test mux,
+* enable, isolation, and the header's off current into the self-test.
+xperiph vdd vss clk core_we core_hold core_a3 core_a2 core_a1 core_a0
++ core_d15 core_d14 core_d13 core_d12 core_d11 core_d10 core_d9 core_d8
++ core_d7 core_d6 core_d5 core_d4 core_d3 core_d2 core_d1 core_d0
++ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
++ wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
++ rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
++ bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0
++ blb15 blb14 blb13 blb12 blb11 blb10 blb9 blb8 blb7 blb6 blb5 blb4 blb3 blb2 blb1 blb0
++ rbl15 rbl14 rbl13 rbl12 rbl11 rbl10 rbl9 rbl8 rbl7 rbl6 rbl5 rbl4 rbl3 rbl2 rbl1 rbl0
++ act
++ hb_periphery
+xarray
++ wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
++ rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
++ bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0
++ blb15 blb14 blb13 blb12 blb11 blb10 blb9 blb8 blb7 blb6 blb5 blb4 blb3 blb2 blb1 blb0
++ rbl15 rbl14 rbl13 rbl12 rbl11 rbl10 rbl9 rbl8 rbl7 rbl6 rbl5 rbl4 rbl3 rbl2 rbl1 rbl0
++ act vdd vss_array
++ hb_array
+varray vss_array 0 0
+
+* pins in sleep
+* HOLD high with the rail, CLK stopped low, TEST low, every input low. The
+* operating point is the DC hold point of the checkerboard: each latch's high
+* node is held at the supply through it (cells_hold.spice) and released at 0, and
+* the read latches are held at 0 (latches_ic.spice), which a DC point of their own
+* may leave metastable.
+vclk  clk_src    0 0
+vwe   we_src     0 0
+va0   a0_src     0 0
+va1   a1_src     0 0
+va2   a2_src     0 0
+va3   a3_src     0 0
+vd_e  d_even_src 0 0
+vd_o  d_odd_src  0 0
+vhold hold_src   0 {vsup}
+
+.save v(vdd) v(vddt) i(vvdd) i(varray)
++ v(xarray.vgnd0) v(xarray.vgnd1) v(xarray.vgnd2) v(xarray.vgnd3)
++ v(xarray.vgnd4) v(xarray.vgnd5) v(xarray.vgnd6) v(xarray.vgnd7)
++ v(xarray.vgnd8) v(xarray.vgnd9) v(xarray.vgnd10) v(xarray.vgnd11)
++ v(xarray.vgnd12) v(xarray.vgnd13) v(xarray.vgnd14) v(xarray.vgnd15)
+
+.control
+* A short transient after the hold point: 2 us, long enough to see VGND move if
+* the point were not its DC level (about 1 mV/us at the clamp's current).
+tran 10n 2u 0 20n
+
+* state
+let sample = length(time) - 1
+let sign_even = 1
+let sign_odd = -1
+.include ../spice/cells_retained.spice
+let widest_drift_mv = 0
+let word = 0
+while word < 16
+  let drift_mv = abs(v(xarray.vgnd$&word)[sample] - v(xarray.vgnd$&word)[0])*1000
+  if drift_mv > widest_drift_mv
+    let widest_drift_mv = drift_mv
+  end
+  let word = word + 1
+end
+let vgnd_mv = v(xarray.vgnd15)[sample]*1000
+let vddt_mv = v(vddt)[sample]*1000
+
+* currents over the second microsecond
+meas tran array_a avg i(varray) from=1u to=2u
+meas tran vdd_a avg i(vvdd) from=1u to=2u
+let array_na = array_a/1n
+let macro_na = -vdd_a/1n
+
+echo "retained_bits = $&retained_bits"
+echo "vgnd_drift_mv = $&widest_drift_mv"
+echo "vgnd_mv = $&vgnd_mv"
+echo "vddt_mv = $&vddt_mv"
+* The currents are printed only from a retained and settled state, so that a
+* missing figure fails the row when either is not met.
+if retained_bits = 256
+  if widest_drift_mv < 1
+    echo "array_na = $&array_na"
+    echo "macro_na = $&macro_na"
+  end
+end
+.endc
