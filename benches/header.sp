@@ -4,9 +4,11 @@
 .option gmin=1e-15
 
 * supplies
-* The always-on rail reaches the macro through 10 ohm, and its own capacitance
-* on VDD is all that holds it up during a step.
-.param c_macro=20p
+* The always-on rail reaches the macro through 10 ohm, and its own capacitance on
+* VDD is all that holds it up during a step: 1.9 pF, from an AC analysis of the
+* whole macro in hold at tt (extracted array, periphery on its schematic, the
+* self-test on VDDT), rounded down.
+.param c_macro=1.9p
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
 cmacro  vdd 0 {c_macro}

@@ -9,12 +9,12 @@
 .option gmin=1e-15
 
 * supply
-* retention=1 takes the corner's retention level vret in place of its VDD. The
-* hold is solved at that supply, so VGND is the one that settles there.
-.param retention=0
-.param vsup={retention > 0.5 ? vret : vdd}
-.param vhigh={vsup}
-vvdd vdd 0 {vsup}
+* The control lines solve the hold at the corner's VDD and then at its retention
+* level vret, each time from that supply, so VGND is the one that settles there.
+* vref carries vret to them.
+.param vhigh={vdd}
+vvdd vdd 0 {vdd}
+vref ret_ref 0 {vret}
 vvss vss 0 0
 
 * periphery and array
@@ -56,7 +56,7 @@ va2   a2_src     0 0
 va3   a3_src     0 0
 vd_e  d_even_src 0 0
 vd_o  d_odd_src  0 0
-vhold hold_src   0 {vsup}
+vhold hold_src   0 {vdd}
 
 .save v(vdd) v(vddt) i(vvdd) i(varray)
 + v(xarray.vgnd0) v(xarray.vgnd1) v(xarray.vgnd2) v(xarray.vgnd3)
@@ -65,43 +65,70 @@ vhold hold_src   0 {vsup}
 + v(xarray.vgnd12) v(xarray.vgnd13) v(xarray.vgnd14) v(xarray.vgnd15)
 
 .control
-* A short transient after the hold point: 2 us, long enough to see VGND move if
-* the point were not its DC level (about 1 mV/us at the clamp's current).
-tran 10n 2u 0 20n
-
-* state
-let sample = length(time) - 1
-let sign_even = 1
-let sign_odd = -1
-.include ../spice/cells_retained.spice
-let widest_drift_mv = 0
-let word = 0
-while word < 16
-  let drift_mv = abs(v(xarray.vgnd$&word)[sample] - v(xarray.vgnd$&word)[0])*1000
-  if drift_mv > widest_drift_mv
-    let widest_drift_mv = drift_mv
+* Two hold points: at the corner's VDD, then at its retention level vret. Each is
+* followed by a short transient, 2 us, long enough to see VGND move if the point
+* were not its DC level (about 1 mV/us at the clamp's current).
+let vret_level = @vref[dc]
+set vret_v = "$&vret_level"
+foreach pass 1 2
+  if $pass = 2
+    alterparam vhigh=$vret_v
+    reset
+    alter vvdd dc = $vret_v
+    alter vhold dc = $vret_v
   end
-  let word = word + 1
-end
-let vgnd_mv = v(xarray.vgnd15)[sample]*1000
-let vddt_mv = v(vddt)[sample]*1000
+  tran 10n 2u 0 20n
 
-* currents over the second microsecond
-meas tran array_a avg i(varray) from=1u to=2u
-meas tran vdd_a avg i(vvdd) from=1u to=2u
-let array_na = array_a/1n
-let macro_na = -vdd_a/1n
+  * state
+  let sample = length(time) - 1
+  let sign_even = 1
+  let sign_odd = -1
+.include ../spice/cells_retained.spice
+  let widest_drift_mv = 0
+  let word = 0
+  while word < 16
+    let drift_mv = abs(v(xarray.vgnd$&word)[sample] - v(xarray.vgnd$&word)[0])*1000
+    if drift_mv > widest_drift_mv
+      let widest_drift_mv = drift_mv
+    end
+    let word = word + 1
+  end
+  let vdd_mv = v(vdd)[sample]*1000
+  let vgnd_mv = v(xarray.vgnd15)[sample]*1000
+  let vddt_mv = v(vddt)[sample]*1000
 
-echo "retained_bits = $&retained_bits"
-echo "vgnd_drift_mv = $&widest_drift_mv"
-echo "vgnd_mv = $&vgnd_mv"
-echo "vddt_mv = $&vddt_mv"
-* The currents are printed only from a retained and settled state, so that a
-* missing figure fails the row when either is not met.
-if retained_bits = 256
-  if widest_drift_mv < 1
-    echo "array_na = $&array_na"
-    echo "macro_na = $&macro_na"
+  * currents over the second microsecond
+  meas tran array_a avg i(varray) from=1u to=2u
+  meas tran vdd_a avg i(vvdd) from=1u to=2u
+  let array_na = array_a/1n
+  let macro_na = -vdd_a/1n
+
+  * The currents are printed only from a retained and settled state, so that a
+  * missing figure fails the row when either is not met.
+  if $pass = 1
+    echo "vdd_mv = $&vdd_mv"
+    echo "retained_bits = $&retained_bits"
+    echo "vgnd_drift_mv = $&widest_drift_mv"
+    echo "vgnd_mv = $&vgnd_mv"
+    echo "vddt_mv = $&vddt_mv"
+    if retained_bits = 256
+      if widest_drift_mv < 1
+        echo "array_na = $&array_na"
+        echo "macro_na = $&macro_na"
+      end
+    end
+  else
+    echo "vret_mv = $&vdd_mv"
+    echo "retained_ret_bits = $&retained_bits"
+    echo "vgnd_ret_drift_mv = $&widest_drift_mv"
+    echo "vgnd_ret_mv = $&vgnd_mv"
+    echo "vddt_ret_mv = $&vddt_mv"
+    if retained_bits = 256
+      if widest_drift_mv < 1
+        echo "array_ret_na = $&array_na"
+        echo "macro_ret_na = $&macro_na"
+      end
+    end
   end
 end
 .endc

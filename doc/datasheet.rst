@@ -45,7 +45,8 @@ The pins are listed below. Every input but CLK is static.
      - Function
    * - VDD
      - supply
-     - 1.62 to 1.98 V, one domain
+     - 1.62 to 1.98 V, one domain; in hold it may fall to the retention level vret
+       (1.14 to 1.26 V, section 6.5)
    * - VSS
      - supply
      - ground and substrate
@@ -66,13 +67,15 @@ The pins are listed below. Every input but CLK is static.
      - 1 retains data with the footers open, wordlines low and bitlines parked high
    * - TEST
      - input
-     - 1 runs the March C- self-test, 0 holds it in reset
+     - 1 powers the self-test's rail and runs the March C- self-test; 0 switches the
+       rail off and clears the self-test
    * - Q[15:0]
      - output
      - last word read, specified into 20 fF
    * - PASS
      - output
-     - 1 once the self-test has finished with no miscompare, specified into 20 fF
+     - 1 once the self-test has finished with no miscompare, 0 whenever the self-test
+       is off or still in its clear; specified into 20 fF
 
 3. Operation
 ============
@@ -101,12 +104,19 @@ and the first access may start t_wake later.
 3.3 Self-test
 -------------
 
-TEST high releases the self-test from reset through a synchroniser that asserts at once
-and releases on a falling edge of CLK, so TEST may rise at any point of the cycle. The
-mux hands the core to the self-test as soon as TEST rises, so the tester must hold WE
-and HOLD low on the pins while it raises TEST. TEST falling stops the self-test at
-once, and an access in progress at that moment is undefined. The self-test then drives A, D, WE and HOLD
-through the test mux and runs March C- on solid backgrounds in the order {w0},
+The self-test sits on its own rail, VDDT, behind a header from VDD, and everything
+that decides when it may act is on VDD (section 6.4). While TEST is low the header is
+off, a discharge device holds VDDT at VSS, the self-test draws nothing, and the mux and
+PASS are held on the pins' side. TEST rising turns on a weak header device, and once
+VDDT is within about a threshold of VDD the main device follows. A power-good detector
+on VDD then raises the enable TEN, which held the self-test's clear until then. The
+first falling CLK edge after TEN releases the clear, and the next one hands the core to
+the self-test and opens the PASS isolation, so TEST may rise at any point of the cycle
+and no power-up state of the self-test reaches the core or PASS. From TEST rising to
+TEN takes 0.41 to 0.66 us at ff and ss (section 6.4), so a tester keeps CLK running and
+WE and HOLD low on the pins while it raises TEST. TEST falling drops TEN at once, which
+clears the select and clamps PASS to 0, and an access in progress at that moment is
+undefined. Once selected, the self-test drives A, D, WE and HOLD through the test mux and runs March C- on solid backgrounds in the order {w0},
 up(r0,w1), hold, up(r1,w0), down(r0,w1), down(r1,w0), {r0}. It launches and compares on
 the falling edge of CLK and compares each read one cycle after it is sampled. The hold
 between the second and third elements lasts 2^18 CLK cycles with the tails engaged,
@@ -419,7 +429,8 @@ has been written, HOLD has risen and VGND has settled for 2 ms. It counts only w
 all 256 bits retained and VGND15 moving less than 1 mV over the last 0.2 ms. The plot
 shows the worst pattern at ff and 1.98 V against temperature. Below about 50 C, VGND
 needs longer than the bench's 2 ms hold to settle at ff, so the bench gives no figure
-there and the plot stops at 55 C.
+there and the plot stops at 55 C. Section 6.4 gives the hold current from the DC hold
+point from -40 C to 85 C.
 
 .. image:: plots/hold_leakage_temperature.png
 
@@ -442,6 +453,121 @@ standard deviations of 30 fixed-seed mismatch samples. The plot shows the 30 but
 at sf and -40 C, the worst case of the run.
 
 .. image:: plots/hold_butterfly.png
+
+6.4 Standby current of the whole macro
+--------------------------------------
+
+In sleep the macro holds data with HOLD high, CLK stopped and TEST low. The self-test
+then sits on its own rail VDDT behind the header ``hb_header``, whose discharge device
+holds VDDT at VSS, so the self-test's 197 gates draw nothing and the header leaks
+across the whole supply. Everything that stays on VDD is the array, the periphery, the
+test mux, the power-good detector ``hb_pgood``, the clear and select flip-flops, the
+clock gate and the PASS isolation cell.
+
+The standby bench takes the whole macro (extracted array, periphery on its schematic)
+with the self-test as the gates of the project's synthesis of ``rtl/hb_bist.sv``,
+typed into ``spice/hb_bist_gates.spice`` by ``scripts/hb_bist_gates.tcl`` (CI retypes
+it and compares). That netlist is the synthesis alone: the stock flow's port buffers,
+hold-delay cells and clock tree are not in it. The bench solves the DC hold point of
+the checkerboard with each latch's high node and each read latch held through it,
+runs 2 us, and prints the array's current and the whole macro's current from VDD only
+when all 256 bits are retained and no VGND moved by 1 mV. It does so at the corner's
+VDD and again at vret.
+
+Starting point. On revision b3a4754, whose self-test sat on VDD with TEST as its only
+clear, the same bench (run by hand on a copy of that revision with this bench and gate
+netlist added, ``signoff sim signoff/hutbit.toml standby``) gave:
+
+==============================  ==============  ==============
+Corner                          array (nA)      whole macro (nA)
+==============================  ==============  ==============
+ff, 1.98 V, 85 C                1.61            34.5
+tt, 1.8 V, 27 C                 0.063           0.913
+==============================  ==============  ==============
+
+The self-test's gates in reset were thus 23.7 nA of the 34.5 nA at ff. The plan's
+estimate of about 246 nA counted the routed block's 318 cells, a third of them
+hold-delay and clock buffers that this netlist does not hold, each with its inputs low.
+
+With the self-test switched off, the rows give (clean-clone run, extracted array):
+
+STANDBY_TABLE
+
+The plot shows the worst case, ff at 1.98 V, against temperature, from the standby bench
+run by hand (``signoff sim signoff/hutbit.toml standby --corner ff --at
+temp=-40,0,27,55``, with 85 C from the clean-clone run). Unlike the leak bench of section
+6.1, it takes the hold from the DC point, so the curve runs down to -40 C. The typical
+standby current of the whole macro, tt, 1.8 V and 27 C, is TT_MACRO nA.
+
+.. image:: plots/standby_temperature.png
+
+Entering test. TEST rising turns on the header's weak device (W = 0.42 um, L = 1 um),
+which charges VDDT and its 5 pF of decoupling over about half a microsecond; once VDDT
+is within about a threshold of VDD a long nfet turns the main device (W = 50 um, L = 0.5
+um) on over some 100 ns, and the second detector raises TEN with VDDT within about 0.4 V
+of VDD. The header bench feeds VDD through 10 ohm with 1.9 pF, the macro's own VDD
+capacitance (AC analysis of the whole macro in hold at tt, rounded down), and runs
+the self-test's gates on VDDT at 50 MHz:
+
+HEADER_TABLE
+
+The VDD droop when TEST rises has a limit of 16 mV, 1 % of the lowest supply, so that
+the always-on loads that share the rail see no more than that when a tester raises
+TEST; the row test_power_up holds it at ss and ff. The VDDT droop is the dip at the
+clock edges of the running self-test, recovered within a few ns through the main
+device.
+
+6.5 Retention mode
+------------------
+
+The always-on rail may fall to a retention level vret (1.14 to 1.26 V) while the macro
+holds. The sequence:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Step
+     - Pins
+     - Condition
+   * - 1
+     - HOLD rises, CLK low, TEST low
+     - VDD within 1.62 to 1.98 V; HOLD timing as in section 4
+   * - 2
+     - VDD falls to vret; HOLD stays high and TEST low, both with the rail
+     - slew 0.1 V/us or less
+   * - 3
+     - VDD at vret
+     - any time
+   * - 4
+     - VDD rises back into 1.62 to 1.98 V
+     - slew 0.1 V/us or less
+   * - 5
+     - HOLD falls, CLK low
+     - t_ret = 1 us or more after VDD is back in range
+   * - 6
+     - first access
+     - t_wake after HOLD falls (section 4)
+
+RETENTION_TABLE
+
+The retention bench runs step 1 from the DC hold point of the checkerboard at the
+corner's VDD, ramps at 0.1 V/us to vret, stays 20 us, ramps back, lets HOLD fall 1 us
+later and reads words 0, 5, 10 and 15 (64 bits); it counts all 256 latches from their
+nodes at the end of the stay. The retention SNM is the worse of two states at vret: the
+hold settled there, and the hold solved at the access supply with VGND left at that
+level, as it is after a ramp (VGND moves by 1 mV/us or less through the clamp). One ss
+run outside CI (``signoff sim signoff/hutbit.toml retention_ramp --corner ss --at
+vdd=1.62``, schematic word, nominal) holds for 2 ms at 1.62 V from VGND at 0 V, where
+VGND reached 25.6 mV, and then ramps to 1.14 V: the ramp coupled VGND down to -200 mV
+through the cells, and the butterfly there gave 434.7 mV. The lagging state of the row,
+VGND held at its settled access-supply level, is thus the harder of the two.
+
+The plot shows the hold current against the supply at ff and 85 C, from the standby
+bench run by hand (``signoff sim signoff/hutbit.toml standby --corner ff --at
+vdd=1.26,1.4,1.62,1.8``, with 1.98 V from the clean-clone run).
+
+.. image:: plots/standby_supply.png
 
 7. Real-number model
 ====================
@@ -592,6 +718,10 @@ without a write of 0, and the logic fault gave 28 failed checks in the bist benc
    * - bist_hold_low_byte
      - the hold element of ``hb_bist`` ends on the low byte of its counter, 256 cycles
      - bist_bench
+   * - iso_sleep_inverted
+     - the PASS isolation takes TEN inverted in place of the select, so it passes PASS
+       outside test and clamps it in test
+     - pass_isolated
 
 The keeper fault also moves the model. The model bench run at tt on a copy of the
 project with that patch applied (``signoff sim signoff/hutbit.toml model --corner tt``,
@@ -609,17 +739,24 @@ The points below bound what this sheet claims.
 * Only the bit-cell array with its tails is drawn. The periphery, the test mux and the
   self-test are simulated from their schematics and the self-test's RTL, and the
   self-test was placed and routed only as a block on its own.
-* The transistor benches hold TEST low and use a view of the self-test at its reset
-  level, kit tie cells on every output (``spice/hb_bist_reset.spice``). The self-test
-  runs on transistors only in ``make cosim``, outside CI, with a shortened hold
-  (section 9.2).
+* The transistor benches of the access cycle hold TEST low and use a view of the
+  self-test at its reset level, kit tie cells on every output
+  (``spice/hb_bist_reset.spice``). The standby and header benches run the self-test as
+  its synthesised gates on VDDT, and the isolation bench as a view with every output
+  high. The whole March runs on transistors only in ``make cosim``, outside CI, with a
+  shortened hold (section 9.2); that run predates the switched rail and was not
+  repeated after it.
+* The level that joins the self-test, the header, the detector and the mux is SPICE;
+  its LVS with VDDT as a net of its own waits for it to be drawn.
 * The model holds one parameter set for one corner and has no supply or temperature
   input. CI makes the set at tt only. The model does not check t_su and t_h at the pins.
 * At ff the leak bench gives no hold current below about 50 C, and at the cold
   corners none at all, because VGND needs longer than its 2 ms hold to settle (about
-  30 ms at ss and -40 C). Cold retention is covered by the hold SNM at the DC hold
-  level.
+  30 ms at ss and -40 C). The standby bench takes the hold current from the DC hold
+  point at every corner and temperature instead (section 6.4).
 * The bit cell is 12.72 um2, 6 % over the plan's goal of 12 um2.
 * The self-test's slack is taken with the flow's own extraction at both timing
   corners, with no separate minimum and maximum RC.
-* A 1.2 V retention supply is later work.
+* The retention mode is shown for ramps of exactly 0.1 V/us and a 20 us stay; a slower
+  ramp or a longer stay is covered by the DC hold points at vret (standby bench,
+  retention SNM), not by a transient.

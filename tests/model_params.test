@@ -110,7 +110,7 @@ test model_params-3.2 {the model stops at time 0 on a parameter left unset} -bod
     set image [file join $root build tests model_params unset.vvp]
     exec iverilog -g2012 -o $image -s params_top {*}[lrange $flags 0 13] {*}[lrange $flags 16 end] \
         [file join $cases params_top.sv] [file join $root model hutbit_model.sv] \
-        [file join $root rtl hb_bist.sv] 2>@1
+        [file join $root model hb_testctl.sv] [file join $root rtl hb_bist.sv] 2>@1
     set status [catch {exec vvp -n $image 2>@1} output]
     list $status [string match "*parameter I_HOLD_NA = -1 is negative*" $output] \
         [string match "*started*" $output]

@@ -9,19 +9,30 @@ cell, made of a wide footer that shorts VGND to VSS in operation and opens in ho
 and a diode-connected NMOS that clamps VGND about 0.1 V above VSS when hot and 0.25 V
 when cold. The array is drawn in Magic and extracted. The periphery is plain static
 CMOS on the kit's hvt pull-ups and stays schematic. A March C- self-test in
-SystemVerilog reaches the memory through 22 kit mux2 cells when TEST is high and
-reports on PASS, and a real-number SystemVerilog model covers records too long for the
-transistors. The datasheet is doc/datasheet.rst.
+SystemVerilog sits on its own switched rail (VDDT) behind a two-stage header, so that in
+sleep it draws nothing; when TEST is high and the rail is up it reaches the memory
+through 22 kit mux2 cells and reports on PASS through an isolation cell. The memory
+holds its data with the always-on rail down at a 1.2 V retention level. A real-number
+SystemVerilog model covers records too long for the transistors. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
 ```
-  A[3:0] D[15:0] WE HOLD    TEST          CLK
-     |      |     |   |       |            |
-  +--v------v-----v---v--+    |     +------v-----+
-  | test mux, 22 mux2_1  |<---+---->|  hb_bist   |<--- Q[15:0]
-  | S = TEST             |<---------|  March C-  |---> PASS
-  +----------+-----------+          +------------+
+                   TEST       CLK               VDD (always on)
+                    |          |                 |
+              +-----v----------v--+     +--------v--------+
+              | hb_pgood, clear   | ON  | hb_header       |
+              | and select flops  |---->| weak, main,     |
+              | TEN, SELECT       |     | discharge, 5 pF |
+              +--+-----------+----+     +--------+--------+
+        SELECT   |           | TEN, clear        | VDDT (switched)
+  A[3:0] D[15:0] WE HOLD     |     +-------------v-------------+
+     |      |     |   |      |     | hb_bist, March C-, on VDDT|<--- Q[15:0]
+  +--v------v-----v---v--+   +---->| gated CLK, clear           |
+  | test mux, 22 mux2_1  |<--------|                           |
+  | S = SELECT           |         +-------------+-------------+
+  +----------+-----------+                       | BIST_PASS
+             |                  lpflow_inputiso0n_1, SLEEP_B = SELECT ---> PASS
              |
              v  A[3:0], D[15:0], WE and HOLD of the core
 
@@ -196,21 +207,32 @@ may rise at any point of the cycle, with WE and HOLD held low on the pins.
 
 `rtl/hb_bist.sv` runs March C- on solid backgrounds in the order {w0}, up(r0,w1), hold,
 up(r1,w0), down(r0,w1), down(r1,w0), {r0}, launching and comparing on the falling CLK
-edge, and raises PASS at the end if nothing miscompared. TEST high releases it through
-a synchroniser that asserts at once and releases on a falling edge. The hold between
-the second and third elements lasts 2^18 CLK cycles (5.2 ms at 50 MHz), at least twice
-the 90 % settling time of a word's VGND at 27 C (2.37 ms at tt in the model bench's
-tail run), so that an open clamp or a cell that loses its 1 at the raised VGND fails
-the test. A tester colder than 27 C stops CLK low during the hold for longer, since
-the hold counts CLK cycles.
+edge, and raises PASS at the end if nothing miscompared. The hold between the second
+and third elements lasts 2^18 CLK cycles (5.2 ms at 50 MHz), at least twice the 90 %
+settling time of a word's VGND at 27 C (2.37 ms at tt in the model bench's tail run), so
+that an open clamp or a cell that loses its 1 at the raised VGND fails the test. A
+tester colder than 27 C stops CLK low during the hold for longer, since the hold counts
+CLK cycles.
 
-The self-test is checked in three ways in CI: the bist bench runs it on the model with
-injected memory faults, bist_reset checks its outputs for unknowns after reset in
-Icarus, and flow takes it through the kit's stock OpenROAD flow on sky130hd with the
-memory's pin timing in its SDC (`flow/hb_bist.sdc`). The transistor benches hold TEST
-low and use a view of the self-test at its reset level (`spice/hb_bist_reset.spice`).
-`make cosim`, outside CI, runs the whole March C- through d_cosim on the transistor
-memory (doc/cosim.rst).
+The self-test sits on VDDT behind `hb_header` (a weak and a main pfet_01v8_hvt, 5 pF of
+decoupling and a discharge device that empties VDDT while TEST is low). On VDD, beside
+the mux, `hb_pgood` senses VDDT and makes TEN = TEST and power-good; TEN holds the
+self-test's clear, a falling CLK edge later releases it, and one more hands the core to
+the self-test and opens the `lpflow_inputiso0n_1` on PASS (`spice/hutbit_test.spice`,
+and `model/hb_testctl.sv` in the model). The self-test alone goes through the stock
+flow, on one supply that is VDDT at the top.
+
+The self-test is checked in CI by the bist bench (on the model, with injected memory
+faults), bist_reset (unknowns after reset in Icarus), bist_power_up (twelve power-up
+states in Icarus with power-good after TEST: PASS stays 0 until the last read), flow
+(the kit's stock OpenROAD flow on sky130hd with the memory's pin timing in
+`flow/hb_bist.sdc`), and on transistors by the standby and header benches, which run
+its synthesised gates (`spice/hb_bist_gates.spice`, typed by
+`scripts/hb_bist_gates.tcl`), and pass_isolated, which uses a view with every output
+high (`spice/hb_bist_high.spice`). The benches of the access cycle hold TEST low with a
+view at the reset level (`spice/hb_bist_reset.spice`). `make cosim`, outside CI, runs
+the whole March C- through d_cosim on the transistor memory (doc/cosim.rst); it was not
+repeated after the switched rail.
 
 ## 5. Model
 
@@ -251,7 +273,8 @@ array, hutbit.toml for the whole circuit, the model and the self-test), and prin
 open items. Outside CI, `make crossings` reruns the supply, temperature and passive
 crossings of doc/crossings.rst, `make cosim` runs the whole self-test on transistors,
 and `make plots RUN=DIR` draws the datasheet's plots from the build/signoff/hutbit
-folder of a whole sign-off run.
+folder of a whole sign-off run; `tclsh scripts/standby_plots.tcl TEMP_RUN SUPPLY_RUN`
+draws the standby plots from two sweeps of the standby bench (its header gives them).
 
 ## 8. Files
 
@@ -261,14 +284,15 @@ folder of a whole sign-off run.
 | layout/hb_array.tcl         | the drawn array in Magic, built into build/layout               |
 | spice/hb_periphery.spice    | columns, decoder, control and tail control                      |
 | spice/hutbit.spice          | top level, with its instances in spice/hutbit_body.spice and the test mux in spice/hutbit_test.spice |
-| spice/hb_bist_reset.spice, spice/hb_bist_cosim.spice | the self-test held in reset, and the self-test's RTL through d_cosim |
+| spice/hb_bist_reset.spice, spice/hb_bist_high.spice, spice/hb_bist_cosim.spice | the self-test held in reset, with every output high, and its RTL through d_cosim |
+| spice/hb_bist_gates.spice   | the self-test's synthesised gates, typed by scripts/hb_bist_gates.tcl (Yosys) |
 | rtl/hb_bist.sv              | the March C- self-test                                          |
 | model/                      | the real-number model and its typical parameters               |
 | flow/                       | the self-test's stock flow settings, SDC and script             |
 | scripts/hb_netlists.tcl     | types hb_array, hb_array_sch, hutbit_sch, their bodies, the start states and the retained-bit count in spice/ |
-| scripts/                    | crossings, whole-test co-simulation, layout pictures and datasheet plots |
+| scripts/                    | crossings, whole-test co-simulation, layout pictures, datasheet and standby plots |
 | benches/                    | ngspice decks and SystemVerilog benches, one a bench, and their shared pin drivers and hold-pattern control lines |
-| tools/                      | the command benches (model, bist, bist_reset), their measurement and parameter readers, and the butterfly hold SNM |
+| tools/                      | the command benches (model, bist, bist_reset, bist_power_up), their measurement and parameter readers, and the butterfly hold SNM |
 | signoff/                    | sign-off configurations, the locked limits and open items       |
 | tests/                      | tests of the measurement and parameter scripts, their cases and the planted faults |
 | doc/                        | datasheet, design review, layout, mismatch, crossings, co-simulation, design and failure notes |
