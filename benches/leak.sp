@@ -9,11 +9,14 @@
 .option gmin=1e-15 noinit
 
 * supplies
-* retention=1 takes the corner's retention level vret in place of its VDD.
+* The supply is the corner's VDD. retention=1 makes the control lines take its
+* retention level vret instead, through vflag and vref.
 .param retention=0
-.param vsup={retention > 0.5 ? vret : vdd}
+.param vsup={vdd}
 .param vhigh={vsup}
 vvdd vdd 0 {vsup}
+vflag ret_flag 0 {retention}
+vref  ret_ref  0 {vret}
 vvss vss 0 0
 
 .param q_even=1 q_odd=0
@@ -60,5 +63,11 @@ vhold hold_src   0 pwl(0 0 2n 0 2.2n {vsup})
 .save v(vdd) v(hold) i(varray)
 
 .control
+let retention_mode = @vflag[dc]
+if retention_mode > 0.5
+  let vret_level = @vref[dc]
+  alterparam vsup=$&vret_level
+  alterparam vhigh=$&vret_level
+end
 .include hold_patterns.spice
 .endc

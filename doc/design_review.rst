@@ -268,3 +268,17 @@ that CI runs.
    * - Crossings of the supply and temperature ranges
      - each block's shortest bench, run once outside CI (doc/crossings.rst)
      - none; a failing case would be kept as a row or listed
+
+4. Runs outside CI for the retention mode
+=========================================
+
+R16 asks for one ss run that enters hold at the access supply and ramps after a 2 ms
+hold at 1.62 V. ``benches/retention_ramp.sp`` does so on the SNM bench's word (schematic
+cells, nominal sample): the footer opens at 1 ns with VGND at VSS, VDD stays at 1.62 V
+for 2 ms, falls to vret at 0.1 V/us, and the butterfly is taken at vret with VGND held
+where the run left it. ``signoff sim signoff/hutbit.toml retention_ramp --corner ss --at
+vdd=1.62`` gave VGND at 25.6 mV after the 2 ms, VGND at -200 mV after the ramp (the cells
+couple it down with the supply, and the clamp does not pull it back up), and a hold SNM
+of 434.7 mV. The row retention_snm's lagging state, VGND held at the level it settles
+to at the access supply, is the harder of the two.
+
