@@ -14,7 +14,7 @@ module hb_testctl (
     output wire  ten,
     output wire  bist_clk,
     output logic clear_n,
-    output logic select,
+    output wire  select,
     output wire  pass
 );
 
@@ -23,16 +23,22 @@ module hb_testctl (
     // clear release and mux select
     // Both registers drop at once with TEN. The clear lets go on the first falling
     // edge with VDDT up, and the select only on the next, so the self-test has
-    // been cleared by at least one edge before it reaches the core or PASS.
+    // been cleared by at least one edge before it reaches the core or PASS. The
+    // kit flip-flop's reset is a level, so the select is 0 while TEN is low from
+    // time 0 on, before any edge of TEN has reset the register.
+    logic select_q;
+
     always_ff @(negedge clk or negedge ten) begin
         if (!ten) begin
-            clear_n <= 1'b0;
-            select  <= 1'b0;
+            clear_n  <= 1'b0;
+            select_q <= 1'b0;
         end else begin
-            clear_n <= 1'b1;
-            select  <= clear_n;
+            clear_n  <= 1'b1;
+            select_q <= clear_n;
         end
     end
+
+    assign select = select_q & ten;
 
     // gated self-test clock
     // No clock reaches VDDT while it charges.
