@@ -428,3 +428,28 @@ cold (crossings 1, 3, 5, 6 and 9). The cause of the t_fast and t_slow misses at 
 crossings was not looked into. ``make crossings`` was not run as a whole. The tt corner
 and the function and power benches were not run at any crossing, and power-up only
 as section 9 gives.
+
+11. Run after the switched self-test rail
+=========================================
+
+After the self-test moved to its switched rail (header, power-good, enable and PASS
+isolation on VDD in ``spice/hutbit_test.spice``), the script was started again on
+2026-12-24 as four processes at once, one a group (``tclsh scripts/crossings.tcl short``,
+``read``, ``leak`` and ``mismatch``), rather than as ``make crossings``. The short and
+mismatch groups ran at all their crossings. The read group ran at crossings 1 to 4 and the
+leak group, after a fix to its deck, at crossing 2 only; both were then stopped to leave
+the machine's memory to the clean-clone CI run, and were not started again in this
+session. The leak group's first start ended at every crossing with "the deck of bench leak
+never uses {vdd}", from a deck that took its supply only through a conditional parameter;
+the deck now sets its supply from ``{vdd}`` (doc/failures has no note for it, since no
+figure came from that deck).
+
+What ran gave the same figures as the tables above to every printed digit that was
+compared: hold_snm_mv, t_slow, access_ns, write_ns and overlap_ns of the short benches at
+all nine crossings; access_ns of the read bench at crossings 1 to 4 (2.259, 1.404, 0.945
+and 1.474 ns); hold_na at crossing 2 (1.43 nA); and the mean less three sigma of
+hold_snm_mv and the worst access_ns of read_column at crossings 1, 4, 5 and 6. The leaf
+cells and the array did not change in this step, so no change was expected; the read
+runs show that the whole circuit with the new test level still reads at those crossings.
+The read bench at crossings 5 to 9 and the leak bench at crossings 1 and 3 to 9 were not
+run with the new test level.

@@ -416,6 +416,66 @@ The project adds the rows below, from its design review and its mismatch benches
      - 0 (ss and ff, 30 samples)
      - schematic
      - met
+   * - macro_standby (nA)
+     - 20 at most
+     - 11.5 (ff)
+     - extracted
+     - met
+   * - macro_standby_retention (nA)
+     - 10 at most
+     - 5.83 (ff, 1.26 V)
+     - extracted
+     - met
+   * - hold_leakage_corners (nA)
+     - 500 at most
+     - 1.97 (sf)
+     - extracted
+     - met
+   * - retention_leakage (nA)
+     - 100 at most
+     - 1.34 (ff, 1.26 V)
+     - extracted
+     - met
+   * - retention_bits (bits)
+     - 64
+     - 64 (every corner)
+     - extracted
+     - met
+   * - retention_wordline_mv (mV)
+     - 100 at most
+     - 0.0028 (ss)
+     - extracted
+     - met
+   * - retention_snm (mV)
+     - 100 at least
+     - 286 (sf, 85 C, 30 samples)
+     - schematic
+     - met
+   * - retention_snm_start_bits (bits)
+     - 16
+     - 16 (every corner, 30 samples)
+     - schematic
+     - met
+   * - test_power_up (mV)
+     - 16 at most
+     - 8.56 (ff)
+     - schematic
+     - met
+   * - test_power_up_clear (bits)
+     - 3
+     - 3 (ss and ff)
+     - schematic
+     - met
+   * - pass_isolated (checks)
+     - 4
+     - 4 (ss and ff)
+     - schematic
+     - met
+   * - bist_power_up (cases)
+     - 0 at most
+     - 0 (Icarus)
+     - RTL
+     - met
 
 6. Retention
 ============
@@ -491,13 +551,30 @@ hold-delay and clock buffers that this netlist does not hold, each with its inpu
 
 With the self-test switched off, the rows give (clean-clone run, extracted array):
 
-STANDBY_TABLE
+==========================  ===========  ============  ===============  ===============
+Corner                      array (nA)   macro (nA)    array at vret    macro at vret
+                                                       (nA)             (nA)
+==========================  ===========  ============  ===============  ===============
+tt, 1.8 V, 27 C             0.063        0.288         0.012            0.028
+ss, 1.62 V, -40 C           0.0074       0.058         0.0017           0.0018
+ff, 1.98 V, 85 C            1.61         11.5          1.32             5.83
+sf, 1.62 V, 85 C            1.97         5.53          1.80             4.25
+fs, 1.62 V, -40 C           0.0064       0.060         0.0017           0.0051
+==========================  ===========  ============  ===============  ===============
+
+The rows are macro_standby (20 nA or less), macro_standby_retention (10 nA or less) and
+hold_leakage_corners (the array, 500 nA or less), all met at every corner. vret is 1.2 V
+at tt, 1.14 V at ss, sf and fs, and 1.26 V at ff. At ff the whole macro's 11.5 nA is the
+array's 1.6 nA and about 9.8 nA of periphery, test mux, enable, isolation and header.
 
 The plot shows the worst case, ff at 1.98 V, against temperature, from the standby bench
 run by hand (``signoff sim signoff/hutbit.toml standby --corner ff --at
-temp=-40,0,27,55``, with 85 C from the clean-clone run). Unlike the leak bench of section
-6.1, it takes the hold from the DC point, so the curve runs down to -40 C. The typical
-standby current of the whole macro, tt, 1.8 V and 27 C, is TT_MACRO nA.
+temp=0,27,55``, on the bench before its second, vret pass was added, with 85 C from the
+clean-clone run). Unlike the leak bench of section 6.1, it takes the hold from the DC point,
+so it needs no settling time. The typical
+standby current of the whole macro, tt, 1.8 V and 27 C, is 0.29 nA. At ff the bench was also started at -40 C, by hand; its operating point
+was still in gmin stepping after 13 minutes and was stopped, so the ff curve starts at 0 C.
+The -40 C figures at ss and fs are in the table above.
 
 .. image:: plots/standby_temperature.png
 
@@ -509,7 +586,17 @@ of VDD. The header bench feeds VDD through 10 ohm with 1.9 pF, the macro's own V
 capacitance (AC analysis of the whole macro in hold at tt, rounded down), and runs
 the self-test's gates on VDDT at 50 MHz:
 
-HEADER_TABLE
+==========================================  ========  ========
+Figure                                      ss        ff
+==========================================  ========  ========
+TEST rising to VDDT at 90 % of VDD (us)     0.672     0.416
+TEST rising to TEN (us)                     0.663     0.414
+VDD droop when TEST rises (mV)              3.24      8.56
+VDDT droop at the self-test's clock edges   48.3      91.9
+(mV)
+VDDT where the clear lets go (% of VDD)     99.5      99.8
+flip-flops low as the clear lets go         3 of 3    3 of 3
+==========================================  ========  ========
 
 The VDD droop when TEST rises has a limit of 16 mV, 1 % of the lowest supply, so that
 the always-on loads that share the rail see no more than that when a tester raises
@@ -549,7 +636,23 @@ holds. The sequence:
      - first access
      - t_wake after HOLD falls (section 4)
 
-RETENTION_TABLE
+The rows (clean-clone run, extracted array for the whole circuit, schematic cells for
+the SNM):
+
+==============================  ===============  ==========================================
+Row                             Limit            Figure
+==============================  ===============  ==========================================
+retention_bits                  64 bits          64 bits at every corner, with all 256
+                                                 latches held at the end of the stay
+retention_wordline_mv           100 mV or less   2.8 uV at most (ss), every corner
+retention_snm                   100 mV or more   286 mV (sf, 85 C), mean - 3 sigma of 30
+                                                 samples; 317 to 398 mV at the other
+                                                 corners and ends
+retention_snm_start_bits        16 bits          16 bits in both states, every sample
+retention_leakage               100 nA or less   1.34 nA, ff, 1.26 V, 85 C, 256 bits
+                                                 retained
+macro_standby_retention         10 nA or less    5.83 nA, ff (section 6.4)
+==============================  ===============  ==========================================
 
 The retention bench runs step 1 from the DC hold point of the checkerboard at the
 corner's VDD, ramps at 0.1 V/us to vret, stays 20 us, ramps back, lets HOLD fall 1 us
@@ -695,7 +798,7 @@ No other corner was run.
 9.3 Planted faults
 ------------------
 
-Each planted fault is a patch that signoff applies to a copy of the project. All four
+Each planted fault is a patch that signoff applies to a copy of the project. All five
 were caught in the run. The write-driver fault left every one of 30 samples at fs
 without a write of 0, and the logic fault gave 28 failed checks in the bist bench.
 

@@ -213,7 +213,7 @@ The table below holds the findings, most serious first.
        slowly by a long nfet once VDDT is within about a threshold of VDD; about 5 pF of
        decoupling on VDDT for one clock edge's charge. Power-good comes from VDDT, not
        an edge count.
-     - The header bench at ss and ff, VDD through 10 ohm with 20 pF: the VDD droop when
+     - The header bench at ss and ff, VDD through 10 ohm with 1.9 pF: the VDD droop when
        TEST rises (row test_power_up, 16 mV or less), the VDDT rise time and the VDDT
        droop at the clock edges of the running self-test.
      - yes

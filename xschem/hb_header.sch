@@ -11,8 +11,8 @@ C {iopin.sym} -380 -530 0 0 {name=p3 lab=WEAK_N}
 C {iopin.sym} -380 -500 0 0 {name=p4 lab=MAIN_N}
 C {iopin.sym} -380 -470 0 0 {name=p5 lab=VSS}
 T {weak header} -20 -560 0 0 0.3 0.3 {}
-T {On first, from TEST. About 6 uA at ss and 12 uA at ff charge VDDT and its decoupling
-in one to two microseconds, so the always-on rail sees no step.} -20 -530 0 0 0.2 0.2 {}
+T {On first, from TEST. L = 1 um keeps its current to a few uA, which charges VDDT and its
+decoupling to power-good in 0.41 us at ff and 0.66 us at ss, so the always-on rail sees no step.} -20 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -420 0 0 {name=MWEAK W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -20 -420 0 0 {name=l1 lab=WEAK_N}
 C {lab_pin.sym} 20 -450 0 1 {name=l2 lab=VDD}

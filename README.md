@@ -60,10 +60,9 @@ SystemVerilog model covers records too long for the transistors. The datasheet i
 ## 2. Results
 
 The table below lists every row of the specification and the project's own rows. The
-figures come from one `.ci/run` on a clean clone of revision 2815118 ("March C-
-self-test with reset test and stock flow, real-number model and its bench, test mux,
-two planted faults"), with an empty HOME, run here on 2026-12-24. It ended
-`SIGNOFF PASS` for both `signoff/hb_array.toml` and `signoff/hutbit.toml`.
+figures come from one `.ci/run` on a clean clone of revision REV ("REVMSG"), with an
+empty HOME, run here on 2026-12-24. It ended `SIGNOFF PASS` for both
+`signoff/hb_array.toml` and `signoff/hutbit.toml`.
 "Extracted" means the drawn array, extracted by Magic with capacitance only, with the
 periphery on its schematic. "Schematic" means xschem netlists with estimated wire
 loads. The worst corner is given for rows that run at several, and doc/datasheet.rst
@@ -98,6 +97,27 @@ gives the figure at each corner.
 | read_column_access_fs_ss (project) | 8 ns or less | 1.73 ns | ss, 30 samples              | schematic | met       |
 | write_column_fs (project)        | 2 ns or less | 0.611 ns | fs, 30 samples                | schematic | met       |
 | wl_replica_overlap (project)     | 0 ns         | 0 ns     | ss and ff, 30 samples         | schematic | met       |
+
+#### Retention mode and standby (project rows)
+
+| Row                        | Limit           | Figure    | Worst corner                          | Netlist   | Status |
+|----------------------------|-----------------|-----------|---------------------------------------|-----------|--------|
+| macro_standby              | 20 nA or less   | 11.5 nA   | ff (0.29 nA at tt)                    | extracted | met    |
+| macro_standby_retention    | 10 nA or less   | 5.83 nA   | ff at vret = 1.26 V                   | extracted | met    |
+| hold_leakage_corners       | 500 nA or less  | 1.97 nA   | sf (1.61 nA at ff)                    | extracted | met    |
+| retention_leakage          | 100 nA or less  | 1.34 nA   | ff at 1.26 V, 85 C                    | extracted | met    |
+| retention_bits             | 64 bits         | 64 bits   | every corner, all 256 latches held    | extracted | met    |
+| retention_wordline_mv      | 100 mV or less  | 0.0028 mV | ss                                    | extracted | met    |
+| retention_snm              | 100 mV or more  | 286 mV    | sf, 85 C, 30 samples                  | schematic | met    |
+| retention_snm_start_bits   | 16 bits         | 16 bits   | every corner, 30 samples              | schematic | met    |
+| test_power_up              | 16 mV or less   | 8.56 mV   | ff (3.24 mV at ss)                    | schematic | met    |
+| test_power_up_clear        | 3 bits          | 3 bits    | ss and ff                             | schematic | met    |
+| pass_isolated              | 4 checks        | 4 checks  | ss and ff                             | schematic | met    |
+| bist_power_up              | 0 cases failed  | 0         | twelve power-up cases                 | RTL       | met    |
+
+Before the self-test was switched off, the same standby bench on revision b3a4754 (run by
+hand on a copy with this bench and the gate netlist added) gave 34.5 nA for the whole
+macro at ff, 1.98 V and 85 C, and 0.913 nA at tt; doc/datasheet.rst section 6.4 has both.
 
 Hutbit holds no feedback amplifier and no self-biased block, so it has no stability or
 start-up row. The hold leakage is the worst of the checkerboard, all ones and all zeros,
@@ -169,7 +189,7 @@ under a second. The three faults of `signoff/hutbit.toml` took 111 s together.
 ### 2.3 Planted faults
 
 Each fault is a patch under tests/faults/ that signoff applies to a copy of the project.
-All four were caught in the same run.
+All five were caught in the same run.
 
 | Fault                 | Slip                                                      | Caught by |
 |-----------------------|-----------------------------------------------------------|-----------|
@@ -177,6 +197,7 @@ All four were caught in the same run.
 | wdrv_data_gate        | the BL pull-down of `hb_wdrv` is gated by D instead of DN, so no 0 is written | write_column_fs: no write in any of 30 samples |
 | sense_keeper_length   | the keeper of `hb_sense` is drawn at L = 0.15 um in place of 1 um | read_column_bits_fs_ss: 8 of 60 samples gave no read of 0 |
 | bist_hold_low_byte    | the hold element of `hb_bist` ends on the low byte of its counter, 256 cycles | bist_bench: 28 failed checks |
+| iso_sleep_inverted    | the PASS isolation takes TEN inverted in place of the select, so it passes PASS outside test and clamps it in test | pass_isolated: 0 of 4 checks at ss |
 
 The keeper fault moves the model's read parameter. The model bench at tt on a copy with
 the patch, run by hand, gave T_WL_Q_NS = 1.083 ns against 0.776 ns without it (read
