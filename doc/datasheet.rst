@@ -27,8 +27,8 @@ Every figure in this sheet names where it comes from: the extracted array (drawn
 extracted by Magic with capacitance only, with the periphery on its schematic), the
 schematic (xschem netlists with estimated wire loads), or the real-number model. Unless
 a section says otherwise, the figures come from one ``.ci/run`` on a clean clone of
-revision 2815118 ("March C- self-test with reset test and stock flow, real-number
-model and its bench, test mux, two planted faults"), run here on 2026-12-24 with an
+revision 0a8a7cb ("Model: the mux select follows the level of TEN from time 0, as the
+kit flip-flop's reset does"), run here on 2026-12-24 with an
 empty HOME, which ended ``SIGNOFF PASS`` for both sign-off configurations.
 
 2. Pins

@@ -60,7 +60,7 @@ SystemVerilog model covers records too long for the transistors. The datasheet i
 ## 2. Results
 
 The table below lists every row of the specification and the project's own rows. The
-figures come from one `.ci/run` on a clean clone of revision REV ("REVMSG"), with an
+figures come from one `.ci/run` on a clean clone of revision 0a8a7cb ("Model: the mux select follows the level of TEN from time 0, as the kit flip-flop's reset does"), with an
 empty HOME, run here on 2026-12-24. It ended `SIGNOFF PASS` for both
 `signoff/hb_array.toml` and `signoff/hutbit.toml`.
 "Extracted" means the drawn array, extracted by Magic with capacitance only, with the
@@ -161,25 +161,32 @@ ports.
 
 ### 2.2 Run time
 
-The same run took 23.2 minutes of wall time and 146 CPU-minutes on 8 cores. Each
-ngspice bench's CPU time is listed below, in minutes a corner, summed over the runs at
-that corner. It is taken as the wall time of each single-threaded ngspice run, from its
-deck to the end of its log, with at most one run a core.
+The same run took 47 minutes of wall time on 8 cores, with `signoff run -j 5` (a standby
+run needs about 4 GB), and its ngspice runs of `signoff/hutbit.toml` took 196 CPU-minutes
+as counted below, over the 30 minutes aimed at. Each ngspice bench's CPU time is listed
+below, in minutes a corner, summed over the runs at that corner. It is taken as the wall
+time of each single-threaded ngspice run, from its deck to the end of its log, with at
+most one run a core.
 
-| Bench        | tt   | ss   | ff   | sf   | fs   | Runs and notes                                  |
-|--------------|------|------|------|------|------|-------------------------------------------------|
-| func_ext     | 4.94 | 7.43 | 9.24 | 3.75 | 3.74 | ss and ff run twice, for function_hold_time too |
-| func_all     | 8.29 | 9.74 | 7.97 | 8.31 | 8.66 |                                                 |
-| read         | 7.15 | 7.14 | 7.36 | 7.52 | 7.59 |                                                 |
-| write        |      | 4.67 |      |      | 3.18 |                                                 |
-| leak         |      |      | 6.43 |      |      | 85 C, 55 C and 70 C, three patterns each        |
-| power        | 3.21 |      |      |      |      |                                                 |
-| powerup      | 1.21 | 1.24 | 1.04 |      |      | at 1.62 V                                       |
-| snm          | 1.37 | 1.70 | 1.56 | 1.20 | 1.12 | 60 runs a corner (30 samples, two temperatures) |
-| read_column  |      | 1.73 |      |      | 1.71 | 30 samples                                      |
-| write_column |      |      |      |      | 1.02 | 30 samples                                      |
-| wl_replica   |      | 2.50 | 2.87 |      |      | 30 samples                                      |
-| array_leak   |      |      | 1.45 |      |      | signoff/hb_array.toml                           |
+| Bench         | tt   | ss   | ff   | sf   | fs   | Runs and notes |
+|---------------|------|------|------|------|------|----------------|
+| func_ext      | 3.67 | 7.44 | 7.30 | 4.54 | 4.69 | ss and ff run twice, for function_hold_time too |
+| func_all      | 7.63 | 8.02 | 7.88 | 8.41 | 9.17 |  |
+| read          | 6.89 | 6.64 | 7.00 | 6.52 | 7.00 |  |
+| write         |      | 3.21 |      |      | 4.46 |  |
+| leak          |      |      | 7.12 |      |      | 85 C, 55 C and 70 C, and 85 C at vret, three patterns each |
+| power         | 4.21 |      |      |      |      |  |
+| powerup       | 1.34 | 1.58 | 1.33 |      |      | at 1.62 V |
+| standby       | 4.53 | 6.44 | 5.03 | 4.75 | 6.46 | hold points at VDD and at vret in one run |
+| retention     | 2.09 | 2.81 | 1.94 | 1.85 | 2.05 | ramps, 20 us at vret, four reads |
+| header        |      | 3.37 | 2.38 |      |      | two runs: empty rail, then flip-flops at 1 |
+| pass_isolated |      | 0.20 | 0.21 |      |      |  |
+| snm           | 1.46 | 1.13 | 1.10 | 1.24 | 1.04 | 60 runs a corner (30 samples, two temperatures) |
+| retention_snm | 2.20 | 1.74 | 1.67 | 1.90 | 1.93 | 60 runs a corner (30 samples, two temperatures), two states each |
+| read_column   |      | 1.96 |      |      | 2.04 | 30 samples |
+| write_column  |      |      |      |      | 1.14 | 30 samples |
+| wl_replica    |      | 2.50 | 2.74 |      |      | 30 samples |
+| array_leak    |      |      | 1.45 |      |      | signoff/hb_array.toml, from the earlier run |
 
 The command benches took, as wall time of the command: model 5.5 minutes at tt (its
 own ngspice runs: 278 s of CPU for the block simulations and 248 s for the transistor
