@@ -78,9 +78,9 @@ gives the figure at each corner.
 | write_2ns                  | 2 ns or less   | 0.922 ns  | ss                                 | extracted | met       |
 | hold_leakage               | 500 nA or less | 1.63 nA   | ff                                 | extracted | met       |
 | hold_leakage_stretch       | 100 nA or less | 1.63 nA   | ff                                 | extracted | met (stretch) |
-| power_10mhz                | 100 uW or less | 28.1 uW   | tt                                 | extracted | met       |
+| power_10mhz                | 100 uW or less | 28.4 uW   | tt                                 | extracted | met       |
 | array_hold_leakage         | 500 nA or less | 1.63 nA   | ff, array alone                    | extracted | met       |
-| model_read_access          | 15 % or less   | 1.15 %    | tt                                 | model against extracted | met |
+| model_read_access          | 15 % or less   | 1.14 %    | tt                                 | model against extracted | met |
 | bist_bench                 | 0 failed checks | 0        | model, typical parameters          | model     | met       |
 | bist_reset                 | 0 unknowns     | 0         | Icarus                             | RTL       | met       |
 | flow_violations            | 0              | 0         | routed self-test                   | routed    | met       |
