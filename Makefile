@@ -27,13 +27,14 @@ typed: scripts/hb_netlists.tcl scripts/hb_bist_gates.tcl spice/hutbit.spice spic
 	tclsh scripts/hb_netlists.tcl
 	yosys -q -c scripts/hb_bist_gates.tcl
 
-# drawn array
-layout: build/layout/hb_array.gds
+# drawn array and periphery
+DRAWN    := hb_array hb_col
 
-build/layout/hb_array.gds: layout/hb_array.tcl
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	    layout/hb_array.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
 	@test -s $@
 
 # array and bit-cell pictures, outside CI
@@ -50,6 +51,7 @@ test: netlists
 
 signoff: netlists layout
 	signoff run signoff/hb_array.toml
+	signoff run signoff/hb_col.toml
 	signoff run signoff/hutbit.toml
 
 # datasheet plots from a whole sign-off run, outside CI (needs gnuplot)

@@ -57,26 +57,25 @@ xarray
 + rbl vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vss hb_array_cut
 
-* read and write periphery
-xpre   pre_n rbl vdd               hb_pre
-xsense rbl so vdd vss              hb_sense
-xlatch so le q vdd vss             hb_olatch
-xwdrv  d wen wpre_n bl blb vdd vss hb_wdrv
-cq     q 0 20f
+* drawn column slice
+xcol d q pre_n wpre_n wen le rbl bl blb vdd vss hb_col
+cq   q 0 20f
 
 * control wire loads
+* The slice carries its own share of the column controls; the rest stands for
+* the other fifteen columns and, on WEN and REN, the run down the rows.
 cren  ren    vss {10f*sw_fox_cap}
-cle   le     vss {14f*sw_fox_cap}
-cwen  wen    vss {24f*sw_fox_cap}
-cpre  pre_n  vss {14f*sw_fox_cap}
-cwpre wpre_n vss {14f*sw_fox_cap}
+cle   le     vss {13f*sw_fox_cap}
+cwen  wen    vss {23f*sw_fox_cap}
+cpre  pre_n  vss {13f*sw_fox_cap}
+cwpre wpre_n vss {13f*sw_fox_cap}
 cpa   pa_n   vss {10f*sw_fox_cap}
 cpb   pb_n   vss {10f*sw_fox_cap}
 
 * start state
 * Word 15 and bit 15 hold the checkerboard, except the far cell, which starts at 0,
 * and the read latch starts at 0.
-.ic v(xarray.xc15_15.qb)={vdd} v(xlatch.x)=0 v(xlatch.y)={vdd}
+.ic v(xarray.xc15_15.qb)={vdd} v(xcol.xlatch_x)=0 v(xcol.xlatch_y)={vdd}
 .ic v(xarray.xc15_14.qb)={vdd}
 .ic v(xarray.xc15_13.q)={vdd}
 .ic v(xarray.xc15_12.qb)={vdd}

@@ -2,10 +2,7 @@
 .include ../build/xschem/hb_wldrv.spice
 .include ../build/xschem/hb_bitcell.spice
 .include ../build/xschem/hb_tail.spice
-.include ../build/xschem/hb_pre.spice
-.include ../build/xschem/hb_sense.spice
-.include ../build/xschem/hb_olatch.spice
-.include ../build/xschem/hb_wdrv.spice
+.include ../spice/hb_col.spice
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
@@ -70,23 +67,22 @@ xt15 vgnd15 vdd vss hb_tail
 xt   vgnd   vdd vss hb_tail
 cvgnd15 vgnd15 vss {12.8f*sw_fox_cap}
 
-* read and write periphery
-xpre   pre_n rbl vdd               hb_pre
-xsense rbl so vdd vss              hb_sense
-xlatch so le q vdd vss             hb_olatch
-xwdrv  d wen wpre_n bl blb vdd vss hb_wdrv
-cq     q 0 20f
+* drawn column slice
+xcol d q pre_n wpre_n wen le rbl bl blb vdd vss hb_col
+cq   q 0 20f
 
 * control wire loads
+* The slice carries its own share of the column controls; the rest stands for
+* the other fifteen columns and, on WEN and REN, the run down the rows.
 cren  ren    vss {10f*sw_fox_cap}
-cle   le     vss {14f*sw_fox_cap}
-cwen  wen    vss {24f*sw_fox_cap}
-cpre  pre_n  vss {14f*sw_fox_cap}
-cwpre wpre_n vss {14f*sw_fox_cap}
+cle   le     vss {13f*sw_fox_cap}
+cwen  wen    vss {23f*sw_fox_cap}
+cpre  pre_n  vss {13f*sw_fox_cap}
+cwpre wpre_n vss {13f*sw_fox_cap}
 cpa   pa_n   vss {10f*sw_fox_cap}
 cpb   pb_n   vss {10f*sw_fox_cap}
 
-.ic v(xc15.q)={vdd} v(xc15.qb)=0 v(xlatch.x)=0 v(xlatch.y)={vdd}
+.ic v(xc15.q)={vdd} v(xc15.qb)=0 v(xcol.xlatch.x)=0 v(xcol.xlatch.y)={vdd}
 .ic v(xc0.q)=0  v(xc0.qb)={vdd}  v(xc1.q)=0  v(xc1.qb)={vdd}
 .ic v(xc2.q)=0  v(xc2.qb)={vdd}  v(xc3.q)=0  v(xc3.qb)={vdd}
 .ic v(xc4.q)=0  v(xc4.qb)={vdd}  v(xc5.q)=0  v(xc5.qb)={vdd}

@@ -2,7 +2,7 @@
 .include ../build/xschem/hb_wldrv.spice
 .include ../build/xschem/hb_bitcell.spice
 .include ../build/xschem/hb_tail.spice
-.include ../build/xschem/hb_wdrv.spice
+.include ../spice/hb_col.spice
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
@@ -65,12 +65,16 @@ xt15 vgnd15 vdd vss hb_tail
 xt   vgnd   vdd vss hb_tail
 cvgnd15 vgnd15 vss {12.8f*sw_fox_cap}
 
-* write driver
-xwdrv d wen wpre_n bl blb vdd vss hb_wdrv
+* drawn column slice
+* The read side idles: its precharge holds RBL at VDD and its latch is closed.
+xcol d q vss wpre_n wen vss vdd bl blb vdd vss hb_col
+cq   q 0 20f
 
 * control wire loads
-cwen  wen    vss {24f*sw_fox_cap}
-cwpre wpre_n vss {14f*sw_fox_cap}
+* The slice carries its own share of the column controls; the rest stands for
+* the other fifteen columns and, on WEN and REN, the run down the rows.
+cwen  wen    vss {23f*sw_fox_cap}
+cwpre wpre_n vss {13f*sw_fox_cap}
 cren  ren    vss {10f*sw_fox_cap}
 cpa   pa_n   vss {10f*sw_fox_cap}
 cpb   pb_n   vss {10f*sw_fox_cap}

@@ -123,3 +123,90 @@ VGND rails across the shared VDD rail. On a patched copy,
 ``signoff run signoff/hb_array.toml --only drc,lvs -j 2`` found no violation in either
 DRC deck, and LVS reported eight merged VGND nets (1115 nets in the layout against 1123
 in the schematic).
+
+5. Column slice
+===============
+
+``layout/hb_col.tcl`` draws ``hb_col``, the read and write periphery of one bit at the
+bit-cell pitch of 2.98 um: the RBL precharge (``hb_pre``), the sense inverter with its
+keeper (``hb_sense``), the output latch (``hb_olatch``) and the write driver with its BL
+and BLB precharge (``hb_wdrv``). Its schematic, ``spice/hb_col.spice``, is a composite of
+those four xschem leaves, so every device keeps its one file and its size comment. The
+slice hangs below the array. Its top edge is the array's bottom edge, where the VSS rail
+is shared and RBL, BL and BLB meet the array's metal2 at the same x. Sixteen slices abut
+side by side. Their full-width metal1 lines (VSS, VDD, WEN, WPRE_N, PRE_N and LE) then
+run across the whole column row.
+
+Devices lie on their side. Diffusion runs down the slice, and every gate is a horizontal
+poly line with its contact pad at the left edge. Each gate or diffusion-contact row
+carries one short metal1 run to its net. Gates of one net with nothing between them are
+joined by a poly spine beside the pads. The sense pfet and the Q driver pfet, W = 2 um
+in the schematic, are drawn as two fingers of 1 um, so that the right margin stays free
+for li bars. The write pull-downs keep one finger of 2 um. The slice is laid out in
+three bands from the top:
+
+- the write pull-downs and the data inverter's nfet, in the substrate under the array's
+  VSS rail;
+- every pfet in one n-well: the bitline and RBL precharges, the data inverter, the keeper,
+  the sense pfet and the latch's pfets, with n-taps beside the upper VDD contacts and a
+  tap rail below;
+- the latch's nfets and the sense nfet, above a VSS rail at the bottom edge.
+
+.. image:: hb_col.png
+
+The lines that cross the slice vertically are listed below. The x positions are measured
+from the slice's left edge.
+
+==========  ========  =============  ==============================================
+Net         Layer     x (um)         Extent
+==========  ========  =============  ==============================================
+BL          metal2    0.15 to 0.41   array edge to the bitline precharge
+VDD         metal2    0.15 to 0.41   the n-well's VDD contacts and its tap rail
+Q           metal2    0.15 to 0.41   latch output to the bottom edge
+VSS         metal2    0.55 to 0.81   top rail to bottom rail
+DN, SO      metal2    0.95 to 1.21   DN in the write band, SO from the keeper down
+RBL         metal2    1.585 to 1.845 array edge to the sense nfet
+D           metal2    1.985 to 2.245 data gates to the bottom edge
+BLB, LE     metal2    2.57 to 2.83   BLB in the write band, LE in the latch band
+X, Y, LEB   li        1.71 to 2.56   three bars through the latch band
+Q           li        2.73 to 2.90   from the Q driver pfets to the Q driver nfet
+==========  ========  =============  ==============================================
+
+Every port is labelled on metal in the slice's top cell: BL, RBL and BLB at the top
+edge and D and Q at the bottom edge in metal2, and WEN, WPRE_N, PRE_N, LE, VDD and VSS
+at the left edge in metal1. The slice is 2.98 um wide and 34.48 um from the array edge
+to the centre of its bottom rail, 113.3 um2 in its bounding box (the ``hb_col.area_um2``
+figure of the sign-off run).
+
+6. Column slice verification
+============================
+
+The checks below were run with the commands given. ``signoff/hb_col.toml`` (kind
+analog) holds the slice's own corners, the same five as the specification's, and two
+rows on the slice alone from ``benches/col_read.sp``. That bench reads a stored 1, then
+a stored 0, through the read stacks of sixteen cells on RBL, drawn as kit nfets the size
+of the bit cell's, with the array's RBL wire estimate and 20 fF on Q.
+
+=========================================================================  ====================================
+Command                                                                    Result
+=========================================================================  ====================================
+``make layout``                                                            ``build/layout/hb_col.gds``
+``signoff run signoff/hb_col.toml -v``                                     DRC: no violation in either deck
+                                                                           LVS: 26 devices and 11 ports match
+                                                                           (23 after the fingers are merged)
+                                                                           PEX: 52.3 fF of wiring capacitance
+                                                                           col_read_bits 2 at every corner
+                                                                           col_read_ns 2.13 ns at ss (limit
+                                                                           2.5 ns, the read budget from the
+                                                                           far RWL to Q)
+                                                                           faults: planted fault caught by LVS
+                                                                           SIGNOFF PASS
+Magic, outside the project: the array with sixteen slices abutted below   full rules: no error
+=========================================================================  ====================================
+
+The array's bottom row and the sixteen slices were placed by hand in a scratch Magic
+session (not committed) to check the abutment before the core is drawn. The core
+script, its LVS across the joins and the LEF are not built yet.
+
+The planted fault ``tests/faults/layout_col_keeper_gate.patch`` gives the keeper's gate
+pad to the RBL track in place of SO. LVS of ``hb_col`` reports the unmatched nets.

@@ -14,16 +14,7 @@ set well_y 3.175
 set words  16
 set bits   16
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2 {port 1}} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    if {$port} { port make }
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Supply rails shared with the mirrored neighbours: tap strips, li, metal1
 # and the n-well, each centred on the cell edge.

@@ -142,12 +142,14 @@ proc hold_state {} {
     return "$text[cell_saves]"
 }
 
-# The deck sets vhigh, the supply of its operating point.
+# The deck sets vhigh, the supply of its operating point. The column slices are
+# drawn, and signoff maps a probe onto an extracted net only for a drawn cell at
+# the top of the deck, so the latch nodes take their extracted names here.
 proc latch_state {} {
     global bits
     set text [banner latches_ic.spice "read latches at 0"]
     for {set bit 0} {$bit < $bits} {incr bit} {
-        append text ".ic v(xperiph.xlatch$bit.x)=0 v(xperiph.xlatch$bit.y)=\{vhigh\}\n"
+        append text ".ic v(xperiph.xcol$bit.xlatch_x)=0 v(xperiph.xcol$bit.xlatch_y)=\{vhigh\}\n"
     }
     return $text
 }

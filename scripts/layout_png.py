@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# layout_png.py  PNG views of the drawn array and bit cell
+# layout_png.py  PNG views of the drawn array, bit cell and column slice
 # ----------------------------------------------------------------------------
 import os
 import sys
@@ -7,19 +7,19 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-GDS     = "build/layout/hb_array.gds"
 PROPS   = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-VIEWS   = [("hb_array",   "doc/hb_array.png",   640, 860),
-           ("hb_bitcell", "doc/hb_bitcell.png", 480, 680)]
+VIEWS   = [("build/layout/hb_array.gds", "hb_array",   "doc/hb_array.png",   640, 860),
+           ("build/layout/hb_array.gds", "hb_bitcell", "doc/hb_bitcell.png", 480, 680),
+           ("build/layout/hb_col.gds",   "hb_col",     "doc/hb_col.png",     200, 1400)]
 LIMIT   = 300 * 1024
 
 
-def render(cell_name, path, width, height):
+def render(gds, cell_name, path, width, height):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    index = view.load_layout(GDS, False)
+    index = view.load_layout(gds, False)
     if os.path.exists(PROPS):
         view.load_layer_props(PROPS)
     cellview = view.cellview(index)
@@ -33,14 +33,14 @@ def render(cell_name, path, width, height):
 
 
 def main():
-    if not os.path.exists(GDS):
-        sys.exit(f"missing {GDS}: run make layout first")
-    layout = db.Layout()
-    layout.read(GDS)
-    for cell_name, path, width, height in VIEWS:
+    for gds, cell_name, path, width, height in VIEWS:
+        if not os.path.exists(gds):
+            sys.exit(f"missing {gds}: run make layout first")
+        layout = db.Layout()
+        layout.read(gds)
         if not layout.has_cell(cell_name):
-            sys.exit(f"{GDS} has no cell {cell_name}")
-        if render(cell_name, path, width, height) > LIMIT:
+            sys.exit(f"{gds} has no cell {cell_name}")
+        if render(gds, cell_name, path, width, height) > LIMIT:
             sys.exit(f"{path} is over {LIMIT // 1024} kB")
 
 

@@ -521,12 +521,14 @@ proc model::main {} {
     environment SIGNOFF_HEADER
     set corner    [environment SIGNOFF_CORNER]
 
-    set cells [subcircuits [measure::read_text $netlist]]
+    set text  [measure::read_text $netlist]
+    set cells [subcircuits $text]
     set array [read_array $netlist]
     set wires [file join $directory hb_array_cut.spice]
     write_text $wires "[loads_text $array]\n[array_cut $netlist]"
     set view [expr {"xc15_15_q" in [dict get $array nets] ? "extracted" : "schematic"}]
-    puts "model: corner $corner, hb_array $view, periphery schematic"
+    set periphery [expr {[string match -nocase *xlatch_x* $text] ? "hb_col extracted" : "hb_col schematic"}]
+    puts "model: corner $corner, hb_array $view, $periphery, rest of the periphery schematic"
 
     # simulations
     # The whole-circuit read starts first, since it is the longest. The column
@@ -580,7 +582,7 @@ proc model::main {} {
     }
     set parameters_file [file join $directory hutbit_model.params]
     write_text $parameters_file [measure::params_text $parameters \
-        "block simulations at $corner, hb_array $view, periphery schematic"]
+        "block simulations at $corner, hb_array $view, $periphery"]
     dict for {name value} $parameters {
         puts [format "%s = %.6g" $name $value]
     }

@@ -7,8 +7,9 @@ leakage. Each bit is a 10T cell: a cross-coupled latch on a per-word virtual gro
 single-ended read bitline (RBL). Each word shares a tail, the tenth transistor of the
 cell, made of a wide footer that shorts VGND to VSS in operation and opens in hold,
 and a diode-connected NMOS that clamps VGND about 0.1 V above VSS when hot and 0.25 V
-when cold. The array is drawn in Magic and extracted. The periphery is plain static
-CMOS on the kit's hvt pull-ups and stays schematic. A March C- self-test in
+when cold. The array and the sixteen column slices of the periphery are drawn in
+Magic and extracted. The rest of the periphery (row drivers, decoder, control and tail
+control) is plain static CMOS on the kit's hvt pull-ups and stays schematic. A March C- self-test in
 SystemVerilog sits on its own switched rail (VDDT) behind a two-stage header, so that in
 sleep it draws nothing; when TEST is high and the rail is up it reaches the memory
 through 22 kit mux2 cells and reports on PASS through an isolation cell. The memory
@@ -47,15 +48,17 @@ SystemVerilog model covers records too long for the transistors. The datasheet i
       +--+---------+--+      +--+---------+-----+            |
     RWL  |     WWL |            |         |                  |
       +--v---------v------------|---------|------------------v--+
-      |  hb_array: 16 x 16 hb_bitcell, one hb_tail per word      |
+      |  hb_array: 16 x 16 hb_bitcell, one hb_tail per word [drawn]|
       +--+---------------+--------------+------------------------+
      RBL |       BL, BLB |              |
-      +--v------------+ +v--------------v-+
-      | hb_pre        | | hb_wdrv x16     |<---- D[15:0]
-      | hb_sense      | +-----------------+
-      | hb_olatch x16 |----> Q[15:0]
-      +---------------+
+      +--v---------------v--------------v-------------+
+      | hb_col x16 [drawn]: hb_pre, hb_sense,         |<---- D[15:0]
+      | hb_olatch and hb_wdrv of one bit              |----> Q[15:0]
+      +-----------------------------------------------+
 ```
+
+Blocks marked [drawn] are drawn in Magic and simulated from their extraction; every
+other block runs from its schematic.
 
 ## 2. Results
 
@@ -144,8 +147,9 @@ The wake stays below the 5 ns limit and the wordlines are down well inside t_h =
 
 ### 2.1 Array
 
-The array is drawn by `layout/hb_array.tcl` (doc/layout.rst). The areas below are
-from the drawn cells and the built GDS.
+The array is drawn by `layout/hb_array.tcl` and the column slice by
+`layout/hb_col.tcl` (doc/layout.rst). The areas below are from the drawn cells and the
+built GDS.
 
 | Item                        | Size (um)      | Area (um2) |
 |-----------------------------|----------------|------------|
@@ -285,7 +289,7 @@ everything that failed is on the list in signoff/pending.
 
 ## 7. Commands
 
-The main job builds the netlists and the drawn array, runs the typical function bench
+The main job builds the netlists and the drawn blocks, runs the typical function bench
 on the extracted array and prints the words written and read, in hexadecimal:
 
     make func
@@ -297,8 +301,8 @@ The tests, which CI also runs, are:
 `bash .ci/run` installs what Debian provides, builds every netlist and the layout from
 source, checks that the typed netlists equal their script's output, runs the tests and
 then `signoff run` on each configuration in signoff/ (hb_array.toml for the drawn
-array, hutbit.toml for the whole circuit, the model and the self-test), and prints the
-open items. Outside CI, `make crossings` reruns the supply, temperature and passive
+array, hb_col.toml for the drawn column slice, hutbit.toml for the whole circuit, the
+model and the self-test), and prints the open items. Outside CI, `make crossings` reruns the supply, temperature and passive
 crossings of doc/crossings.rst, `make cosim` runs the whole self-test on transistors,
 and `make plots RUN=DIR` draws the datasheet's plots from the build/signoff/hutbit
 folder of a whole sign-off run; `tclsh scripts/standby_plots.tcl TEMP_RUN SUPPLY_RUN`
@@ -309,8 +313,9 @@ draws the standby plots from two sweeps of the standby bench (its header gives t
 | Path                        | Contents                                                        |
 |-----------------------------|-----------------------------------------------------------------|
 | xschem/                     | leaf cells, one block a file, netlisted into build/xschem       |
-| layout/hb_array.tcl         | the drawn array in Magic, built into build/layout               |
-| spice/hb_periphery.spice    | columns, decoder, control and tail control                      |
+| layout/hb_array.tcl, layout/hb_col.tcl | the drawn array and column slice in Magic, built into build/layout; layout/draw.tcl holds their shared drawing procedures |
+| spice/hb_col.spice          | the column slice's schematic, a composite of hb_pre, hb_sense, hb_olatch and hb_wdrv |
+| spice/hb_periphery.spice    | column slices, decoder, control and tail control                |
 | spice/hutbit.spice          | top level, with its instances in spice/hutbit_body.spice and the test mux in spice/hutbit_test.spice |
 | spice/hb_bist_reset.spice, spice/hb_bist_high.spice, spice/hb_bist_cosim.spice | the self-test held in reset, with every output high, and its RTL through d_cosim |
 | spice/hb_bist_gates.spice   | the self-test's synthesised gates, typed by scripts/hb_bist_gates.tcl (Yosys) |
