@@ -28,7 +28,7 @@ typed: scripts/hb_netlists.tcl scripts/hb_bist_gates.tcl spice/hutbit.spice spic
 	yosys -q -c scripts/hb_bist_gates.tcl
 
 # drawn array and periphery
-DRAWN    := hb_array hb_col
+DRAWN    := hb_array hb_col hb_row hb_ctl hb_core
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -49,10 +49,10 @@ func: netlists layout
 test: netlists
 	tclsh tests/all.tcl
 
+CONFIGS  := hb_array hb_col hb_row hb_ctl hb_core hutbit
+
 signoff: netlists layout
-	signoff run signoff/hb_array.toml
-	signoff run signoff/hb_col.toml
-	signoff run signoff/hutbit.toml
+	for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 
 # datasheet plots from a whole sign-off run, outside CI (needs gnuplot)
 RUN ?= build/signoff/hutbit
@@ -69,3 +69,8 @@ cosim: netlists
 
 clean:
 	rm -rf build
+
+# the control block meets the slices' lines at the heights that they record
+build/layout/hb_ctl.gds: build/layout/hb_col.gds build/layout/hb_row.gds
+build/layout/hb_core.gds: build/layout/hb_array.gds build/layout/hb_col.gds build/layout/hb_row.gds \
+    build/layout/hb_ctl.gds

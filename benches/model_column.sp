@@ -42,8 +42,8 @@ vpre  pre_src 0 pwl(0 0
 vd    d_src    0 pwl(0 {vdd} 45n {vdd} 45.2n 0)
 vsel  sel_src  0 0
 
-* word 15 driver
-xwl15  pa_n pb_n ren wen rwl wwl vdd vss  hb_wldrv
+* word 15 row slice
+xwl15  pa_n pb_n ren wen rwl wwl vdd vss  hb_row
 
 * far row and far column
 * The cells of word 15 and of bit 15 with every tail, cut from hb_array with their

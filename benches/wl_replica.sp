@@ -1,7 +1,6 @@
 * wl_replica  wordlines-down replica against the far wordline
-.include ../build/xschem/hb_ctrl.spice
-.include ../build/xschem/hb_tailctl.spice
-.include ../build/xschem/hb_wldrv.spice
+.include ../spice/hb_ctl.spice
+.include ../spice/hb_row.spice
 .include ../build/xschem/hb_bitcell.spice
 .include ../build/xschem/hb_tail.spice
 
@@ -19,17 +18,15 @@ vclk  clk_src  0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
 vwe   we_src   0 pwl(0 0 21.6n 0 21.8n {vdd})
 vhold hold_src 0 pwl(0 0 60.1n 0 60.3n {vdd})
 
-* control and tail control
-xctrl    clk we hold pre_n wpre_n ren wen le holdi vdd vss  hb_ctrl
-xtailctl holdi act vdd vss                                  hb_tailctl
+* drawn control block
+* The address pins stay at 15, so word 15 is selected for every access.
+ra       a_src a 50
+va       a_src 0 {vdd}
+xctl     clk we hold a a a a pre_n wpre_n ren wen le act
++ pl0_n pl1_n pl2_n pa_n ph0_n ph1_n ph2_n pb_n vdd vss  hb_ctl
 
 * word 15
-* Its predecoded selects are held low, so the word is selected for every access.
-rpa      pa_src pa_n 50
-rpb      pb_src pb_n 50
-vpa      pa_src 0 0
-vpb      pb_src 0 0
-xwl15    pa_n pb_n ren wen rwl wwl vdd vss  hb_wldrv
+xwl15    pa_n pb_n ren wen rwl wwl vdd vss  hb_row
 
 * The bitlines sit as a write of 1 leaves them, so that every access gate is
 * loaded as right after the write.
@@ -88,7 +85,7 @@ cpb    pb_n   vss {10f*sw_fox_cap}
 .ic v(xc14.q)={vdd} v(xc14.qb)=0 v(xc15.q)={vdd} v(xc15.qb)=0
 
 .control
-save v(vdd) v(clk) v(hold) v(ren) v(wen) v(wwl) v(rwl) v(wpre_n) v(pre_n) v(holdi) v(act)
+save v(vdd) v(clk) v(hold) v(ren) v(wen) v(wwl) v(rwl) v(wpre_n) v(pre_n) v(xctl.holdi) v(act)
 tran 0.02n 69n
 let half = v(vdd)[0]/2
 
@@ -98,7 +95,7 @@ let half = v(vdd)[0]/2
 let points = length(time)
 let step = time[1,points-1] - time[0,points-2]
 let wwl_high = v(wwl)[0,points-2] gt half
-let guard_on = (v(wpre_n)[0,points-2] lt half) + (v(holdi)[0,points-2] gt half) gt 0
+let guard_on = (v(wpre_n)[0,points-2] lt half) + (v(xctl.holdi)[0,points-2] gt half) gt 0
 let overlap_ns = mean(wwl_high*guard_on*step)*(points - 1)/1n
 
 * gaps after the wordline falls
@@ -114,7 +111,7 @@ meas tran wwl_down1  when v(wwl)=half    fall=1 from=40n to=50n
 meas tran wpre_down1 when v(wpre_n)=half fall=1 from=40n to=50n
 meas tran wwl_down2  when v(wwl)=half    fall=1 from=60n to=69n
 meas tran wpre_down2 when v(wpre_n)=half fall=1 from=60n to=69n
-meas tran holdi_up   when v(holdi)=half  rise=1 from=60n to=69n
+meas tran holdi_up   when v(xctl.holdi)=half  rise=1 from=60n to=69n
 meas tran rwl_down   when v(rwl)=half    fall=1 from=20n to=30n
 meas tran pre_down   when v(pre_n)=half  fall=1 from=20n to=30n
 let wpre_gap1_ns = (wpre_down1 - wwl_down1)/1n

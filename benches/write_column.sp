@@ -1,5 +1,5 @@
 * write_column  2 ns write of one far cell under mismatch
-.include ../build/xschem/hb_wldrv.spice
+.include ../spice/hb_row.spice
 .include ../build/xschem/hb_bitcell.spice
 .include ../build/xschem/hb_tail.spice
 .include ../spice/hb_col.spice
@@ -27,10 +27,10 @@ vren  ren_src  0 0
 vd    d_src    0 pwl(0 0 22n 0 22.2n {vdd})
 vsel  sel_src  0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
 
-* word 15 driver and row
+* word 15 row slice and row
 * The fifteen other cells of the row are lumped as their access and read-stack
 * gates, one device each with source and drain at VSS, and the wire.
-xwl15  pa_n pb_n ren wen rwl wwl vdd vss  hb_wldrv
+xwl15  pa_n pb_n ren wen rwl wwl vdd vss  hb_row
 xrow_r vss rwl vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=2 ad=1.827 as=3.654 pd=13.18 ps=26.36
 xrow_w vss wwl vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=2 ad=1.827 as=3.654 pd=13.18 ps=26.36
 crwl   rwl vss {12.8f*sw_fox_cap}

@@ -453,3 +453,37 @@ cells and the array did not change in this step, so no change was expected; the 
 runs show that the whole circuit with the new test level still reads at those crossings.
 The read bench at crossings 5 to 9 and the leak bench at crossings 1 and 3 to 9 were not
 run with the new test level.
+
+12. Drawn periphery blocks
+==========================
+
+Once the column slice, the row slice and the control block were drawn, the shortest
+bench of each was run on its extraction at all nine crossings with
+``tclsh scripts/crossings.tcl column row control``, outside CI, on 2026-12-25. The
+script runs each block's configuration (``signoff/hb_col.toml``, ``hb_row.toml`` and
+``hb_ctl.toml``) at the locked corners with ``--at``, and for crossings 8 and 9 a
+configuration that it writes in ``build/crossings``, which includes the block's
+configuration and ``doc/crossings_corners.toml`` (the two crossed passive corners, also
+included by ``doc/crossings.toml``). The benches and their rows are those of the blocks'
+own configurations: col_read (a read of 1 and of 0 into sixteen read stacks, limit
+2.5 ns), row_wl (select checks and both wordlines into a row of gates, limit 1.0 ns) and
+ctl_cycle (13 decode and hold checks, and the replica's wordline-down time, limit 5 ns).
+
+========  ==========  ===========  ======  =============  ==========  ===========
+Crossing  col_read    col_read_ns  row_wl  row_wl_ns      ctl_cycle   ctl_pre_ns
+          bits                     checks  (ns)           checks      (ns)
+========  ==========  ===========  ======  =============  ==========  ===========
+1         2           2.128        3       0.474          13          3.579
+2         2           1.165        3       0.308          13          2.050
+3         2           0.803        3       0.221          13          1.491
+4         2           1.477        3       0.320          13          2.158
+5         2           1.105        3       0.253          13          1.628
+6         2           1.330        3       0.313          13          2.138
+7         2           1.002        3       0.267          13          1.825
+8         2           0.904        3       0.250          13          1.542
+9         2           2.008        3       0.441          13          3.546
+========  ==========  ===========  ======  =============  ==========  ===========
+
+Every row was met at every crossing, and no block stopped working. The slowest
+crossings are 1 and 9, slow transistors at 1.62 V and -40 C. The whole-circuit groups
+(short, read, leak and mismatch) were not run again on the drawn periphery.

@@ -19,9 +19,13 @@ The periphery is static CMOS: a predecoded 4-to-16 NAND-NOR decoder, clocked pre
 of each read bitline, a skewed sense inverter with a keeper, a write driver of two
 NMOS pull-downs with the bitlines precharged high, and an inverter chain from the hold
 input to the footers. A March C- self-test in SystemVerilog reaches the memory through
-22 kit mux2 cells when TEST is high and reports on PASS. The bit-cell array with its
-tails is drawn in Magic. The other leaf cells are xschem schematics, wired by
-hand-written SPICE.
+22 kit mux2 cells when TEST is high and reports on PASS. The memory core is drawn in
+Magic: the bit-cell array with its tails, sixteen column slices, sixteen row slices and
+the control block, abutted into ``hb_core`` with its LEF. The leaf cells are xschem
+schematics, and the drawn blocks' schematics are hand-written SPICE composites of them.
+The test mux, the self-test's header, power-good detector and PASS isolation stay SPICE
+beside the core, and the self-test keeps the routed GDS of its stock flow as a second
+block on its own rail; neither is part of the drawn core.
 
 Every figure in this sheet names where it comes from: the extracted array (drawn,
 extracted by Magic with capacitance only, with the periphery on its schematic), the
@@ -729,9 +733,42 @@ shorter than T_SETTLE_US keeps the data, prints a note and leaves the flag
 8. Layout
 =========
 
-The array with its tails is drawn in Magic (``layout/hb_array.tcl``, doc/layout.rst).
-It passes the kit's KLayout DRC deck and Magic's full rules with no error, and LVS
-matches 2,336 devices and 83 ports.
+The core is drawn in Magic by one script a block (doc/layout.rst): the array with its
+tails (``layout/hb_array.tcl``), the column slice at the bit pitch
+(``layout/hb_col.tcl``), the row slice at the word pitch (``layout/hb_row.tcl``), the
+control block (``layout/hb_ctl.tcl``), and the core that abuts them and draws the
+straps between them (``layout/hb_core.tcl``). Each block and the whole core pass the
+kit's KLayout DRC deck and Magic's full rules with no error and match their schematics
+in LVS; the core matches 3,105 devices and 41 ports. Magic writes the core's LEF
+(``build/lef/hb_core.lef``), with the pins on their own metal and an obstruction over
+the rest. The sizes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+   * - column slice, bit pitch, array edge to its lower rail
+     - 2.98 x 34.48
+     - 102.8
+   * - row slice, word pitch
+     - 23.26 x 4.27
+     - 99.3
+   * - control block
+     - 29.5 x 34.48
+     - 1,017
+   * - core, bounding box (LEF size)
+     - 80.78 x 103.14
+     - 8,332
+
+The core is 80.78 um wide (the control block and row slices 29.5 um, the array with its
+tails 51.08 um, and the n-well margin) and 103.14 um tall (the array 68.32 um, the
+column slices 34.48 um, and the rails' and wells' overhang), against the plan's budget
+of about 110 x 110 um. The array's own sizes follow.
+
+.. image:: hb_core.png
 
 .. list-table::
    :header-rows: 1
@@ -839,9 +876,13 @@ of 0 with the patch applied.
 
 The points below bound what this sheet claims.
 
-* Only the bit-cell array with its tails is drawn. The periphery, the test mux and the
-  self-test are simulated from their schematics and the self-test's RTL, and the
-  self-test was placed and routed only as a block on its own.
+* The memory core (array and periphery) is drawn, and every transistor bench
+  simulates the drawn blocks from their extractions. The wires between blocks that the
+  core draws as straps (ACT and the eight predecoded lines) are not in any block's
+  extraction, so the whole-circuit benches carry estimated loads for them. The test
+  mux, the header, the detector and the PASS isolation are simulated from their SPICE,
+  and the self-test from its gates or RTL; the self-test was placed and routed only as
+  a block on its own.
 * The transistor benches of the access cycle hold TEST low and use a view of the
   self-test at its reset level, kit tie cells on every output
   (``spice/hb_bist_reset.spice``). The standby and header benches run the self-test as

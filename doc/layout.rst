@@ -193,7 +193,6 @@ Command                                                                    Resul
 ``make layout``                                                            ``build/layout/hb_col.gds``
 ``signoff run signoff/hb_col.toml -v``                                     DRC: no violation in either deck
                                                                            LVS: 26 devices and 11 ports match
-                                                                           (23 after the fingers are merged)
                                                                            PEX: 52.3 fF of wiring capacitance
                                                                            col_read_bits 2 at every corner
                                                                            col_read_ns 2.13 ns at ss (limit
@@ -210,3 +209,85 @@ script, its LVS across the joins and the LEF are not built yet.
 
 The planted fault ``tests/faults/layout_col_keeper_gate.patch`` gives the keeper's gate
 pad to the RBL track in place of SO. LVS of ``hb_col`` reports the unmatched nets.
+
+7. Row slice
+============
+
+``layout/hb_row.tcl`` draws ``hb_row``, one word's wordline drivers (``hb_wldrv``: the
+select NOR of PA_N and PB_N, the two NAND gates with REN and WEN, and the RWL and WWL
+drivers), in the periphery's strip style on a slice 4.27 um wide. The slice's top edge
+meets the array's left edge, and the core places it a quarter turn clockwise (Magic's
+orientation 90, mirrored as 90v in odd words), so that across the slice x runs down the
+word. VDD runs along the slice's left edge and VSS along its right edge, each on metal1
+and shared with the mirrored word beside it. RWL and WWL leave the top edge on metal1
+at the array's wordline heights (0.355 to 0.585 um and 2.58 to 2.81 um above the
+word's VSS rail). REN and WEN cross the slice on metal3 at one row each, so that in the
+core they run through all sixteen words. PA_N and PB_N leave the bottom edge on metal2.
+The driver pfets (W = 2 um in the schematic) are drawn as two fingers of 1 um. The slice
+is 23.26 um long and 113.2 um2 in its bounding box.
+
+``signoff/hb_row.toml`` runs ``benches/row_wl.sp`` on the slice alone. The bench drives
+the selects and enables through 50 ohm, loads each wordline with the sixteen cells'
+gates as one kit device and the array's wire estimate, and checks that both wordlines
+rise with the word selected and that RWL stays below 100 mV with PA_N high. Its second
+row holds the slower enable-to-wordline time to 1.0 ns, the plan's read budget from the
+decoder to the far RWL.
+
+8. Control block
+================
+
+``layout/hb_ctl.tcl`` draws ``hb_ctl`` in the core's lower left corner: below the row
+slices, left of the column slices, 29.5 um by 34.48 um. Its schematic,
+``spice/hb_ctl.spice``, is a composite of ``hb_ctrl``, ``hb_tailctl`` and two
+``hb_predec``. The block is five sub-slices of strips side by side: the low and the
+high predecoder, and ``hb_ctrl`` in three parts (clock enable and the two NAND gates;
+the REN, WEN and LE drivers with the replica's NOR and its load; the replica's
+inverters, the gated hold and the precharge NAND gates). The tail control's first
+inverter sits in the third part and its last two stages below the first part. Each
+sub-slice keeps its n-well 0.65 um inside its edges, so the wells of two sub-slices
+never come closer than 1.3 um. Nets that pass from one sub-slice to another take
+metal3, and every metal2 track lies on a 0.45 um pitch, so that any track can take a
+via2. A VDD rail crosses the block at the height of the column slices' n-tap rail and
+meets it.
+
+The edges are fixed by the blocks around it. ``layout/hb_col.tcl`` and
+``layout/hb_row.tcl`` each write the positions that the block meets
+(``build/layout/hb_col.edge.tcl`` and ``hb_row.edge.tcl``), and the block reads them.
+
+- Right edge: WEN, WPRE_N, PRE_N and LE on metal1 at the heights of the column slices'
+  lines, and ACT on metal3.
+- Top edge: REN and WEN on metal3 under the row slices' lines, and the eight
+  predecoded lines on metal3, 0.75 um apart, at the foot of the predecoder channel.
+- Bottom edge: CLK, WE, HOLD and A0 to A3 on metal2.
+
+``signoff/hb_ctl.toml`` runs ``benches/ctl_cycle.sp`` on the block alone, with the
+gates that each of its lines drives in the core as kit devices and the wires estimated.
+Four cycles at four addresses check that each predecoder pulls exactly one line low, a
+read and a write time the enables, and HOLD, raised with CLK low, must hold REN and WEN
+low, both precharges on and ACT low (13 checks). Its second row holds the replica's
+wordline-down time, CLK falling to PRE_N falling, to 5 ns, half of the low phase at
+50 MHz.
+
+9. Core
+=======
+
+``layout/hb_core.tcl`` places the array at the origin, the sixteen column slices below
+it, the sixteen row slices left of it and the control block in the corner, all by
+abutment. The only wires that it draws are straps:
+
+- the eight predecoded lines on metal3 up a channel 0.5 um left of the row slices, and
+  each word's two metal2 taps from its PA_N and PB_N pins to its lines (word w takes
+  PL(w mod 4) and PH(w / 4));
+- ACT on metal3 under the column slices from the control block to below the tail
+  column, then metal2 up to the array's ACT pin;
+- VDD on metal2 from the tail column's supply strap down to the column slices' n-tap
+  rail.
+
+Every pin of the core is labelled on metal at an edge: CLK, WE, HOLD, A0 to A3 and D0
+to D15 and Q0 to Q15 on metal2 at the lower edge, and VDD and VSS on the tail column's
+metal2 straps at the upper edge. Magic writes ``build/lef/hb_core.lef`` with the pins
+on their own metal and an obstruction over the rest. The core is checked against
+``spice/hb_core.spice``, which joins ``hb_periphery_drawn`` (the periphery typed without
+its estimated wire loads, which the core draws as straps) and ``hb_array``.
+
+.. image:: hb_core.png

@@ -17,6 +17,10 @@ source [file join [file dirname [info script]] draw.tcl]
 
 set cell_w 2.98
 set diff_x 0.6
+set pad_x  0.10
+set tap_x  1.90
+set wire_x1 0
+set wire_x2 $cell_w
 
 # metal2 tracks; BL, RBL and BLB are the array's
 set track(BL)   0.28
@@ -35,114 +39,6 @@ set bar(X)   1.795
 set bar(Y)   2.135
 set bar(LEB) 2.475
 set bar(Q)   2.815
-
-# ----------------------------------------------------------------------------
-# Device strips
-# ----------------------------------------------------------------------------
-# A strip is a list of rows from the top: {c NET} is a diffusion contact,
-# {g NET W L PAD} a gate of width W and length L, {s} an uncontacted join of
-# two gates in series. PAD is l for a contacted pad at the left edge or s for a
-# poly spine that ties the gate to the next gate of its net above.
-# Gate edges sit 0.35 from a contact's centre and 0.4 from a series neighbour,
-# so that every row's 0.26 um metal1 run clears its neighbours.
-
-set rows {}
-set well_tap 0
-
-proc contact_span {w} {
-    set n [expr {max(1, int(($w - 0.29) / 0.34) + 1)}]
-    set span [expr {0.17 + ($n - 1) * 0.34}]
-    set x1 [expr {$::diff_x + ($w - $span) / 2.0}]
-    return [list $n $x1]
-}
-
-proc strip {type ytop items} {
-    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
-    set dc   [expr {$type eq "n" ? "ndc" : "pdc"}]
-
-    # row positions
-    set y $ytop
-    set placed {}
-    set prev ""
-    foreach item $items {
-        switch [lindex $item 0] {
-            c {
-                if {$prev eq ""} {
-                    set yc [expr {$y - 0.145}]
-                } else {
-                    set yc [expr {$y - 0.35 - 0.085}]
-                }
-                lappend placed [list c [lindex $item 1] $yc]
-                set y $yc
-            }
-            g {
-                lassign $item - net w l pad
-                set top [expr {$prev eq "s" ? $y - 0.4 : $y - 0.35 - 0.085}]
-                set bottom [expr {$top - $l}]
-                lappend placed [list g $net $top $bottom $w $pad]
-                set y $bottom
-            }
-            s { }
-        }
-        set prev [lindex $item 0]
-    }
-
-    # gates with their diffusion, from the row above to the row below
-    set count [llength $placed]
-    for {set i 0} {$i < $count} {incr i} {
-        set row [lindex $placed $i]
-        if {[lindex $row 0] ne "g"} { continue }
-        lassign $row - net top bottom w pad
-        set above [lindex $placed [expr {$i - 1}]]
-        set below [lindex $placed [expr {$i + 1}]]
-        set y1 [expr {[lindex $above 0] eq "c" ? [lindex $above 2] + 0.145 : [lindex $above 3]}]
-        set y2 [expr {[lindex $below 0] eq "c" ? [lindex $below 2] - 0.145 : [lindex $below 2]}]
-        rect $diff $::diff_x $y2 [expr {$::diff_x + $w}] $y1
-        set xl [expr {$pad eq "l" ? 0.10 : 0.18}]
-        rect poly $xl $bottom [expr {$::diff_x + $w + 0.13}] $top
-        if {$type eq "p"} {
-            rect pfethvt $::diff_x $bottom [expr {$::diff_x + $w}] $top
-        }
-        set yg [expr {($top + $bottom) / 2.0}]
-        if {$pad eq "l"} {
-            rect poly   0.10 [expr {$yg - 0.135}] 0.43 [expr {$yg + 0.135}]
-            rect pc     0.18 [expr {$yg - 0.085}] 0.35 [expr {$yg + 0.085}]
-            rect locali 0.10 [expr {$yg - 0.085}] 0.43 [expr {$yg + 0.085}]
-            lappend ::rows [list $net $yg 0.265 0.265]
-        } else {
-            # spine up to the last gate of the same net
-            rect poly 0.18 $yg 0.35 $::last_gate($net)
-        }
-        set ::last_gate($net) $yg
-    }
-
-    # contact rows across the widest neighbour
-    for {set i 0} {$i < $count} {incr i} {
-        set row [lindex $placed $i]
-        if {[lindex $row 0] ne "c"} { continue }
-        lassign $row - net yc
-        set w 0
-        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
-            set next [lindex $placed $j]
-            if {[lindex $next 0] eq "g"} { set w [expr {max($w, [lindex $next 4])}] }
-        }
-        lassign [contact_span $w] n x1
-        for {set k 0} {$k < $n} {incr k} {
-            set x [expr {$x1 + $k * 0.34}]
-            rect $dc $x [expr {$yc - 0.085}] [expr {$x + 0.17}] [expr {$yc + 0.085}]
-        }
-        set x2 [expr {$x1 + 0.17 + ($n - 1) * 0.34}]
-        rect locali $x1 [expr {$yc - 0.165}] $x2 [expr {$yc + 0.165}]
-        if {$net eq "VDD" && $type eq "p" && $::well_tap} {
-            rect nsd    1.90  [expr {$yc - 0.145}] 2.40  [expr {$yc + 0.145}]
-            rect nsc    2.065 [expr {$yc - 0.085}] 2.235 [expr {$yc + 0.085}]
-            rect locali 1.985 [expr {$yc - 0.085}] 2.315 [expr {$yc + 0.085}]
-            rect mcon   2.065 [expr {$yc - 0.085}] 2.235 [expr {$yc + 0.085}]
-        }
-        lappend ::rows [list $net $yc [expr {$x1 + 0.085}] [expr {$x2 - 0.085}]]
-    }
-    return [expr {[lindex $placed end 2] - 0.145}]
-}
 
 # Rails across the slice: tap strip, li, metal1, two tap contacts.
 proc rail {y tap contacts} {
@@ -254,7 +150,6 @@ proc target {net y} {
 
 # The first VSS contact joins the rail above through its own li. LE crosses
 # the slice once, at its first row.
-set extent [dict create]
 set crossed {}
 foreach row $rows {
     lassign $row net y xa xb
@@ -263,53 +158,23 @@ foreach row $rows {
         continue
     }
     set goals [target $net $y]
-
-    # mcon at the contact nearest the first goal
-    set goal [expr {[llength $goals] ? [lindex $goals 1] : 0}]
-    set xm [expr {abs($goal - $xa) < abs($goal - $xb) ? $xa : $xb}]
-    rect mcon [expr {$xm - 0.085}] [expr {$y - 0.085}] [expr {$xm + 0.085}] [expr {$y + 0.085}]
-    set ends [list [expr {$xm - 0.145}] [expr {$xm + 0.145}]]
-
-    foreach {kind x} $goals {
-        if {$kind eq "m2"} {
-            rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-            lappend ends [expr {$x - 0.16}] [expr {$x + 0.16}]
-        } else {
-            rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-            lappend ends [expr {$x - 0.145}] [expr {$x + 0.145}]
-        }
-        dict lappend extent $net,$kind,$x $y
-    }
     if {$net in $full || ($net eq "LE" && "LE" ni $crossed)} {
-        lappend ends 0 $cell_w
+        lappend goals x 0 x $cell_w
         lappend crossed $net
     }
-    set x1 [expr {max(0, [tcl::mathfunc::min {*}$ends])}]
-    set x2 [expr {min($cell_w, [tcl::mathfunc::max {*}$ends])}]
-    rect metal1 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+    wire $net $y $xa $xb $goals
 }
 
-# tracks and bars over their rows, and supply vias at the rails
+# supply vias at the rails; BL, BLB and RBL start at the array edge, D and Q
+# end at the bottom edge
 foreach {net y} [list VSS 0 VSS $y_bottom VDD $y_tap] {
-    set x $track($net)
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    dict lappend extent $net,m2,$x $y
+    via via1 $track($net) $y
+    dict lappend extent $net,m2,$track($net) $y
 }
-# BL, BLB and RBL start at the array edge, D and Q end at the bottom edge
 foreach net {BL BLB RBL} { dict lappend extent $net,m2,$track($net) 0.16 }
 dict lappend extent D,m2,$track(D) $y_bottom
 dict lappend extent Q,m2,$track(Q) $y_bottom
-
-dict for {key ys} $extent {
-    lassign [split $key ,] net kind x
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.16}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
-    if {$kind eq "m2"} {
-        rect metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-    } else {
-        rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
-    }
-}
+tracks
 
 # ----------------------------------------------------------------------------
 # Pins
@@ -341,5 +206,19 @@ file mkdir $root/build/layout
 cd $root/build/layout
 save hb_col
 gds write hb_col.gds
+
+# Heights of the lines that the control block meets at the slice's left edge.
+set out [open hb_col.edge.tcl w]
+puts $out "# hb_col.edge.tcl  written by layout/hb_col.tcl"
+foreach row $rows {
+    lassign $row net y
+    if {$net in {WEN WPRE_N PRE_N LE} && ![info exists edge($net)]} {
+        set edge($net) $y
+        puts $out [list set col_edge($net) $y]
+    }
+}
+puts $out [list set col_edge(VDD) $y_tap]
+puts $out [list set col_edge(VSS) $y_bottom]
+close $out
 cd $root
 quit -noprompt

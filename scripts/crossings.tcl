@@ -3,7 +3,7 @@
 # crossings.tcl  Shortest benches at the supply and temperature crossings
 # ----------------------------------------------------------------------------
 # Usage: tclsh scripts/crossings.tcl ?GROUP ...?, with groups short, read, leak,
-# mismatch and column (all five by default). Each run goes to
+# mismatch, column, row and control (all by default). Each run goes to
 # build/crossings/crossingN_GROUP.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -22,12 +22,6 @@ set crossings {
     9  crossed   ss_res_cap_low   1.62  -40
 }
 
-# Configurations at the locked corners, and with the passives crossed.
-set configs {
-    hutbit  {signoff/hutbit.toml  doc/crossings.toml}
-    hb_col  {signoff/hb_col.toml  doc/crossings_col.toml}
-}
-
 # group     configuration  benches                                             options        crossings
 set groups {
     short     hutbit  {snm settle read_column write_column wl_replica}  {--samples 0}  {1 2 3 4 5 6 7 8 9}
@@ -35,6 +29,20 @@ set groups {
     leak      hutbit  {leak}                                             {}             {1 2 3 4 5 6 7 8 9}
     mismatch  hutbit  {snm read_column}                                  {--samples 30} {1 4 5 6}
     column    hb_col  {col_read}                                         {}             {1 2 3 4 5 6 7 8 9}
+    row       hb_row  {row_wl}                                           {}             {1 2 3 4 5 6 7 8 9}
+    control   hb_ctl  {ctl_cycle}                                        {}             {1 2 3 4 5 6 7 8 9}
+}
+
+# Each configuration at the locked corners, and with the passives crossed: a
+# configuration in build/crossings that adds doc/crossings_corners.toml to it.
+file mkdir build/crossings
+proc config {design passives} {
+    if {$passives eq "locked"} { return signoff/$design.toml }
+    set path build/crossings/$design.toml
+    set out [open $path w]
+    puts $out "include = \[\"signoff/$design.toml\", \"doc/crossings_corners.toml\"\]"
+    close $out
+    return $path
 }
 
 set names {}
@@ -51,14 +59,13 @@ foreach group $wanted {
 foreach {number passives corner vdd temp} $crossings {
     foreach {group design benches options chosen} $groups {
         if {$group ni $wanted || $number ni $chosen} { continue }
-        set config [lindex [dict get $configs $design] [expr {$passives eq "crossed"}]]
+        set config [config $design $passives]
         set out build/crossings/crossing${number}_$group
 
         # A missed row makes signoff exit 1; the run is recorded and the rest go on.
         set command [list signoff sim $config {*}$benches --corner $corner \
             --at vdd=$vdd --at temp=$temp {*}$options -j 3 --out $out]
         puts "== crossing $number $group: [join $command]"
-        file mkdir build/crossings
         set log [open $out.txt w]
         set status [catch {exec {*}$command 2>@1} output]
         puts $log $output

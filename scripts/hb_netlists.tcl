@@ -174,7 +174,32 @@ proc retained_count {} {
     return $text
 }
 
+# periphery of the drawn core
+# The same netlist as hb_periphery without its estimated wire loads, which the
+# core draws as straps: the view that the core's LVS compares.
+proc periphery_drawn {root} {
+    set in [open [file join $root spice hb_periphery.spice]]
+    set source [read $in]
+    close $in
+    set text [banner hb_periphery_drawn.spice "hb_periphery with no estimated wire loads"]
+    set body 0
+    foreach line [split [string trimright $source \n] \n] {
+        if {[regexp {^\.subckt hb_periphery } $line]} {
+            set body 1
+            set line [regsub {hb_periphery } $line {hb_periphery_drawn }]
+        }
+        if {[regexp {^\* estimated wire loads} $line]} { set body 0 }
+        if {[regexp {^\.ends} $line]} {
+            append text ".ends hb_periphery_drawn\n"
+            break
+        }
+        if {$body} { append text "$line\n" }
+    }
+    return $text
+}
+
 write_file [file join $root spice hb_array.spice]        [array_netlist hb_array 0]
+write_file [file join $root spice hb_periphery_drawn.spice] [periphery_drawn $root]
 write_file [file join $root spice hb_array_sch.spice]    [array_netlist hb_array_sch 1]
 write_file [file join $root spice hutbit_sch.spice]      [schematic_top]
 write_file [file join $root spice hutbit_sch_body.spice] [schematic_body]

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# layout_png.py  PNG views of the drawn array, bit cell and column slice
+# layout_png.py  PNG views of the drawn core and its blocks
 # ----------------------------------------------------------------------------
 import os
 import sys
@@ -10,7 +10,8 @@ import klayout.lay as lay
 PROPS   = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 VIEWS   = [("build/layout/hb_array.gds", "hb_array",   "doc/hb_array.png",   640, 860),
            ("build/layout/hb_array.gds", "hb_bitcell", "doc/hb_bitcell.png", 480, 680),
-           ("build/layout/hb_col.gds",   "hb_col",     "doc/hb_col.png",     200, 1400)]
+           ("build/layout/hb_col.gds",   "hb_col",     "doc/hb_col.png",     200, 1400),
+           ("build/layout/hb_core.gds",  "hb_core",    "doc/hb_core.png",    800, 1000)]
 LIMIT   = 300 * 1024
 
 

@@ -3,10 +3,8 @@
 * ----------------------------------------------------------------------------
 * VDD and VSS lead the port list. On an instance line of a hundred nodes or more,
 * ngspice renames a later node that shares its name with a parameter, and vdd is one.
-.include ../build/xschem/hb_ctrl.spice
-.include ../build/xschem/hb_tailctl.spice
-.include ../build/xschem/hb_predec.spice
-.include ../build/xschem/hb_wldrv.spice
+.include hb_ctl.spice
+.include hb_row.spice
 .include hb_col.spice
 
 .subckt hb_periphery VDD VSS CLK WE HOLD A3 A2 A1 A0
@@ -19,31 +17,27 @@
 + RBL15 RBL14 RBL13 RBL12 RBL11 RBL10 RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0
 + ACT
 
-* control
-xctrl    CLK WE HOLD PRE_N WPRE_N REN WEN LE HOLDI VDD VSS  hb_ctrl
-xtailctl HOLDI ACT VDD VSS                                  hb_tailctl
+* control block: clock gating, replica, gated hold, tail control, predecoders
+xctl CLK WE HOLD A3 A2 A1 A0 PRE_N WPRE_N REN WEN LE ACT
++ PL0_N PL1_N PL2_N PL3_N PH0_N PH1_N PH2_N PH3_N VDD VSS  hb_ctl
 
-* predecoders
-xpredlo A1 A0 PL0_N PL1_N PL2_N PL3_N VDD VSS  hb_predec
-xpredhi A3 A2 PH0_N PH1_N PH2_N PH3_N VDD VSS  hb_predec
-
-* word drivers
-xwl0  PL0_N PH0_N REN WEN RWL0  WWL0  VDD VSS  hb_wldrv
-xwl1  PL1_N PH0_N REN WEN RWL1  WWL1  VDD VSS  hb_wldrv
-xwl2  PL2_N PH0_N REN WEN RWL2  WWL2  VDD VSS  hb_wldrv
-xwl3  PL3_N PH0_N REN WEN RWL3  WWL3  VDD VSS  hb_wldrv
-xwl4  PL0_N PH1_N REN WEN RWL4  WWL4  VDD VSS  hb_wldrv
-xwl5  PL1_N PH1_N REN WEN RWL5  WWL5  VDD VSS  hb_wldrv
-xwl6  PL2_N PH1_N REN WEN RWL6  WWL6  VDD VSS  hb_wldrv
-xwl7  PL3_N PH1_N REN WEN RWL7  WWL7  VDD VSS  hb_wldrv
-xwl8  PL0_N PH2_N REN WEN RWL8  WWL8  VDD VSS  hb_wldrv
-xwl9  PL1_N PH2_N REN WEN RWL9  WWL9  VDD VSS  hb_wldrv
-xwl10 PL2_N PH2_N REN WEN RWL10 WWL10 VDD VSS  hb_wldrv
-xwl11 PL3_N PH2_N REN WEN RWL11 WWL11 VDD VSS  hb_wldrv
-xwl12 PL0_N PH3_N REN WEN RWL12 WWL12 VDD VSS  hb_wldrv
-xwl13 PL1_N PH3_N REN WEN RWL13 WWL13 VDD VSS  hb_wldrv
-xwl14 PL2_N PH3_N REN WEN RWL14 WWL14 VDD VSS  hb_wldrv
-xwl15 PL3_N PH3_N REN WEN RWL15 WWL15 VDD VSS  hb_wldrv
+* row slices
+xwl0  PL0_N PH0_N REN WEN RWL0  WWL0  VDD VSS  hb_row
+xwl1  PL1_N PH0_N REN WEN RWL1  WWL1  VDD VSS  hb_row
+xwl2  PL2_N PH0_N REN WEN RWL2  WWL2  VDD VSS  hb_row
+xwl3  PL3_N PH0_N REN WEN RWL3  WWL3  VDD VSS  hb_row
+xwl4  PL0_N PH1_N REN WEN RWL4  WWL4  VDD VSS  hb_row
+xwl5  PL1_N PH1_N REN WEN RWL5  WWL5  VDD VSS  hb_row
+xwl6  PL2_N PH1_N REN WEN RWL6  WWL6  VDD VSS  hb_row
+xwl7  PL3_N PH1_N REN WEN RWL7  WWL7  VDD VSS  hb_row
+xwl8  PL0_N PH2_N REN WEN RWL8  WWL8  VDD VSS  hb_row
+xwl9  PL1_N PH2_N REN WEN RWL9  WWL9  VDD VSS  hb_row
+xwl10 PL2_N PH2_N REN WEN RWL10 WWL10 VDD VSS  hb_row
+xwl11 PL3_N PH2_N REN WEN RWL11 WWL11 VDD VSS  hb_row
+xwl12 PL0_N PH3_N REN WEN RWL12 WWL12 VDD VSS  hb_row
+xwl13 PL1_N PH3_N REN WEN RWL13 WWL13 VDD VSS  hb_row
+xwl14 PL2_N PH3_N REN WEN RWL14 WWL14 VDD VSS  hb_row
+xwl15 PL3_N PH3_N REN WEN RWL15 WWL15 VDD VSS  hb_row
 
 * columns
 xcol0  D0  Q0  PRE_N WPRE_N WEN LE RBL0  BL0  BLB0  VDD VSS  hb_col
@@ -64,11 +58,10 @@ xcol14 D14 Q14 PRE_N WPRE_N WEN LE RBL14 BL14 BLB14 VDD VSS  hb_col
 xcol15 D15 Q15 PRE_N WPRE_N WEN LE RBL15 BL15 BLB15 VDD VSS  hb_col
 
 * estimated wire loads
-* Word-wide controls run about 50 um down the 16 rows, at 0.2 fF/um; sw_fox_cap moves
-* them with the kit's capacitance corner. The column slices carry their own wires, so
-* WEN keeps only its run down the rows.
-cwen   WEN    VSS {10f*sw_fox_cap}
-cren   REN    VSS {10f*sw_fox_cap}
+* ACT and the predecoded lines run about 50 um, ACT under the column slices to the
+* tail column and the predecoded lines down the 16 rows beside the row slices, at
+* 0.2 fF/um; sw_fox_cap moves them with the kit's capacitance corner. The column and
+* row slices carry their own wires, REN and WEN among them.
 cact   ACT    VSS {10f*sw_fox_cap}
 cpl0   PL0_N  VSS {10f*sw_fox_cap}
 cpl1   PL1_N  VSS {10f*sw_fox_cap}

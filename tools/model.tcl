@@ -527,8 +527,13 @@ proc model::main {} {
     set wires [file join $directory hb_array_cut.spice]
     write_text $wires "[loads_text $array]\n[array_cut $netlist]"
     set view [expr {"xc15_15_q" in [dict get $array nets] ? "extracted" : "schematic"}]
-    set periphery [expr {[string match -nocase *xlatch_x* $text] ? "hb_col extracted" : "hb_col schematic"}]
-    puts "model: corner $corner, hb_array $view, $periphery, rest of the periphery schematic"
+    set periphery {}
+    foreach block {hb_col hb_row hb_ctl} {
+        set drawn [string match "*\n* $block, extracted by Magic*" "\n$text"]
+        lappend periphery "$block [expr {$drawn ? "extracted" : "schematic"}]"
+    }
+    set periphery [join $periphery ", "]
+    puts "model: corner $corner, hb_array $view, $periphery"
 
     # simulations
     # The whole-circuit read starts first, since it is the longest. The column

@@ -7,9 +7,9 @@ leakage. Each bit is a 10T cell: a cross-coupled latch on a per-word virtual gro
 single-ended read bitline (RBL). Each word shares a tail, the tenth transistor of the
 cell, made of a wide footer that shorts VGND to VSS in operation and opens in hold,
 and a diode-connected NMOS that clamps VGND about 0.1 V above VSS when hot and 0.25 V
-when cold. The array and the sixteen column slices of the periphery are drawn in
-Magic and extracted. The rest of the periphery (row drivers, decoder, control and tail
-control) is plain static CMOS on the kit's hvt pull-ups and stays schematic. A March C- self-test in
+when cold. The periphery is plain static CMOS on the kit's hvt pull-ups. The array,
+the column slices, the row slices and the control block are drawn in Magic at the
+array's pitch and extracted, and they abut into one core with its LEF. A March C- self-test in
 SystemVerilog sits on its own switched rail (VDDT) behind a two-stage header, so that in
 sleep it draws nothing; when TEST is high and the rail is up it reaches the memory
 through 22 kit mux2 cells and reports on PASS through an isolation cell. The memory
@@ -39,26 +39,31 @@ SystemVerilog model covers records too long for the transistors. The datasheet i
 
             A[3:0]              CLK  WE  HOLD
               |                   |   |   |
-      +-------v-------+      +----v---v---v-----+      +------------+
-      | hb_predec x2  |      |     hb_ctrl      |----->| hb_tailctl |
-      +-------+-------+      | clock gate, WL-  | HOLDI+-----+------+
-              | PL_N, PH_N   | down replica,    |            | ACT
-      +-------v-------+ REN  | gated hold       |            |
-      | hb_wldrv x16  |<-----+ WEN PRE_N WPRE_N |            |
-      +--+---------+--+      +--+---------+-----+            |
-    RWL  |     WWL |            |         |                  |
-      +--v---------v------------|---------|------------------v--+
-      |  hb_array: 16 x 16 hb_bitcell, one hb_tail per word [drawn]|
-      +--+---------------+--------------+------------------------+
-     RBL |       BL, BLB |              |
-      +--v---------------v--------------v-------------+
+      +-------v-------------------v---v---v-------------------+
+      | hb_ctl [drawn]: hb_predec x2, hb_ctrl (clock gate,    |
+      | WL-down replica, gated hold) and hb_tailctl           |
+      +---+----------------+-----------------+----------+-----+
+          | PL_N, PH_N     | REN, WEN        | PRE_N,   | ACT
+      +---v----------------v---+             | WPRE_N,  |
+      | hb_row x16 [drawn]     |             | WEN, LE  |
+      +---+--------------+-----+             |          |
+      RWL |          WWL |                   |          |
+      +---v--------------v-------------------|----------v-----+
+      | hb_array [drawn]: 16 x 16 hb_bitcell, one hb_tail      |
+      | a word                                                 |
+      +---+----------------+-----------------|-----------------+
+      RBL |        BL, BLB |                 |
+      +---v----------------v-----------------v--------+
       | hb_col x16 [drawn]: hb_pre, hb_sense,         |<---- D[15:0]
       | hb_olatch and hb_wdrv of one bit              |----> Q[15:0]
       +-----------------------------------------------+
 ```
 
-Blocks marked [drawn] are drawn in Magic and simulated from their extraction; every
-other block runs from its schematic.
+Blocks marked [drawn] are drawn in Magic and simulated from their extraction: the
+array and the three periphery blocks, which abut into `hb_core`. The test mux, the
+self-test's header, power-good detector and PASS isolation stay SPICE, and the
+self-test keeps the routed GDS of its flow as a second block on VDDT; neither is part
+of the drawn core.
 
 ## 2. Results
 
@@ -147,21 +152,28 @@ The wake stays below the 5 ns limit and the wordlines are down well inside t_h =
 
 ### 2.1 Array
 
-The array is drawn by `layout/hb_array.tcl` and the column slice by
-`layout/hb_col.tcl` (doc/layout.rst). The areas below are from the drawn cells and the
-built GDS.
+The array is drawn by `layout/hb_array.tcl`, the periphery by `layout/hb_col.tcl`,
+`layout/hb_row.tcl` and `layout/hb_ctl.tcl`, and `layout/hb_core.tcl` places them
+(doc/layout.rst). The areas below are from the drawn cells and the built GDS.
 
 | Item                        | Size (um)      | Area (um2) |
 |-----------------------------|----------------|------------|
 | bit cell                    | 2.98 x 4.27    | 12.72      |
 | tail                        | 3.4 x 4.27     | 14.52      |
 | array with tails, bounding box | 51.48 x 68.86 | 3545    |
+| column slice, array edge to its lower rail | 2.98 x 34.48 | 102.8 |
+| row slice                   | 23.26 x 4.27   | 99.3       |
+| control block               | 29.5 x 34.48   | 1017       |
+| core, bounding box and LEF size | 80.78 x 103.14 | 8332   |
 
-The bit cell is 6 % over the plan's goal of 12 um2. The array passes the kit's KLayout
-DRC deck and Magic's full rules with no error, and LVS matches 2,336 devices and 83
-ports.
+The bit cell is 6 % over the plan's goal of 12 um2. The core is inside the plan's
+budget of about 110 x 110 um. Each block and the whole core pass the kit's KLayout DRC
+deck and Magic's full rules with no error. LVS matches 2,336 devices and 83 ports in the
+array, 26 devices in the column slice, 16 in the row slice,
+97 in the control block and 3,105 devices and 41 ports in the core. The core's LEF has
+41 pins and leaves no metal outside a pin or an obstruction.
 
-![Drawn array](doc/hb_array.png)
+![Drawn core](doc/hb_core.png)
 
 ### 2.2 Run time
 
@@ -300,9 +312,10 @@ The tests, which CI also runs, are:
 
 `bash .ci/run` installs what Debian provides, builds every netlist and the layout from
 source, checks that the typed netlists equal their script's output, runs the tests and
-then `signoff run` on each configuration in signoff/ (hb_array.toml for the drawn
-array, hb_col.toml for the drawn column slice, hutbit.toml for the whole circuit, the
-model and the self-test), and prints the open items. Outside CI, `make crossings` reruns the supply, temperature and passive
+then `signoff run` on each configuration in signoff/ (hb_array.toml, hb_col.toml,
+hb_row.toml and hb_ctl.toml for the drawn blocks, hb_core.toml for the drawn core and
+its LEF, hutbit.toml for the whole circuit, the model and the self-test), and prints
+the open items. Outside CI, `make crossings` reruns the supply, temperature and passive
 crossings of doc/crossings.rst, `make cosim` runs the whole self-test on transistors,
 and `make plots RUN=DIR` draws the datasheet's plots from the build/signoff/hutbit
 folder of a whole sign-off run; `tclsh scripts/standby_plots.tcl TEMP_RUN SUPPLY_RUN`
@@ -313,9 +326,10 @@ draws the standby plots from two sweeps of the standby bench (its header gives t
 | Path                        | Contents                                                        |
 |-----------------------------|-----------------------------------------------------------------|
 | xschem/                     | leaf cells, one block a file, netlisted into build/xschem       |
-| layout/hb_array.tcl, layout/hb_col.tcl | the drawn array and column slice in Magic, built into build/layout; layout/draw.tcl holds their shared drawing procedures |
-| spice/hb_col.spice          | the column slice's schematic, a composite of hb_pre, hb_sense, hb_olatch and hb_wdrv |
-| spice/hb_periphery.spice    | column slices, decoder, control and tail control                |
+| layout/                     | the drawn array, column slice, row slice, control block and core in Magic, built into build/layout (the core's LEF into build/lef); layout/draw.tcl holds their shared drawing procedures |
+| spice/hb_col.spice, spice/hb_row.spice, spice/hb_ctl.spice | the drawn periphery blocks' schematics, composites of the xschem leaves |
+| spice/hb_core.spice, spice/hb_periphery_drawn.spice | the core's view for its LVS, and the periphery without its estimated wire loads, typed by scripts/hb_netlists.tcl |
+| spice/hb_periphery.spice    | the periphery: control block, row slices and column slices, with the straps' estimated loads |
 | spice/hutbit.spice          | top level, with its instances in spice/hutbit_body.spice and the test mux in spice/hutbit_test.spice |
 | spice/hb_bist_reset.spice, spice/hb_bist_high.spice, spice/hb_bist_cosim.spice | the self-test held in reset, with every output high, and its RTL through d_cosim |
 | spice/hb_bist_gates.spice   | the self-test's synthesised gates, typed by scripts/hb_bist_gates.tcl (Yosys) |
