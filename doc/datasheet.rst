@@ -27,13 +27,15 @@ The test mux, the self-test's header, power-good detector and PASS isolation sta
 beside the core, and the self-test keeps the routed GDS of its stock flow as a second
 block on its own rail; neither is part of the drawn core.
 
-Every figure in this sheet names where it comes from: the extracted array (drawn,
-extracted by Magic with capacitance only, with the periphery on its schematic), the
-schematic (xschem netlists with estimated wire loads), or the real-number model. Unless
-a section says otherwise, the figures come from one ``.ci/run`` on a clean clone of
-revision 0a8a7cb ("Model: the mux select follows the level of TEN from time 0, as the
-kit flip-flop's reset does"), run here on 2026-12-24 with an
-empty HOME, which ended ``SIGNOFF PASS`` for both sign-off configurations.
+Every figure in this sheet names where it comes from: the drawn core (array and
+periphery extracted by Magic with capacitance only), the extracted array with the
+periphery on its schematic, the schematic (xschem netlists with estimated wire loads),
+or the real-number model. Sections 1 to 4, 8 and the summary in section 5 come from one
+``.ci/run`` on a clean clone of revision 07e874f, run here on 2026-12-25 with an empty
+HOME, on the drawn core. The per-corner tables of sections 5 and 6 come from the earlier
+clean-clone run of revision 0a8a7cb (2026-12-24), on the extracted array with the
+periphery on its schematic, and are marked so; they were not taken again on the drawn
+periphery. The README's results table gives every row from the run of 07e874f.
 
 2. Pins
 =======
@@ -135,9 +137,9 @@ rose on the good memory.
 4. Timing
 =========
 
-The pin timing is listed below. The figures are from the read bench on the extracted
-array at each corner of the run. The read access limit is the specification's, and the
-others follow from the pin timing below.
+The pin timing is listed below. The figures are from the read bench on the drawn core
+at each corner of the run of 07e874f. The read access limit is the specification's, and
+the others follow from the pin timing below.
 
 .. list-table::
    :header-rows: 1
@@ -151,43 +153,56 @@ others follow from the pin timing below.
      - fs
      - Limit
    * - read access, CLK rise to the last Q crossing (ns)
-     - 1.35
-     - 2.26
-     - 1.02
-     - 1.60
-     - 1.79
+     - 2.56
+     - 4.39
+     - 1.88
+     - 3.08
+     - 3.37
      - 8 at most
    * - t_wake, HOLD fall to VGND within 10 mV of VSS (ns)
-     - 0.72
-     - 1.17
-     - 0.56
-     - 0.90
-     - 0.85
+     - 1.35
+     - 2.31
+     - 0.99
+     - 1.72
+     - 1.60
      - 5 at most
    * - RWL fall, CLK fall to the far RWL at VDD/2 (ns)
-     - 0.57
-     - 0.89
-     - 0.44
-     - 0.70
-     - 0.65
-     - 1.5 (t_h)
+     - 1.21
+     - 1.98
+     - 0.93
+     - 1.50
+     - 1.43
+     - none
    * - WWL fall, CLK fall to the far WWL at VDD/2 (ns)
-     - 0.59
-     - 0.92
-     - 0.46
-     - 0.73
-     - 0.68
-     - 1.5 (t_h)
+     - 1.19
+     - 1.95
+     - 0.91
+     - 1.48
+     - 1.40
+     - none
 
 A, D, WE and HOLD must be stable from t_su = 1 ns before CLK rises until t_h = 1.5 ns
-after CLK falls, because the far wordline is still falling up to 0.92 ns after CLK
-falls. HOLD rises and falls only while CLK is low, and falls at least 5 ns before the
-next rise. t_wake runs from the HOLD pin through the test mux, from the DC hold state.
-The project row function_hold_time moves A, D and WE exactly t_h after each fall at ss
-and ff and reads back every bit.
+after CLK falls. HOLD rises and falls only while CLK is low, and falls at least 5 ns
+before the next rise. t_wake runs from the HOLD pin through the test mux, from the DC
+hold state. On the drawn core the far wordlines fall up to 1.98 ns after CLK falls, at
+ss, later than t_h. Inputs that move at t_h are harmless because the wordline drivers
+gate the selects with REN and WEN, which have fallen by then. The project row
+function_hold_time moves A, D and WE exactly t_h after each fall at ss and ff and reads
+back every bit. The margin at ss is small, about 0.13 ns in 30 mismatch samples of
+the replica bench (doc/failures, "Control path twice as slow on the drawn periphery").
+The drawn control block is about twice as slow as its schematic under the same loads
+(0.74 against 0.36 ns from CLK to REN at tt), since the wires of its small gates are
+several times their gate load.
 
 5. Electrical characteristics
 =============================
+
+The run of 07e874f on the drawn core gave, at the worst corner of each row: read
+access 4.39 ns (ss), write 0.966 ns (ss), hold leakage 1.63 nA (ff), power at 10 MHz
+45.1 uW (tt), standby of the whole macro 19.3 nA (ff) and 8.23 nA at vret, model
+against transistors 0.73 %. The per-corner tables below come from the earlier run of
+0a8a7cb, on the extracted array with the periphery on its schematic; the periphery's
+drawing moved the read, power and standby figures as given here and in the README.
 
 5.1 Specification rows
 ----------------------
@@ -681,8 +696,8 @@ vdd=1.26,1.4,1.62,1.8``, with 1.98 V from the clean-clone run).
 
 ``model/hutbit_model.sv`` models the whole macro, test mux and self-test included, for
 records too long for the transistors. Its parameters are listed below with the values
-that the model bench wrote at tt in the run, from block simulations of the extracted
-array with the schematic periphery.
+that the model bench wrote at tt in the run of 07e874f, from block simulations of the
+drawn core (the extracted array, column slice, row slice and control block).
 
 .. list-table::
    :header-rows: 1
@@ -692,25 +707,25 @@ array with the schematic periphery.
      - Value
      - Block simulation
    * - T_CLK_WL_NS
-     - 0.563
+     - 1.224
      - CLK rise to the far read wordline at VDD/2: periphery, test mux and a cut of the extracted array (the far word and bit whole, every tail)
    * - T_WL_Q_NS
-     - 0.776
+     - 1.319
      - far read wordline to Q into 20 fF, worst of 0 after 1 and 1 after 0: one column with its wordline driver, precharge, sense and output latch on the array cut
    * - T_WL_FALL_NS
-     - 0.593
+     - 1.204
      - CLK fall to the far wordline at VDD/2, worse of RWL and WWL
    * - T_WAKE_NS
-     - 0.720
+     - 1.346
      - HOLD pin fall to VGND15 within 10 mV of VSS
    * - T_WRITE_NS
-     - 0.125
+     - 0.137
      - write wordline at VDD/2 to the latch crossing, worse of writing 1 and 0
    * - E_READ_PJ
-     - 3.57
+     - 6.09
      - supply energy of the whole circuit over one 20 ns read cycle
    * - E_WRITE_PJ
-     - 2.80
+     - 3.80
      - supply energy of the whole circuit over one 20 ns write cycle that flips all 16 bits
    * - I_HOLD_NA
      - 0.0645
@@ -719,16 +734,16 @@ array with the schematic periphery.
      - 2368
      - HOLD rise to VGND at 90 % of its DC hold level, the same word
 
-The block runs took 278 s of CPU and the transistor read 248 s. The bist bench reads
+The block runs took 374 s of CPU and the transistor read 406 s. The bist bench reads
 the same set from ``model/hutbit_typical.params``, a copy of the file that the model bench
 writes.
 
 The read access of the model is T_CLK_WL_NS + T_WL_Q_NS. The model gives X on Q, or
 writes X, for an access that starts less than T_WAKE_NS after HOLD falls. A hold
 shorter than T_SETTLE_US keeps the data, prints a note and leaves the flag
-``vgnd_reached_hold`` low. At tt the model's read access is 1.339 ns against
-1.355 ns for the transistor read of the whole circuit (extracted array), an error of
-1.15 %, against the specification's 15 %.
+``vgnd_reached_hold`` low. At tt the model's read access is 2.543 ns against
+2.562 ns for the transistor read of the whole circuit (drawn core), an error of
+0.73 %, against the specification's 15 %.
 
 8. Layout
 =========
@@ -852,9 +867,13 @@ without a write of 0, and the logic fault gave 28 failed checks in the bist benc
    * - wdrv_data_gate
      - the BL pull-down of ``hb_wdrv`` is gated by D instead of DN, so no 0 is written
      - write_column_fs
+   * - layout_col_keeper_gate
+     - the column slice's keeper has its gate pad on the RBL track in place of SO
+     - LVS of hb_col
    * - sense_keeper_length
-     - the keeper of ``hb_sense`` is drawn at L = 0.15 um in place of 1 um
-     - read_column_bits_fs_ss
+     - the keeper of ``hb_sense`` is drawn at L = 0.15 um in place of 1 um, in the leaf
+       and in the column slice
+     - col_read_ns of the column slice
    * - bist_hold_low_byte
      - the hold element of ``hb_bist`` ends on the low byte of its counter, 256 cycles
      - bist_bench
@@ -865,11 +884,14 @@ without a write of 0, and the logic fault gave 28 failed checks in the bist benc
 
 The keeper fault also moves the model. The model bench run at tt on a copy of the
 project with that patch applied (``signoff sim signoff/hutbit.toml model --corner tt``,
-outside CI) gave T_WL_Q_NS = 1.083 ns against 0.776 ns, and a read access of 1.646 ns
-in the model against 1.667 ns on the transistors. read_error_pct stays at 1.29 %,
-because the model and the transistors move together, so the fault is caught by the
-read column under mismatch. In the run, 8 of its 60 samples at fs and ss gave no read
-of 0 with the patch applied.
+outside CI, on the drawn core) gave T_WL_Q_NS = 1.735 ns against 1.319 ns, and a read
+access of 2.958 ns in the model against 2.983 ns on the transistors. read_error_pct
+stays at 0.83 %, because the model and the transistors move together. On the drawn core
+every read under mismatch still returns the right bit with the patch, so the fault is
+caught by the column slice's read budget: ``signoff run signoff/hb_col.toml --only
+faults`` gave col_read_ns = 4.46 ns at fs against its 2.5 ns limit. Before the
+periphery was drawn, 8 of the read column's 60 samples at fs and ss gave no read of 0
+with the patch applied.
 
 10. Limitations
 ===============

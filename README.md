@@ -68,54 +68,75 @@ of the drawn core.
 ## 2. Results
 
 The table below lists every row of the specification and the project's own rows. The
-figures come from one `.ci/run` on a clean clone of revision 0a8a7cb ("Model: the mux select follows the level of TEN from time 0, as the kit flip-flop's reset does"), with an
-empty HOME, run here on 2026-12-24. It ended `SIGNOFF PASS` for both
-`signoff/hb_array.toml` and `signoff/hutbit.toml`.
-"Extracted" means the drawn array, extracted by Magic with capacitance only, with the
-periphery on its schematic. "Schematic" means xschem netlists with estimated wire
-loads. The worst corner is given for rows that run at several, and doc/datasheet.rst
-gives the figure at each corner.
+figures come from one `.ci/run` on a clean clone of revision 07e874f ("Model parameters
+from the drawn periphery, control links beside their rows, failure notes for the drawn
+periphery"), with an empty HOME, run here on 2026-12-25. It ended `SIGNOFF PASS` for
+`signoff/hb_array.toml`, `hb_col.toml`, `hb_row.toml`, `hb_ctl.toml` and `hb_core.toml`,
+and every row of `signoff/hutbit.toml` was met (36 of 36 items); that configuration
+failed on one planted fault, whose entry has since moved (section 2.3).
+
+The netlist column says what each row ran on. "Drawn" means the drawn array and the
+drawn periphery (column slices, row slices and control block), each extracted by Magic
+with capacitance only, with the estimated loads of the core's straps and the test level
+in SPICE. "Drawn array only" means the drawn array with a schematic periphery, "drawn
+periphery" benches of one column or one word that hold schematic bit cells, and
+"schematic" xschem netlists with estimated wire loads. The worst corner is given for
+rows that run at several, and doc/datasheet.rst gives the figure at each corner.
 
 | Row                        | Limit          | Figure    | Worst corner                       | Netlist   | Status    |
 |----------------------------|----------------|-----------|------------------------------------|-----------|-----------|
-| function_tt                | 128 bits       | 128 bits  | tt                                 | extracted | met       |
-| function                   | 128 bits       | 128 bits  | all five                           | extracted | met       |
-| function_all_words         | 512 bits       | 512 bits  | all five                           | schematic | met       |
-| read_access                | 8 ns or less   | 2.26 ns   | ss                                 | extracted | met       |
+| function_tt                | 128 bits       | 128 bits  | tt                                 | drawn     | met       |
+| function                   | 128 bits       | 128 bits  | all five                           | drawn     | met       |
+| function_all_words         | 512 bits       | 512 bits  | all five                           | schematic array, drawn periphery | met |
+| read_access                | 8 ns or less   | 4.39 ns   | ss                                 | drawn     | met       |
 | hold_snm                   | 100 mV or more | 449 mV    | sf, 1.62 V, -40 C, 30 samples      | schematic | met       |
-| write_2ns                  | 2 ns or less   | 0.922 ns  | ss                                 | extracted | met       |
-| hold_leakage               | 500 nA or less | 1.63 nA   | ff                                 | extracted | met       |
-| hold_leakage_stretch       | 100 nA or less | 1.63 nA   | ff                                 | extracted | met (stretch) |
-| power_10mhz                | 100 uW or less | 28.4 uW   | tt                                 | extracted | met       |
-| array_hold_leakage         | 500 nA or less | 1.63 nA   | ff, array alone                    | extracted | met       |
-| model_read_access          | 15 % or less   | 1.14 %    | tt                                 | model against extracted | met |
+| write_2ns                  | 2 ns or less   | 0.966 ns  | ss                                 | drawn     | met       |
+| hold_leakage               | 500 nA or less | 1.63 nA   | ff                                 | drawn     | met       |
+| hold_leakage_stretch       | 100 nA or less | 1.63 nA   | ff                                 | drawn     | met (stretch) |
+| power_10mhz                | 100 uW or less | 45.1 uW   | tt                                 | drawn     | met       |
+| array_hold_leakage         | 500 nA or less | 1.63 nA   | ff, array alone                    | drawn array only | met |
+| model_read_access          | 15 % or less   | 0.73 %    | tt                                 | model against drawn | met |
 | bist_bench                 | 0 failed checks | 0        | model, typical parameters          | model     | met       |
 | bist_reset                 | 0 unknowns     | 0         | Icarus                             | RTL       | met       |
 | flow_violations            | 0              | 0         | routed self-test                   | routed    | met       |
 | flow_setup_slack           | 0 ns or more   | 1.613 ns  | slow, 5 % derate                   | routed    | met       |
 | flow_hold_slack            | 0 ns or more   | 0.248 ns  | fast, 5 % derate                   | routed    | met       |
-| function_hold_time (project)     | 128 bits     | 128 bits | ss and ff                     | extracted | met       |
-| write_2ns_fs (project)           | 2 ns or less | 0.655 ns | fs                            | extracted | met       |
-| hold_retained_bits (project)     | 256 bits     | 256 bits | ff, fewest of three patterns  | extracted | met       |
-| array_retained_bits (project)    | 256 bits     | 256 bits | ff, array alone               | extracted | met       |
-| hold_leakage_temperature (project) | 500 nA or less | 0.720 nA | ff, 70 C (0.375 nA at 55 C) | extracted | met       |
+| function_hold_time (project)     | 128 bits     | 128 bits | ss and ff                     | drawn     | met       |
+| write_2ns_fs (project)           | 2 ns or less | 0.684 ns | fs                            | drawn     | met       |
+| hold_retained_bits (project)     | 256 bits     | 256 bits | ff, fewest of three patterns  | drawn     | met       |
+| array_retained_bits (project)    | 256 bits     | 256 bits | ff, array alone               | drawn array only | met |
+| hold_leakage_temperature (project) | 500 nA or less | 0.720 nA | ff, 70 C (0.375 nA at 55 C) | drawn     | met       |
 | hold_snm_start_bits (project)    | 16 bits      | 16 bits  | every corner, 30 samples      | schematic | met       |
-| powerup (project)                | 32 bits      | 32 bits  | tt, ss and ff at 1.62 V       | extracted | met       |
-| read_column_bits_fs_ss (project) | 2 bits       | 2 bits   | fs and ss, 30 samples         | schematic | met       |
-| read_column_access_fs_ss (project) | 8 ns or less | 1.73 ns | ss, 30 samples              | schematic | met       |
-| write_column_fs (project)        | 2 ns or less | 0.611 ns | fs, 30 samples                | schematic | met       |
-| wl_replica_overlap (project)     | 0 ns         | 0 ns     | ss and ff, 30 samples         | schematic | met       |
+| powerup (project)                | 32 bits      | 32 bits  | tt, ss and ff at 1.62 V       | drawn     | met       |
+| read_column_bits_fs_ss (project) | 2 bits       | 2 bits   | fs and ss, 30 samples         | drawn periphery | met |
+| read_column_access_fs_ss (project) | 8 ns or less | 2.73 ns | ss, 30 samples              | drawn periphery | met |
+| write_column_fs (project)        | 2 ns or less | 0.651 ns | fs, 30 samples                | drawn periphery | met |
+| wl_replica_overlap (project)     | 0 ns         | 0 ns     | ss and ff, 30 samples         | drawn periphery | met |
+
+#### Drawn blocks (project rows)
+
+Each drawn block has a configuration of its own with rows on that block alone (doc/layout.rst).
+
+| Row            | Limit          | Figure     | Worst corner | Netlist            | Status |
+|----------------|----------------|------------|--------------|--------------------|--------|
+| col_read_bits  | 2 bits         | 2 bits     | every corner | drawn column slice | met    |
+| col_read_ns    | 2.5 ns or less | 2.13 ns    | ss           | drawn column slice | met    |
+| row_select_ok  | 3 checks       | 3 checks   | every corner | drawn row slice    | met    |
+| row_wl_ns      | 1.0 ns or less | 0.474 ns   | ss           | drawn row slice    | met    |
+| ctl_checks     | 13 checks      | 13 checks  | every corner | drawn control block | met   |
+| ctl_pre_ns     | 5 ns or less   | 3.58 ns    | ss           | drawn control block | met   |
+| core_bits      | 64 bits        | 64 bits    | tt           | drawn core, extracted whole | met |
 
 #### Retention mode and standby (project rows)
 
 | Row                        | Limit           | Figure    | Worst corner                          | Netlist   | Status |
 |----------------------------|-----------------|-----------|---------------------------------------|-----------|--------|
-| macro_standby              | 20 nA or less   | 11.5 nA   | ff (0.29 nA at tt)                    | extracted | met    |
-| macro_standby_retention    | 10 nA or less   | 5.83 nA   | ff at vret = 1.26 V                   | extracted | met    |
-| hold_leakage_corners       | 500 nA or less  | 1.97 nA   | sf (1.61 nA at ff)                    | extracted | met    |
-| retention_leakage          | 100 nA or less  | 1.34 nA   | ff at 1.26 V, 85 C                    | extracted | met    |
-| retention_bits             | 64 bits         | 64 bits   | every corner, all 256 latches held    | extracted | met    |
-| retention_wordline_mv      | 100 mV or less  | 0.0028 mV | ss                                    | extracted | met    |
+| macro_standby              | 20 nA or less   | 19.3 nA   | ff (0.41 nA at tt)                    | drawn     | met    |
+| macro_standby_retention    | 10 nA or less   | 8.23 nA   | ff at vret = 1.26 V                   | drawn     | met    |
+| hold_leakage_corners       | 500 nA or less  | 1.97 nA   | sf (1.61 nA at ff)                    | drawn     | met    |
+| retention_leakage          | 100 nA or less  | 1.34 nA   | ff at 1.26 V, 85 C                    | drawn     | met    |
+| retention_bits             | 64 bits         | 64 bits   | every corner, all 256 latches held    | drawn     | met    |
+| retention_wordline_mv      | 100 mV or less  | 0.0033 mV | sf                                    | drawn     | met    |
 | retention_snm              | 100 mV or more  | 286 mV    | sf, 85 C, 30 samples                  | schematic | met    |
 | retention_snm_start_bits   | 16 bits         | 16 bits   | every corner, 30 samples              | schematic | met    |
 | test_power_up              | 16 mV or less   | 8.56 mV   | ff (3.24 mV at ss)                    | schematic | met    |
@@ -123,16 +144,18 @@ gives the figure at each corner.
 | pass_isolated              | 4 checks        | 4 checks  | ss and ff                             | schematic | met    |
 | bist_power_up              | 0 cases failed  | 0         | twelve power-up cases                 | RTL       | met    |
 
-Before the self-test was switched off, the same standby bench on revision b3a4754 (run by
-hand on a copy with this bench and the gate netlist added) gave 34.5 nA for the whole
-macro at ff, 1.98 V and 85 C, and 0.913 nA at tt; doc/datasheet.rst section 6.4 has both.
+The drawn periphery costs margin in three figures, each still inside its limit. The
+read access at ss is 4.39 ns (2.26 ns with the schematic periphery), power at tt
+45.1 uW (28.4 uW), and the whole macro's standby at ff 19.3 nA (11.5 nA), 0.7 nA under
+its row. The first two come from the wiring of the control block's small gates, the
+third from the drawn blocks' larger junctions; doc/failures has a note on each.
 
 Hutbit holds no feedback amplifier and no self-biased block, so it has no stability or
 start-up row. The hold leakage is the worst of the checkerboard, all ones and all zeros,
 each taken after a 2 ms hold with all 256 bits retained and VGND15 settled. The
 mismatch benches are described in doc/mismatch.rst, and the supply, temperature and
-passive crossings in doc/crossings.rst. After the test mux was added, only the
-power-up bench was run again at the nine crossings, and it passed at every one.
+passive crossings in doc/crossings.rst; each drawn block's bench was run at all nine
+crossings and met every row there (section 12 of that record).
 
 The read bench also confirms the pin timing at every corner. Its figures from the same
 run are listed below, in ns. t_wake runs from the HOLD pin falling, through the test
@@ -142,15 +165,18 @@ overlap of 0 ns between the far WWL and the precharge or footers.
 
 | Corner | Read access | t_wake | RWL fall | WWL fall |
 |--------|-------------|--------|----------|----------|
-| tt     | 1.35        | 0.72   | 0.57     | 0.59     |
-| ss     | 2.26        | 1.17   | 0.89     | 0.92     |
-| ff     | 1.02        | 0.56   | 0.44     | 0.46     |
-| sf     | 1.60        | 0.90   | 0.70     | 0.73     |
-| fs     | 1.79        | 0.85   | 0.65     | 0.68     |
+| tt     | 2.56        | 1.35   | 1.21     | 1.19     |
+| ss     | 4.39        | 2.31   | 1.98     | 1.95     |
+| ff     | 1.88        | 0.99   | 0.93     | 0.91     |
+| sf     | 3.08        | 1.72   | 1.50     | 1.48     |
+| fs     | 3.37        | 1.60   | 1.43     | 1.40     |
 
-The wake stays below the 5 ns limit and the wordlines are down well inside t_h = 1.5 ns.
+The wake stays below the 5 ns limit. At ss the far wordlines fall 1.95 to 1.98 ns after
+CLK, later than t_h = 1.5 ns: inputs that move at t_h are harmless only because REN and
+WEN have fallen by then, and function_hold_time shows it at ss and ff with about
+0.13 ns to spare (doc/failures, "Control path twice as slow on the drawn periphery").
 
-### 2.1 Array
+### 2.1 Areas
 
 The array is drawn by `layout/hb_array.tcl`, the periphery by `layout/hb_col.tcl`,
 `layout/hb_row.tcl` and `layout/hb_ctl.tcl`, and `layout/hb_core.tcl` places them
@@ -177,55 +203,65 @@ array, 26 devices in the column slice, 16 in the row slice,
 
 ### 2.2 Run time
 
-The same run took 47 minutes of wall time on 8 cores, with `signoff run -j 5` (a standby
-run needs about 4 GB), and its ngspice runs of `signoff/hutbit.toml` took 196 CPU-minutes
-as counted below, over the 30 minutes aimed at. Each ngspice bench's CPU time is listed
-below, in minutes a corner, summed over the runs at that corner. It is taken as the wall
-time of each single-threaded ngspice run, from its deck to the end of its log, with at
-most one run a core.
+The same run took 57.2 minutes of wall time on 8 cores (256 CPU-minutes of user time
+for the whole `.ci/run`), with `signoff run -j 5` because a standby run needs about
+4 GB. That is over the 30 minutes aimed at. The ngspice runs of `signoff/hutbit.toml`
+took 230 CPU-minutes as counted below. Each bench's time is listed in minutes a corner,
+summed over the runs at that corner, taken as the wall time of each single-threaded
+ngspice run from its deck to the end of its log, with at most one run a core.
 
-| Bench         | tt   | ss   | ff   | sf   | fs   | Runs and notes |
-|---------------|------|------|------|------|------|----------------|
-| func_ext      | 3.67 | 7.44 | 7.30 | 4.54 | 4.69 | ss and ff run twice, for function_hold_time too |
-| func_all      | 7.63 | 8.02 | 7.88 | 8.41 | 9.17 |  |
-| read          | 6.89 | 6.64 | 7.00 | 6.52 | 7.00 |  |
-| write         |      | 3.21 |      |      | 4.46 |  |
-| leak          |      |      | 7.12 |      |      | 85 C, 55 C and 70 C, and 85 C at vret, three patterns each |
-| power         | 4.21 |      |      |      |      |  |
-| powerup       | 1.34 | 1.58 | 1.33 |      |      | at 1.62 V |
-| standby       | 4.53 | 6.44 | 5.03 | 4.75 | 6.46 | hold points at VDD and at vret in one run |
-| retention     | 2.09 | 2.81 | 1.94 | 1.85 | 2.05 | ramps, 20 us at vret, four reads |
-| header        |      | 3.37 | 2.38 |      |      | two runs: empty rail, then flip-flops at 1 |
-| pass_isolated |      | 0.20 | 0.21 |      |      |  |
-| snm           | 1.46 | 1.13 | 1.10 | 1.24 | 1.04 | 60 runs a corner (30 samples, two temperatures) |
-| retention_snm | 2.20 | 1.74 | 1.67 | 1.90 | 1.93 | 60 runs a corner (30 samples, two temperatures), two states each |
-| read_column   |      | 1.96 |      |      | 2.04 | 30 samples |
-| write_column  |      |      |      |      | 1.14 | 30 samples |
-| wl_replica    |      | 2.50 | 2.74 |      |      | 30 samples |
-| array_leak    |      |      | 1.45 |      |      | signoff/hb_array.toml, from the earlier run |
+| Bench         | tt   | ss    | ff   | sf   | fs   | Runs and notes |
+|---------------|------|-------|------|------|------|----------------|
+| func_ext      | 3.72 | 11.45 | 8.13 | 3.90 | 3.65 | ss and ff run twice, for function_hold_time too |
+| func_all      | 9.27 | 9.53  | 9.02 | 8.63 | 9.03 |  |
+| read          | 8.70 | 8.50  | 8.40 | 8.38 | 9.22 |  |
+| write         |      | 4.55  |      |      | 4.45 |  |
+| leak          |      |       | 9.28 |      |      | 85 C, 55 C and 70 C, and 85 C at vret, three patterns each |
+| power         | 3.98 |       |      |      |      |  |
+| powerup       | 1.37 | 1.67  | 1.28 |      |      | at 1.62 V |
+| standby       | 5.58 | 5.87  | 5.60 | 6.90 | 7.53 | hold points at VDD and at vret in one run |
+| retention     | 2.07 | 2.75  | 2.60 | 2.57 | 2.20 | ramps, 20 us at vret, four reads |
+| header        |      | 3.57  | 2.70 |      |      | two runs: empty rail, then flip-flops at 1 |
+| pass_isolated |      | 0.22  | 0.20 |      |      |  |
+| snm           | 1.57 | 1.43  | 1.47 | 1.70 | 1.58 | 60 runs a corner (30 samples, two temperatures) |
+| retention_snm | 2.17 | 1.98  | 2.13 | 2.08 | 2.20 | 60 runs a corner (30 samples, two temperatures), two states each |
+| read_column   |      | 2.98  |      |      | 2.45 | 30 samples |
+| write_column  |      |       |      |      | 1.67 | 30 samples |
+| wl_replica    |      | 3.67  | 4.58 |      |      | 30 samples |
+| array_leak    |      |       | 1.13 |      |      | signoff/hb_array.toml |
+| col_read      | 0.02 | 0.02  | 0.03 | 0.02 | 0.02 | signoff/hb_col.toml |
+| row_wl        | 0.03 | 0.03  | 0.03 | 0.03 | 0.02 | signoff/hb_row.toml |
+| ctl_cycle     | 0.23 | 0.15  | 0.15 | 0.15 | 0.17 | signoff/hb_ctl.toml |
+| core_func     | 1.33 |       |      |      |      | signoff/hb_core.toml, the core extracted whole |
 
-The command benches took, as wall time of the command: model 5.5 minutes at tt (its
-own ngspice runs: 278 s of CPU for the block simulations and 248 s for the transistor
-read, two at a time), bist 0.9 minutes, flow 2.1 minutes on 2 cores, and bist_reset
-under a second. The three faults of `signoff/hutbit.toml` took 111 s together.
+The command benches of `signoff/hutbit.toml` (model, bist, bist_reset, bist_power_up,
+flow) and its planted faults are not in the table; the faults took 322 s together.
 
 ### 2.3 Planted faults
 
 Each fault is a patch under tests/faults/ that signoff applies to a copy of the project.
-All five were caught in the same run.
+The two circuit faults change the xschem leaf and the drawn slice alike, so both views
+stay equal. The table gives each fault's catch in the run above, except where noted.
 
-| Fault                 | Slip                                                      | Caught by |
-|-----------------------|-----------------------------------------------------------|-----------|
-| layout_shared_vgnd    | the tail's VGND strap reaches the shared VDD edge, so mirrored words share one VGND | LVS of hb_array |
-| wdrv_data_gate        | the BL pull-down of `hb_wdrv` is gated by D instead of DN, so no 0 is written | write_column_fs: no write in any of 30 samples |
-| sense_keeper_length   | the keeper of `hb_sense` is drawn at L = 0.15 um in place of 1 um | read_column_bits_fs_ss: 8 of 60 samples gave no read of 0 |
-| bist_hold_low_byte    | the hold element of `hb_bist` ends on the low byte of its counter, 256 cycles | bist_bench: 28 failed checks |
-| iso_sleep_inverted    | the PASS isolation takes TEN inverted in place of the select, so it passes PASS outside test and clamps it in test | pass_isolated: 0 of 4 checks at ss |
+| Fault                  | Slip                                                      | Configuration | Caught by |
+|------------------------|-----------------------------------------------------------|---------------|-----------|
+| layout_shared_vgnd     | the tail's VGND strap reaches the shared VDD edge, so mirrored words share one VGND | hb_array | LVS of hb_array |
+| layout_col_keeper_gate | the column slice's keeper has its gate pad on the RBL track in place of SO | hb_col | LVS of hb_col |
+| wdrv_data_gate         | the BL pull-down of `hb_wdrv` is gated by D instead of DN, so no 0 is written | hutbit | write_column_fs: no write in any of 30 samples |
+| sense_keeper_length    | the keeper of `hb_sense` is drawn at L = 0.15 um in place of 1 um | hb_col | col_read_ns: 4.46 ns at fs, limit 2.5 ns (run after the CI run, below) |
+| bist_hold_low_byte     | the hold element of `hb_bist` ends on the low byte of its counter, 256 cycles | hutbit | bist_bench: 28 failed checks |
+| iso_sleep_inverted     | the PASS isolation takes TEN inverted in place of the select, so it passes PASS outside test and clamps it in test | hutbit | pass_isolated: 0 of 4 checks at ss |
 
-The keeper fault moves the model's read parameter. The model bench at tt on a copy with
-the patch, run by hand, gave T_WL_Q_NS = 1.083 ns against 0.776 ns without it (read
-access 1.646 ns against 1.339 ns in the model). The model and the transistors move
-together, so read_error_pct stays near 1 % and the read column row catches the fault.
+In the run above, sense_keeper_length was still listed in `signoff/hutbit.toml` against
+read_column_bits_fs_ss, and it was not caught there: on the drawn periphery every one of
+the 60 samples at fs and ss still read both bits. The slowest read went from 1.86 to
+2.16 ns at fs to 2.61 to 5.80 ns, and from 2.42 to 2.73 ns at ss to 2.78 to 3.52 ns,
+inside the 8 ns read limit. The slip is now caught by the
+column slice's own row col_read_ns, which holds its read to the plan's budget of 2.5 ns;
+`signoff run signoff/hb_col.toml --only faults`, run by hand after the CI run, caught it
+at 4.46 ns at fs, with 2 of 5 corners outside. The slip also moves the model: the model
+bench at tt on a patched copy, run by hand, gave T_WL_Q_NS = 1.735 ns against 1.319 ns
+(read access 2.958 ns in the model against 2.983 ns on the transistors).
 
 ## 3. Pins and timing
 
@@ -283,9 +319,9 @@ repeated after the switched rail.
 `model/hutbit_model.sv` is a real-number model of the whole macro with the test mux and
 the self-test. Its nine parameters (access, wordline fall, wake, write, read and write
 energy, hold current, VGND settling) come from block simulations that the model bench
-(`tools/model.tcl`) makes at tt on the extracted array, and the same bench compares the
-model's read access with a transistor read of the whole circuit: 1.339 ns against
-1.355 ns in the run above. doc/datasheet.rst lists the parameters.
+(`tools/model.tcl`) makes at tt on the drawn core, and the same bench compares the
+model's read access with a transistor read of the whole circuit: 2.543 ns against
+2.562 ns in the run above. doc/datasheet.rst lists the parameters.
 
 ## 6. Tools
 
