@@ -210,6 +210,10 @@ script, its LVS across the joins and the LEF are not built yet.
 The planted fault ``tests/faults/layout_col_keeper_gate.patch`` gives the keeper's gate
 pad to the RBL track in place of SO. LVS of ``hb_col`` reports the unmatched nets.
 
+The circuit fault ``tests/faults/sense_keeper_length.patch`` draws the keeper at
+L = 0.15 um in the leaf and in the slice alike. It is listed in ``signoff/hb_col.toml``,
+whose col_read_ns it breaks (4.46 ns at fs against 2.5 ns).
+
 7. Row slice
 ============
 
@@ -291,7 +295,3 @@ on their own metal and an obstruction over the rest. The core is checked against
 its estimated wire loads, which the core draws as straps) and ``hb_array``.
 
 .. image:: hb_core.png
-
-The circuit fault ``tests/faults/sense_keeper_length.patch`` draws the keeper at
-L = 0.15 um in the leaf and in the slice alike. It is listed in ``signoff/hb_col.toml``,
-whose col_read_ns it breaks (4.46 ns at fs against 2.5 ns).
