@@ -35,7 +35,9 @@ or the real-number model. Sections 1 to 4, 8 and the summary in section 5 come f
 HOME, on the drawn core. The per-corner tables of sections 5 and 6 come from the earlier
 clean-clone run of revision 0a8a7cb (2026-12-24), on the extracted array with the
 periphery on its schematic, and are marked so; they were not taken again on the drawn
-periphery. The README's results table gives every row from the run of 07e874f.
+periphery. The README's results table gives every row from the run of 07e874f; a
+second clean-clone run of the final revision 7cb9abd ended ``SIGNOFF PASS`` for every
+configuration with the same figures.
 
 2. Pins
 =======

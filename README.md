@@ -73,7 +73,12 @@ from the drawn periphery, control links beside their rows, failure notes for the
 periphery"), with an empty HOME, run here on 2026-12-25. It ended `SIGNOFF PASS` for
 `signoff/hb_array.toml`, `hb_col.toml`, `hb_row.toml`, `hb_ctl.toml` and `hb_core.toml`,
 and every row of `signoff/hutbit.toml` was met (36 of 36 items); that configuration
-failed on one planted fault, whose entry has since moved (section 2.3).
+failed on one planted fault, whose entry has since moved (section 2.3). A second
+`.ci/run` on a clean clone of revision 7cb9abd ("Layout notes: the keeper fault beside
+the column slice's checks"), with the fault moved, exited 0 with `SIGNOFF PASS` for all
+six configurations in 44.9 minutes of wall time, an empty pending list, and the same
+figure in every line of each configuration's values.csv as the run of 07e874f. The
+commits after it change documentation only.
 
 The netlist column says what each row ran on. "Drawn" means the drawn array and the
 drawn periphery (column slices, row slices and control block), each extracted by Magic
@@ -203,10 +208,11 @@ array, 26 devices in the column slice, 16 in the row slice,
 
 ### 2.2 Run time
 
-The same run took 57.2 minutes of wall time on 8 cores (256 CPU-minutes of user time
-for the whole `.ci/run`), with `signoff run -j 5` because a standby run needs about
-4 GB. That is over the 30 minutes aimed at. The ngspice runs of `signoff/hutbit.toml`
-took 230 CPU-minutes as counted below. Each bench's time is listed in minutes a corner,
+The run of 07e874f took 57.2 minutes of wall time on 8 cores (256 CPU-minutes of user
+time for the whole `.ci/run`), and the run of 7cb9abd 44.9 minutes (207 CPU-minutes),
+with one fault fewer in `signoff/hutbit.toml`; both use `signoff run -j 5` because a
+standby run needs about 4 GB. Both are over the 30 minutes aimed at. The ngspice runs of `signoff/hutbit.toml`
+took 230 CPU-minutes in the run of 07e874f, as counted below. Each bench's time is listed in minutes a corner,
 summed over the runs at that corner, taken as the wall time of each single-threaded
 ngspice run from its deck to the end of its log, with at most one run a core.
 
