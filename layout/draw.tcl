@@ -19,6 +19,12 @@ proc via {layer x y} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# A via2 on a metal2 track, with the pad that its metal2 enclosure needs.
+proc via2_pad {x y} {
+    via via2 $x $y
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+}
+
 # ----------------------------------------------------------------------------
 # Device strips
 # ----------------------------------------------------------------------------

@@ -76,8 +76,7 @@ for {set word 0} {$word < $words} {incr word} {
 set x_act [expr {$array_w + 0.445}]
 set y_act -29.7
 rect metal3 -0.3 [expr {$y_act - 0.225}] [expr {$x_act + 0.225}] [expr {$y_act + 0.225}]
-via via2 $x_act $y_act
-rect metal2 [expr {$x_act - 0.14}] [expr {$y_act - 0.185}] [expr {$x_act + 0.14}] [expr {$y_act + 0.185}]
+via2_pad $x_act $y_act
 rect metal2 [expr {$x_act - 0.13}] $y_act [expr {$x_act + 0.13}] 0.3
 
 # VDD: the tail column's supply strap down to the column slices' tap rail
@@ -95,9 +94,7 @@ via via1 $x_vdd $y_vdd
 # edge, and the supplies on the tail column's straps at the upper edge.
 set y_low $col_edge(VSS)
 proc edge_pin {name layer x y1 y2 {half 0.13}} {
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    label $name c $layer
-    port make
+    pin $name $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 foreach {name x} [list CLK -18.65 WE -18.2 HOLD -17.75 A0 -25.65 A1 -25.2 A2 -20.5 A3 -20.05] {
     edge_pin $name metal2 $x [expr {$y_low - 0.16}] [expr {$y_low + 0.14}]

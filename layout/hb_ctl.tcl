@@ -63,30 +63,24 @@ proc place {type y items} {
     strip $type $y $items
 }
 
-# metal3 between two tracks of one net at height y
-proc link {net y xa xb} {
-    foreach x [list $xa $xb] {
-        via via2 $x $y
-        rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-        dict lappend ::extent $net,m2,$x $y
-    }
-    rect metal3 [expr {min($xa, $xb) - 0.225}] [expr {$y - 0.225}] \
-        [expr {max($xa, $xb) + 0.225}] [expr {$y + 0.225}]
-}
-
 # metal3 from a track to x, with no via at x
 proc reach {net y xa x} {
-    via via2 $xa $y
-    rect metal2 [expr {$xa - 0.14}] [expr {$y - 0.185}] [expr {$xa + 0.14}] [expr {$y + 0.185}]
+    via2_pad $xa $y
     dict lappend ::extent $net,m2,$xa $y
     rect metal3 [expr {min($xa, $x) - 0.225}] [expr {$y - 0.225}] \
         [expr {max($xa, $x) + 0.225}] [expr {$y + 0.225}]
 }
 
+# metal3 between two tracks of one net at height y
+proc link {net y xa xb} {
+    reach $net $y $xa $xb
+    via2_pad $xb $y
+    dict lappend ::extent $net,m2,$xb $y
+}
+
 # metal3 up from a track to the top edge
 proc up {net x y} {
-    via via2 $x $y
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    via2_pad $x $y
     dict lappend ::extent $net,m2,$x $y
     rect metal3 [expr {$x - 0.225}] [expr {$y - 0.225}] [expr {$x + 0.225}] 0
     pin $net metal3 [expr {$x - 0.225}] -0.3 [expr {$x + 0.225}] 0

@@ -119,8 +119,7 @@ foreach row $rows {
     if {$net in {REN WEN} && $net ni $first} {
         lappend first $net
         set x $track($net)
-        via via2 $x $y
-        rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+        via2_pad $x $y
         rect metal3 0 [expr {$y - 0.225}] $cell_w [expr {$y + 0.225}]
         pin $net metal3 0 [expr {$y - 0.225}] 0.3 [expr {$y + 0.225}]
         set crossing($net) $y
