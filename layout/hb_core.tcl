@@ -21,7 +21,10 @@ set words  16
 set bits   16
 set array_w [expr {$bits * $cell_w}]
 
+# The blocks load from build/layout, but the core starts empty: a view left by an
+# earlier build would keep its shapes and renumber the ports.
 cd $root/build/layout
+file delete -force hb_core.mag
 load hb_core
 box values 0 0 0 0
 
