@@ -77,8 +77,12 @@ failed on one planted fault, whose entry has since moved (section 2.3). A second
 `.ci/run` on a clean clone of revision 7cb9abd ("Layout notes: the keeper fault beside
 the column slice's checks"), with the fault moved, exited 0 with `SIGNOFF PASS` for all
 six configurations in 44.9 minutes of wall time, an empty pending list, and the same
-figure in every line of each configuration's values.csv as the run of 07e874f. The
-commits after it change documentation only.
+figure in every line of each configuration's values.csv as the run of 07e874f. A third
+clean-clone run, of revision d600d80 ("Core layout starts from an empty cell, so a
+rebuild keeps no shapes or port numbers of the last one"), after two commits that
+redraw the same geometry through shared procedures, exited 0 with `SIGNOFF PASS` for
+all six configurations in 40.3 minutes and again the same figures. The commits after
+it change documentation only.
 
 The netlist column says what each row ran on. "Drawn" means the drawn array and the
 drawn periphery (column slices, row slices and control block), each extracted by Magic
