@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// bist.sv  March C- self-test bench on the Hutbit model
+// bist.sv  Self-test bench on the Hutbit model: March C- and its checkerboard tail
 // ----------------------------------------------------------------------------
 `timescale 1ns/1ps
 `default_nettype none
@@ -25,9 +25,11 @@ module selftest_run #(
     input wire clk
 );
 
-    localparam int HOLD_CYCLES = 1 << 18;
+    localparam int HOLD_CYCLES = 1 << 20;
+    localparam int HOLDS       = 3;
     localparam int WORDS       = 16;
-    localparam int WRITES      = 5 * WORDS;
+    localparam int MARCH_WRITES = 5 * WORDS;
+    localparam int WRITES      = 7 * WORDS;   // March C-, {w CB}, the writes of {r CB, w ~CB}
     localparam int FINAL_READS = WORDS;
 
     logic       test = 1'b0;
@@ -55,28 +57,42 @@ module selftest_run #(
     int injections = 0;
 
     // ------------------------------------------------------------------------
-    // March C- order at the core
+    // Order at the core
     // ------------------------------------------------------------------------
-    // Writes: {w0}, then the write of each read-write pair. Every paired write
-    // follows a read of its own word, and {r0} reads the words upwards.
+    // Writes: {w0}, the write of each read-write pair of March C-, {w CB}, and
+    // the writes of {r CB, w ~CB}. Every paired write follows a read of its own
+    // word. {r0} and {r ~CB} read the words upwards.
     function automatic int write_address(input int index);
         int element;
         element = index / WORDS;
-        return (element >= 3) ? WORDS - 1 - index % WORDS : index % WORDS;
+        return (element == 3 || element == 4) ? WORDS - 1 - index % WORDS : index % WORDS;
+    endfunction
+
+    // CB: 0x5555 in even words, 0xAAAA in odd words
+    function automatic logic [15:0] checkerboard(input int address);
+        return (address % 2 == 0) ? 16'h5555 : 16'haaaa;
     endfunction
 
     function automatic logic [15:0] write_data(input int index);
         int element;
         element = index / WORDS;
-        return (element == 1 || element == 3) ? 16'hffff : 16'h0000;
+        case (element)
+            1, 3:    return 16'hffff;
+            5:       return checkerboard(write_address(index));
+            6:       return ~checkerboard(write_address(index));
+            default: return 16'h0000;
+        endcase
     endfunction
 
     int  writes_seen       = 0;
-    int  final_reads       = 0;
+    int  final_reads       = 0;   // {r0}
+    int  inverse_reads     = 0;   // {r ~CB}
     int  order_errors      = 0;
-    int  writes_at_hold    = -1;
+    int  writes_at_hold [HOLDS];
     bit  last_was_read     = 1'b0;
     int  last_read_address = -1;
+
+    initial foreach (writes_at_hold[index]) writes_at_hold[index] = -1;
 
     always @(posedge clk) begin
         if (test === 1'b1 && !dut.in_hold) begin
@@ -84,15 +100,19 @@ module selftest_run #(
                 if (writes_seen >= WRITES
                     || dut.core_a !== write_address(writes_seen)
                     || dut.core_d !== write_data(writes_seen)
-                    || (writes_seen >= WORDS
+                    || (writes_seen >= WORDS && !(writes_seen / WORDS == 5)
                         && !(last_was_read && last_read_address == dut.core_a)))
                     order_errors++;
                 writes_seen++;
                 last_was_read = 1'b0;
             end else begin
-                if (writes_seen == WRITES && final_reads < FINAL_READS) begin
+                if (writes_seen == MARCH_WRITES && final_reads < FINAL_READS) begin
                     if (dut.core_a !== final_reads) order_errors++;
                     final_reads++;
+                end
+                if (writes_seen == WRITES && inverse_reads < FINAL_READS) begin
+                    if (dut.core_a !== inverse_reads) order_errors++;
+                    inverse_reads++;
                 end
                 last_was_read     = 1'b1;
                 last_read_address = dut.core_a;
@@ -103,25 +123,34 @@ module selftest_run #(
     // ------------------------------------------------------------------------
     // Hold and wake
     // ------------------------------------------------------------------------
+    // Each hold is counted, measured and woken from on its own.
     int  holds          = 0;
-    int  hold_cycles    = 0;
-    real hold_level     = 0.0;
-    bit  hold_settled   = 1'b0;
+    int  hold_cycles  [HOLDS];
+    real hold_level   [HOLDS];
+    bit  hold_settled [HOLDS];
     real wake_margin_ns = 1.0e30;
     real hold_fall      = -1.0;
 
+    initial foreach (hold_cycles[index]) begin
+        hold_cycles[index]  = 0;
+        hold_level[index]   = 0.0;
+        hold_settled[index] = 1'b0;
+    end
+
     always @(posedge clk)
-        if (dut.in_hold) hold_cycles++;
+        if (dut.in_hold && holds >= 1 && holds <= HOLDS) hold_cycles[holds - 1]++;
 
     always @(posedge dut.in_hold) begin
         holds++;
-        writes_at_hold = writes_seen;
+        if (holds <= HOLDS) writes_at_hold[holds - 1] = writes_seen;
     end
 
     always @(negedge dut.in_hold) begin
-        hold_level   = dut.vgnd_level();
-        hold_settled = dut.vgnd_reached_hold;
-        hold_fall    = $realtime;
+        if (holds >= 1 && holds <= HOLDS) begin
+            hold_level[holds - 1]   = dut.vgnd_level();
+            hold_settled[holds - 1] = dut.vgnd_reached_hold;
+        end
+        hold_fall = $realtime;
     end
 
     always @(posedge clk)
@@ -149,6 +178,7 @@ module selftest_run #(
     real pass_energy_pj = 0.0;
     int  writes_at_pass = -1;
     int  final_at_pass  = -1;
+    int  inverse_at_pass = -1;
     int  pass_drops     = 0;
 
     always @(posedge pass) begin
@@ -156,6 +186,7 @@ module selftest_run #(
         pass_energy_pj = dut.energy_now();
         writes_at_pass = writes_seen;
         final_at_pass  = final_reads;
+        inverse_at_pass = inverse_reads;
     end
 
     always @(negedge pass)
@@ -171,23 +202,38 @@ module selftest_run #(
         failures++;
     endfunction
 
-    // Checks of the March itself, for every run
+    // Checks of the test's order itself, for every run
+    // writes before each hold, and the element that each hold follows
+    function automatic int hold_after(input int index);
+        return (index == 0) ? 2 * WORDS : (index == 1) ? 6 * WORDS : 7 * WORDS;
+    endfunction
+
+    function automatic string hold_name(input int index);
+        return (index == 0) ? "up(r0,w1)" : (index == 1) ? "{w CB}" : "{r CB, w ~CB}";
+    endfunction
+
     function automatic void check_march();
         if (writes_seen != WRITES)
-            fail($sformatf("%0d writes, March C- has %0d", writes_seen, WRITES));
+            fail($sformatf("%0d writes, the test has %0d", writes_seen, WRITES));
         if (final_reads != FINAL_READS)
             fail($sformatf("%0d reads in {r0}, expected %0d", final_reads, FINAL_READS));
+        if (inverse_reads != FINAL_READS)
+            fail($sformatf("%0d reads in {r ~CB}, expected %0d", inverse_reads, FINAL_READS));
         if (order_errors != 0)
-            fail($sformatf("%0d accesses out of March C- order", order_errors));
-        if (holds != 1)
-            fail($sformatf("%0d holds, expected 1", holds));
-        if (writes_at_hold != 2 * WORDS)
-            fail($sformatf("hold entered after %0d writes, expected after up(r0,w1) at %0d",
-                           writes_at_hold, 2 * WORDS));
-        if (hold_cycles != HOLD_CYCLES)
-            fail($sformatf("hold of %0d CLK cycles, expected %0d", hold_cycles, HOLD_CYCLES));
-        if (!hold_settled)
-            fail("VGND never reached its hold level");
+            fail($sformatf("%0d accesses out of the test's order", order_errors));
+        if (holds != HOLDS)
+            fail($sformatf("%0d holds, expected %0d", holds, HOLDS));
+        for (int index = 0; index < HOLDS; index++) begin
+            if (writes_at_hold[index] != hold_after(index))
+                fail($sformatf("hold %0d entered after %0d writes, expected after %0s at %0d",
+                               index + 1, writes_at_hold[index], hold_name(index),
+                               hold_after(index)));
+            if (hold_cycles[index] != HOLD_CYCLES)
+                fail($sformatf("hold %0d of %0d CLK cycles, expected %0d", index + 1,
+                               hold_cycles[index], HOLD_CYCLES));
+            if (!hold_settled[index])
+                fail($sformatf("VGND never reached its hold level in hold %0d", index + 1));
+        end
         if (dut.wake_violations != 0)
             fail($sformatf("%0d accesses inside T_WAKE_NS", dut.wake_violations));
         if (q_unknown != 0)
@@ -202,8 +248,9 @@ module selftest_run #(
     function automatic int evaluate();
         string summary;
         check_march();
-        summary = $sformatf("hold of %0d cycles, VGND at %0.1f %% of its hold level, wake margin %0.2f ns",
-                            hold_cycles, hold_level * 100.0, wake_margin_ns);
+        summary = $sformatf("holds of %0d, %0d and %0d cycles, VGND at %0.1f, %0.1f and %0.1f %% of its hold level, wake margin %0.2f ns",
+                            hold_cycles[0], hold_cycles[1], hold_cycles[2], hold_level[0] * 100.0,
+                            hold_level[1] * 100.0, hold_level[2] * 100.0, wake_margin_ns);
         if (pass_time >= 0.0)
             summary = $sformatf("%0s, %0.1f pJ to PASS", summary, pass_energy_pj);
         else
@@ -213,9 +260,10 @@ module selftest_run #(
             0: begin
                 if (pass !== 1'b1)
                     fail($sformatf("PASS is %b at the end", pass));
-                else if (writes_at_pass != WRITES || final_at_pass != FINAL_READS)
-                    fail($sformatf("PASS rose after %0d writes and %0d final reads",
-                                   writes_at_pass, final_at_pass));
+                else if (writes_at_pass != WRITES || final_at_pass != FINAL_READS
+                         || inverse_at_pass != FINAL_READS)
+                    fail($sformatf("PASS rose after %0d writes, %0d reads of {r0} and %0d of {r ~CB}",
+                                   writes_at_pass, final_at_pass, inverse_at_pass));
                 if (pass_drops != 0)
                     fail("PASS fell after rising");
             end
@@ -256,7 +304,7 @@ module bist #(
 );
 
     localparam real PERIOD_NS = 20.0;
-    localparam real END_NS    = ((1 << 18) + 1024) * PERIOD_NS;
+    localparam real END_NS    = (3 * (1 << 20) + 1024) * PERIOD_NS;
 
     // TEST rises mid-way through a low phase, or around the fall at FALL_NS
     localparam real FALL_NS = 100.0;
@@ -302,13 +350,13 @@ module bist #(
     selftest_run #(`HB_PARAMETERS, .NAME ("retention_loses_1"),     .OUTCOME (1))
         retention  (.clk (clk));
 
-    // Faults March C- on solid backgrounds cannot see, kept as listed misses
-    selftest_run #(`HB_PARAMETERS, .NAME ("retention_loses_0"), .OUTCOME (2),
-                   .MISS_REASON ("the only hold follows up(r0,w1), so every cell holds 1 in it"))
+    // Faults that March C- on solid backgrounds cannot see, caught by the tail
+    selftest_run #(`HB_PARAMETERS, .NAME ("retention_loses_0"),     .OUTCOME (1))
         retention_zero (.clk (clk));
-    selftest_run #(`HB_PARAMETERS, .NAME ("coupling_in_word"),  .OUTCOME (2),
-                   .MISS_REASON ("solid backgrounds write bit 5 to 1 whenever bit 4 rises"))
+    selftest_run #(`HB_PARAMETERS, .NAME ("coupling_in_word"),      .OUTCOME (1))
         in_word        (.clk (clk));
+    selftest_run #(`HB_PARAMETERS, .NAME ("cb_hold_loses_0"),       .OUTCOME (1))
+        cb_hold        (.clk (clk));
 
     // Word 6 bit 9 stuck at 1
     always @(stuck.dut.memory[6])
@@ -362,6 +410,14 @@ module bist #(
         if (retention_zero.dut.in_hold && retention_zero.dut.memory[4][0] === 1'b0) begin
             retention_zero.dut.memory[4][0] = 1'b1;
             retention_zero.injections++;
+        end
+
+    // Word 11 bit 6 loses its 0 in the tail's first hold only, where it holds
+    // CB's 0; it holds 1 in the other two holds.
+    always @(posedge cb_hold.dut.vgnd_reached_hold)
+        if (cb_hold.dut.in_hold && cb_hold.holds == 2 && cb_hold.dut.memory[11][6] === 1'b0) begin
+            cb_hold.dut.memory[11][6] = 1'b1;
+            cb_hold.injections++;
         end
 
     // A rise of word 5 bit 4 sets bit 5
@@ -570,6 +626,7 @@ module bist #(
         failures += retention.evaluate();
         failures += retention_zero.evaluate();
         failures += in_word.evaluate();
+        failures += cb_hold.evaluate();
 
         if (!direct_done) begin
             $display("fail: model: direct checks did not finish");

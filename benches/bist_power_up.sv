@@ -7,8 +7,8 @@ module bist_power_up;
 
     localparam real HALF_PERIOD = 10.0;
     localparam int  HOLD_LOG2   = 4;
-    localparam int  MARCH_READS = 80;
-    localparam int  RUN_CYCLES  = 260 + (1 << HOLD_LOG2);
+    localparam int  MARCH_READS = 112;   // March C- 80, {r CB, w ~CB} 16, {r ~CB} 16
+    localparam int  RUN_CYCLES  = 360 + 3 * (1 << HOLD_LOG2);
     localparam int  CASES       = 12;
 
     logic        clk;
@@ -86,12 +86,13 @@ module bist_power_up;
     // until its own logic next assigns it.
     task power_up_state(input int index);
         int seed;
-        logic [2:0]  element;
+        logic [3:0]  element;
         logic [3:0]  address;
         logic [1:0]  sync;
         logic [HOLD_LOG2-1:0] count;
         logic [15:0] sample;
         logic [8:0]  flags;
+        logic [2:0]  pairs;   // second bits of the two-bit pattern registers
         seed    = 1000 + index;
         element = $urandom(seed);
         address = $urandom;
@@ -99,11 +100,12 @@ module bist_power_up;
         count   = $urandom;
         sample  = $urandom;
         flags   = $urandom;
+        pairs   = $urandom;
         case (index)
             0: sync = 2'b11;
-            1: begin element = 3'd7; sync = 2'b00; end
+            1: begin element = 4'd12; sync = 2'b00; end
             2: begin flags = 9'b1_0000_0000; sync = 2'b00; end
-            3: begin sync = 2'b11; element = 3'd6; address = 4'd15; flags = 9'b1_0111_1111; end
+            3: begin sync = 2'b11; element = 4'd11; address = 4'd15; flags = 9'b1_0111_1111; end
             default: ;
         endcase
         force dut.sync           = sync;
@@ -112,15 +114,15 @@ module bist_power_up;
         force dut.phase          = flags[0];
         force dut.count          = count;
         force dut.launched_read  = flags[1];
-        force dut.launched_value = flags[2];
+        force dut.launched_value = {pairs[0], flags[2]};
         force dut.launched_last  = flags[3];
         force dut.sampled_read   = flags[4];
-        force dut.sampled_value  = flags[5];
+        force dut.sampled_value  = {pairs[1], flags[5]};
         force dut.sampled_last   = flags[6];
         force dut.failed         = flags[7];
         force dut.pass           = flags[8];
         force dut.sample         = sample;
-        force dut.data           = flags[1];
+        force dut.data           = {pairs[2], flags[1]};
         force dut.we             = flags[2];
         force dut.hold           = flags[3];
         force dut.a              = address;

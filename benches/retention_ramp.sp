@@ -1,4 +1,5 @@
-* retention_ramp  hold entered at 1.62 V, 2 ms there, ramp to vret, then the butterfly
+* retention_ramp  hold entered at the access supply, 2 ms there, ramp to vret, then the
+*                 DC butterfly
 .include ../build/xschem/hb_bitcell.spice
 .include ../build/xschem/hb_tail.spice
 .option gmin=1e-15
@@ -18,14 +19,6 @@ vend ramp_end 0 {2m + t_ramp}
 * one word in hold, bitlines parked, cell 0 under test
 .include word.spice
 
-* sweep fixtures, as in the snm bench, each sweep from 0 to vret
-rforce_q  x0.q  force_q  1e18
-vforce_q  force_q  0 pwl(0 0 1m {vret})
-rforce_qb x0.qb force_qb 1e18
-vforce_qb force_qb 0 pwl(0 0 1m {vret})
-rfix      vgnd  vgnd_set 1e18
-vfix      vgnd_set 0 0
-
 .control
 let t_end = @vend[dc]
 let vret_level = @vref[dc]
@@ -40,24 +33,16 @@ set vgnd_v = "$&vgnd_hold"
 set vgnd_hold_mv = "$&vgnd_hold_mv"
 set vgnd_2ms_mv = "$&vgnd_2ms_mv"
 
-* butterfly at vret with VGND held
-option method=gear
+* butterfly at vret with VGND held where the ramp left it, from the shared include
 alter vvdd pwl = [ 0 $vret_v 1 $vret_v ]
 alter vbl pwl = [ 0 $vret_v 1 $vret_v ]
-alter vfix dc = $vgnd_v
-alter rfix = 1m
-alter rforce_q = 1m
-tran 2.5u 1m
-let forced = v(force_q)
-setscale forced
-wrdata vtc_q_ramped.dat v(x0.qb)
-alter rforce_q = 1e18
-alter rforce_qb = 1m
-tran 2.5u 1m
-let forced = v(force_qb)
-setscale forced
-wrdata vtc_qb_ramped.dat v(x0.q)
-
+set state_names = ( ramped )
+set sweep_levels = ( $vret_v )
+set vgnd_levels = ( $vgnd_v )
+set gmin_levels = ( 16 17 )
+.endc
+.include butterfly.spice
+.control
 echo "vgnd_2ms_mv = $vgnd_2ms_mv"
 echo "vgnd_ramped_mv = $vgnd_hold_mv"
 .endc

@@ -12,18 +12,6 @@ vbl  bl  0 {vdd}
 * one word in hold, bitlines parked, cell 0 under test
 .include word.spice
 
-* sweep fixtures
-* Each force source hangs on 1e18 ohm, open until its sweep. The VGND fixture holds
-* the settled level during the sweeps, where the forced cell would pull it around.
-* A slow transient ramp sweeps each node, since a DC sweep here needed some forty
-* Newton iterations a point against three a time step.
-rforce_q  x0.q  force_q  1e18
-vforce_q  force_q  0 pwl(0 0 1m {vdd})
-rforce_qb x0.qb force_qb 1e18
-vforce_qb force_qb 0 pwl(0 0 1m {vdd})
-rfix      vgnd  vgnd_set 1e18
-vfix      vgnd_set 0 0
-
 .control
 * settled VGND
 op
@@ -46,31 +34,23 @@ while cell < 16
   let cell = cell + 1
 end
 echo "start_bits = $&start_bits"
-* A shell variable outlives the op plot, which the sweeps replace.
+* shell variables outlive the op plot, which the sweeps replace
 set vgnd_v = "$&vgnd_hold"
+let vdd_level = v(vdd)
+set vdd_v = "$&vdd_level"
 
-* butterfly
-* Gear integration, because trapezoidal steps ring by a few mV at the foot of the
-* steep cold transfer curve, and the SNM script refuses a curve that travels back.
-option method=gear
-alter vfix dc = $vgnd_v
-alter rfix = 1m
-alter rforce_q = 1m
-tran 2.5u 1m
-let forced = v(force_q)
-setscale forced
-wrdata vtc_q.dat v(x0.qb)
-alter rforce_q = 1e18
-alter rforce_qb = 1m
-tran 2.5u 1m
-let forced = v(force_qb)
-setscale forced
-wrdata vtc_qb.dat v(x0.q)
-
+* butterfly from the shared include
+set state_names = ( settled )
+set sweep_levels = ( $vdd_v )
+set vgnd_levels = ( $vgnd_v )
+set gmin_levels = ( 16 17 )
+.endc
+.include butterfly.spice
+.control
 * VGND at the default gmin
 * ngspice's 1e-12 per junction exceeds the real cold leakage of a word.
-alter rforce_qb = 1e18
-alter rfix = 1e18
+alter vvdd dc = $vdd_v
+alter vbl dc = $vdd_v
 option gmin=1e-12
 op
 let vgnd_gmin12_mv = v(vgnd)*1000

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# cosim.tcl  March C- self-test on transistors through d_cosim
+# cosim.tcl  The self-test on transistors through d_cosim
 # ----------------------------------------------------------------------------
 # Usage: tclsh scripts/cosim.tcl ?-hold LOG2? ?-cut NS? ?-report?
 # -cut ends the transient early (a cut-down run), and -report prints the
@@ -30,8 +30,8 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
         default { fail "unknown option $option" }
     }
 }
-if {![string is integer -strict $hold_log2] || $hold_log2 < 1 || $hold_log2 > 18} {
-    fail "-hold takes a whole number from 1 to 18"
+if {![string is integer -strict $hold_log2] || $hold_log2 < 1 || $hold_log2 > 20} {
+    fail "-hold takes a whole number from 1 to 20"
 }
 if {![string is double -strict $cut_ns] || $cut_ns < 0} {
     fail "-cut takes a time in ns"
@@ -69,9 +69,19 @@ proc run {} {
     }
 
     # kit cells
-    set needed {sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__dlygate4sd3_1 sky130_fd_sc_hd__buf_2}
+    # Every subcircuit that the run's netlist places and does not define comes
+    # from the kit's library, so the list follows the design.
+    set body [model::flatten [file join $root benches cosim.sp] {}]
+    foreach leaf {hb_bitcell hb_tail} {
+        set netlist [file join $root build xschem $leaf.spice]
+        if {![file exists $netlist]} {
+            fail "$netlist is missing, run make netlists"
+        }
+        append body [measure::read_text $netlist]
+    }
+    set needed [model::undefined $body {}]
     if {[catch {model::kit_cells $needed} cells]} {
-        fail $cells
+        fail "$cells (the cosim netlist places it)"
     }
     set channel [open [file join $work cells.spice] w]
     puts -nonewline $channel "* kit cells of the cosim bench\n\n$cells"
@@ -111,11 +121,7 @@ proc run {} {
     append deck ".control\nset num_threads=1\n.endc\n"
     append deck ".include cells.spice\n"
     foreach leaf {hb_bitcell hb_tail} {
-        set netlist [file join $root build xschem $leaf.spice]
-        if {![file exists $netlist]} {
-            fail "$netlist is missing, run make netlists"
-        }
-        append deck ".include $netlist\n"
+        append deck ".include [file join $root build xschem $leaf.spice]\n"
     }
     append deck ".include [file join $root benches cosim.sp]\n"
     append deck ".end\n"
@@ -127,10 +133,11 @@ proc run {} {
     set hold_cycles [expr {1 << $hold_log2}]
     set channel [open $log w]
     puts $channel "cosim: hold of $hold_cycles CLK cycles ([expr {$hold_cycles * 0.02}] us\
-at 50 MHz), shortened with HOLD_CYCLES_LOG2 = $hold_log2 from the self-test's 2^18\
-(5.2 ms), which ngspice can't simulate on the whole circuit here. The run checks the\
-hold entry and exit sequence on transistors, not retention at a settled VGND, and\
-stands in for the full hold in no claim."
+at 50 MHz) each of the three, shortened with HOLD_CYCLES_LOG2 = $hold_log2 from the\
+self-test's 2^20 (21 ms), which ngspice can't simulate on the whole circuit here. The\
+run checks the hold entry and exit sequence on transistors, not retention at a settled\
+VGND, and stands in for the full holds in no claim."
+    puts $channel "cosim: kit cells from the netlist: [join $needed {, }]"
     if {$cut_ns > 0} {
         puts $channel "cosim: cut-down run, stopped at $cut_ns ns"
     }
@@ -190,7 +197,12 @@ if {$status ne "0" || $stop eq "" || $pass_end eq "" || $bits_ok eq "" || $cpu e
 }
 set cut [regexp -line {^cosim: cut-down run} $output]
 
-puts "cosim: hold of $hold CLK cycles, shortened from 2^18 (see $log)"
+puts "cosim: three holds of $hold CLK cycles, shortened from 2^20 (see $log)"
+if {[figure release_late] ne ""} {
+    fail "the self-test left its clear at [figure release] s, later than the run allows"
+}
+puts [format "cosim: the self-test left its clear on the CLK fall at %.1f ns" \
+    [expr {[figure release] * 1e9}]]
 set cycles_run [expr {$stop / 20e-9}]
 puts [format "cosim: transient to %.1f ns (%.1f CLK cycles), CPU %.0f s (%.1f min),\
 wall %.0f s" [expr {$stop * 1e9}] $cycles_run $cpu [expr {$cpu / 60.0}] $wall]
@@ -216,6 +228,11 @@ if {$hold_rise ne ""} {
         [expr {[figure act_fall] * 1e9}] [expr {[figure act_rise] * 1e9}]]
     puts [format "cosim: VGND15 peak in hold %.1f mV, HOLD fell %.2f ns before the\
 next CLK rise" [expr {[figure vgnd_peak] * 1e3}] [expr {[figure wake] * 1e9}]]
+}
+if {[figure hold3_rise] ne ""} {
+    puts [format "cosim: tail holds from %.2f to %.2f ns and from %.2f to %.2f ns" \
+        [expr {[figure hold2_rise] * 1e9}] [expr {[figure hold2_fall] * 1e9}] \
+        [expr {[figure hold3_rise] * 1e9}] [expr {[figure hold3_fall] * 1e9}]]
 }
 
 if {$cut} {

@@ -199,12 +199,12 @@ set plots {}
 foreach sample $samples {
     set name [file tail $sample]
     set rows {}
-    foreach point [read_curve [file join $sample vtc_q.dat]] {
+    foreach point [read_curve [file join $sample vtc_q_settled_g17.dat]] {
         lappend rows $point
     }
     write_table [file join $work $name.q.dat] $rows
     set rows {}
-    foreach point [read_curve [file join $sample vtc_qb.dat]] {
+    foreach point [read_curve [file join $sample vtc_qb_settled_g17.dat]] {
         lappend rows [list [lindex $point 1] [lindex $point 0]]
     }
     write_table [file join $work $name.qb.dat] $rows

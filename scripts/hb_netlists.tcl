@@ -144,12 +144,21 @@ proc hold_state {} {
 
 # The deck sets vhigh, the supply of its operating point. The column slices are
 # drawn, and signoff maps a probe onto an extracted net only for a drawn cell at
-# the top of the deck, so the latch nodes take their extracted names here.
-proc latch_state {} {
+# the top of the deck, so the latch nodes take their extracted names in
+# latches_ic.spice. A deck on the schematic periphery (the cosim bench) takes the
+# hierarchical names from latches_ic_sch.spice.
+proc latch_state {{hierarchical 0}} {
     global bits
-    set text [banner latches_ic.spice "read latches at 0"]
+    if {$hierarchical} {
+        set text [banner latches_ic_sch.spice "read latches at 0, schematic names"]
+        set separator .
+    } else {
+        set text [banner latches_ic.spice "read latches at 0"]
+        set separator _
+    }
     for {set bit 0} {$bit < $bits} {incr bit} {
-        append text ".ic v(xperiph.xcol$bit.xlatch_x)=0 v(xperiph.xcol$bit.xlatch_y)=\{vhigh\}\n"
+        append text ".ic v(xperiph.xcol$bit.xlatch${separator}x)=0\
+v(xperiph.xcol$bit.xlatch${separator}y)=\{vhigh\}\n"
     }
     return $text
 }
@@ -206,4 +215,5 @@ write_file [file join $root spice hutbit_sch_body.spice] [schematic_body]
 write_file [file join $root spice cells_ic.spice]        [cell_state]
 write_file [file join $root spice cells_hold.spice]      [hold_state]
 write_file [file join $root spice latches_ic.spice]      [latch_state]
+write_file [file join $root spice latches_ic_sch.spice]  [latch_state 1]
 write_file [file join $root spice cells_retained.spice]  [retained_count]

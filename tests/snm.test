@@ -218,4 +218,66 @@ test snm-6.7 {a bad file in the second pair fails the whole figure} -body {
     list $status [string match "snm: *non-numeric*" $output] [string match *hold_snm_mv* $output]
 } -result {1 1 0}
 
+# gmin steps of the butterfly bench
+# A folder laid out as the bench writes it: vtc_q_STATE_gN.dat and vtc_qb_...,
+# copied from the ramp cases. State "steady" is the 450 mV ramp at both levels;
+# state "moving" is the 300 mV ramp at 16 and the 450 mV ramp at 17 and 18;
+# state "low" is the 300 mV ramp at both levels.
+proc stepped_folder {} {
+    set folder [file join [tcltest::temporaryDirectory] stepped]
+    file delete -force $folder
+    file mkdir $folder
+    foreach {state level pair} {
+        steady 16 ramp  steady 17 ramp
+        moving 16 low_ramp  moving 17 ramp  moving 18 ramp
+        low 16 low_ramp  low 17 low_ramp
+    } {
+        foreach side {q qb} {
+            file copy [file join $::cases ${pair}_vtc_${side}.dat] \
+                [file join $folder vtc_${side}_${state}_g${level}.dat]
+        }
+    }
+    return $folder
+}
+
+test snm-7.1 {a state that does not move takes its figure at the second level} -body {
+    lassign [run --group hold_snm=steady --levels 16,17 [stepped_folder]] status output
+    list $status $output
+} -result {0 {steady_g16_snm_mv = 450.000
+steady_g17_snm_mv = 450.000
+steady_snm_mv = 450.000
+steady_gmin_step_mv = 0.000
+hold_snm_mv = 450.000}}
+
+test snm-7.2 {a state still moving at the last level fails and prints no figure} -body {
+    lassign [run --group hold_snm=moving --levels 16,17 [stepped_folder]] status output
+    list $status [string match "snm: state moving: the figure still moved 150.0 mV*" $output] \
+        [string match *hold_snm_mv* $output]
+} -result {1 1 0}
+
+test snm-7.3 {a lower level that stops the move gives the figure, and levels below it are not read} -body {
+    lassign [run --group hold_snm=moving --levels 16,17,18,19 [stepped_folder]] status output
+    list $status [lindex [split $output \n] end]
+} -result {0 {hold_snm_mv = 450.000}}
+
+test snm-7.4 {each group takes the least of its states} -body {
+    lassign [run --group least=steady,low --group high=steady,moving --levels 16,17,18 \
+        [stepped_folder]] status output
+    list $status [lsearch -all -inline [split $output \n] {least_mv *}] \
+        [lsearch -all -inline [split $output \n] {high_mv *}]
+} -result {0 {{least_mv = 300.000}} {{high_mv = 450.000}}}
+
+test snm-7.5 {a missing level fails} -body {
+    lassign [run --group hold_snm=steady --levels 15,16 [stepped_folder]] status output
+    list $status [string match "snm: cannot read*" $output] [string match *hold_snm_mv* $output]
+} -result {1 1 0}
+
+test snm-7.6 {a group without a name, or no folder, exits 2} -body {
+    lassign [run --group steady --levels 16,17 [stepped_folder]] first
+    lassign [run --group hold_snm=steady --levels 16,17] second
+    list $first $second
+} -result {2 2}
+
+file delete -force [file join [tcltest::temporaryDirectory] stepped]
+
 cleanupTests

@@ -222,14 +222,126 @@ proc snm::hold_snm {vtc_q_path vtc_qb_path} {
     return [margin $curveA $curveB]
 }
 
+# gmin steps
+
+# One state at successive gmin levels, highest gmin first: figure_at gives the
+# figure at a level. The state's figure is the one at the first level that moved
+# it by less than step_limit from the level before, and the levels below it are
+# not read; with none, gmin was not lowered far enough.
+namespace eval snm {
+    variable step_limit 0.002
+}
+
+proc snm::converged {name levels figure_at} {
+    variable step_limit
+    if {[llength $levels] < 2} {
+        error "snm: state $name: [llength $levels] gmin levels, need at least 2"
+    }
+    set previous [{*}$figure_at [lindex $levels 0]]
+    foreach level [lrange $levels 1 end] {
+        set figure [{*}$figure_at $level]
+        set step [expr {abs($figure - $previous)}]
+        if {$step < $step_limit} {
+            return [list $figure $level $step]
+        }
+        set previous $figure
+    }
+    error [format "snm: state %s: the figure still moved %.1f mV at gmin 1e-%s; lower gmin further" \
+               $name [expr {$step * 1000.0}] [lindex $levels end]]
+}
+
+# Files of the butterfly bench: DIR/vtc_q_STATE_gLEVEL.dat and vtc_qb_..., for
+# each state and each level, in the order that gmin was lowered. Each group
+# names a figure and the states whose least margin it is.
+proc snm::level_figure {folder state level} {
+    variable read
+    set q  [file join $folder vtc_q_${state}_g${level}.dat]
+    set qb [file join $folder vtc_qb_${state}_g${level}.dat]
+    set value [hold_snm $q $qb]
+    dict lappend read $state $level $value
+    return $value
+}
+
+proc snm::stepped {folder groups levels} {
+    variable read [dict create]
+    set lines  {}
+    set margin [dict create]
+    dict for {figure states} $groups {
+        set margins {}
+        foreach state $states {
+            if {![dict exists $margin $state]} {
+                lassign [converged $state $levels [list snm::level_figure $folder $state]] \
+                    value level step
+                foreach {read_level read_value} [dict get $snm::read $state] {
+                    lappend lines [format "%s_g%s_snm_mv = %.3f" $state $read_level \
+                                       [expr {$read_value * 1000.0}]]
+                }
+                lappend lines [format "%s_snm_mv = %.3f" $state [expr {$value * 1000.0}]]
+                lappend lines [format "%s_gmin_step_mv = %.3f" $state [expr {$step * 1000.0}]]
+                dict set margin $state $value
+            }
+            lappend margins [dict get $margin $state]
+        }
+        lappend lines [format "%s_mv = %.3f" $figure [expr {[tcl::mathfunc::min {*}$margins] * 1000.0}]]
+    }
+    return $lines
+}
+
 # Command line
 
 # One pair of files gives its margin. Several pairs, one for each hold state of
 # the same cell, give each state's margin and the least of them as the figure.
+# With --group and --levels, the curves of the butterfly bench in a folder give
+# each state's figure at its converged gmin, and each group's least as FIGURE_mv.
 proc snm::main {arguments} {
+    if {[lindex $arguments 0] eq "--group"} {
+        set groups [dict create]
+        set levels {}
+        set rest $arguments
+        while {[llength $rest] > 1} {
+            set rest [lassign $rest option value]
+            switch -- $option {
+                --group {
+                    if {![regexp {^([A-Za-z_]\w*)=([A-Za-z_0-9,]+)$} $value -> figure states]
+                            || [dict exists $groups $figure]} {
+                        puts stderr "snm: group '$value' is not a new FIGURE=STATE,..."
+                        exit 2
+                    }
+                    dict set groups $figure [split $states ,]
+                }
+                --levels {
+                    set levels [split $value ,]
+                }
+                default {
+                    puts stderr "snm: unknown option '$option'"
+                    exit 2
+                }
+            }
+        }
+        if {[llength $rest] != 1 || [dict size $groups] == 0 || [llength $levels] == 0} {
+            puts stderr "snm: usage: tclsh snm.tcl --group FIGURE=STATE,... ?--group ...? --levels N,... FOLDER"
+            exit 2
+        }
+        foreach level $levels {
+            if {![string is digit -strict $level]} {
+                puts stderr "snm: gmin level '$level' is not an exponent such as 17"
+                exit 2
+            }
+        }
+        if {[catch {stepped [lindex $rest 0] $groups $levels} result]} {
+            if {![string match "snm:*" $result]} {
+                set result "snm: $result"
+            }
+            puts stderr $result
+            exit 1
+        }
+        puts [join $result \n]
+        exit 0
+    }
     set count [llength $arguments]
     if {$count < 2 || $count % 2 != 0} {
         puts stderr "snm: usage: tclsh snm.tcl VTC_Q_FILE VTC_QB_FILE ?VTC_Q_FILE VTC_QB_FILE ...?"
+        puts stderr "       tclsh snm.tcl --group FIGURE=STATE,... ?--group ...? --levels N,... FOLDER"
         exit 2
     }
     set margins {}

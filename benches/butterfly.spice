@@ -1,0 +1,68 @@
+* ----------------------------------------------------------------------------
+* butterfly.spice  DC butterflies of cell 0 of an SNM word, one pair of curves
+*                  for each hold state and gmin level
+* ----------------------------------------------------------------------------
+* Included once, after the deck's control block that solves its hold states.
+* That block leaves these shell variables, which outlive the plots that each
+* analysis replaces:
+*   sweep_levels  the supply of each state's butterfly (VDD, parked bitlines)
+*   vgnd_levels   the VGND level of each state
+*   state_names   the states' names, in the same order
+*   gmin_levels   the gmin exponents, highest gmin first, e.g. ( 16 17 )
+* For each state VDD and the bitlines go to its supply and VGND is held at its
+* level. At each gmin level Q is swept with QB read, then QB with Q read, into
+* vtc_q_STATE_gN.dat and vtc_qb_STATE_gN.dat. The SNM script takes each state's
+* figure at the first gmin step that moves it by less than 2 mV.
+*
+* Why DC: cold, the hvt pull-up that holds a node high carries femtoamperes, so
+* a latch does not follow a transient sweep of a millisecond (the project's tool
+* notes, "Hold states"). 100 points a sweep: against 400 they moved no figure
+* by more than 1 mV at sf, -40 C and 0.9 V. ngspice needs some 25 Newton
+* iterations a DC point here, and bypass leaves out the fifteen other cells of
+* the word, which do not move while VGND is held, from most of them.
+
+* sweep fixtures
+* Each force source hangs on 1e18 ohm, open until its sweep. The VGND fixture
+* holds the state's level during the sweeps, where the forced cell would pull
+* it around.
+rforce_q  x0.q  force_q  1e18
+vforce_q  force_q  0 0
+rforce_qb x0.qb force_qb 1e18
+vforce_qb force_qb 0 0
+rfix      vgnd  vgnd_set 1e18
+vfix      vgnd_set 0 0
+.options bypass=1
+
+.control
+set slot = 1
+foreach name $state_names
+  set top_v = $sweep_levels[$slot]
+  set vgnd_state_v = $vgnd_levels[$slot]
+  let sweep_step = $top_v/100
+  set sweep_step_v = "$&sweep_step"
+  alter vvdd dc = $top_v
+  alter vbl dc = $top_v
+  alter vfix dc = $vgnd_state_v
+  alter rfix = 1m
+  foreach level $gmin_levels
+    option gmin=1e-$level
+    * the weakest current that holds a node high, beside what gmin adds
+    op
+    let i_pullup_fa = @m.x0.xmpu1.msky130_fd_pr__pfet_01v8_hvt[id]*1e15
+    let gmin_vdd_fa = 1e-$level*$top_v*1e15
+    echo "$name gmin 1e-$level: i_pullup_fa = $&i_pullup_fa, gmin_vdd_fa = $&gmin_vdd_fa"
+    alter rforce_q = 1m
+    dc vforce_q 0 $top_v $sweep_step_v
+    wrdata vtc_q_{$name}_g{$level}.dat v(x0.qb)
+    alter rforce_q = 1e18
+    alter rforce_qb = 1m
+    dc vforce_qb 0 $top_v $sweep_step_v
+    wrdata vtc_qb_{$name}_g{$level}.dat v(x0.q)
+    alter rforce_qb = 1e18
+  end
+  alter rfix = 1e18
+  let next_slot = $slot + 1
+  set slot = "$&next_slot"
+end
+option gmin=1e-15
+.endc
