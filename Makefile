@@ -7,7 +7,8 @@ LEAVES   := hb_bitcell hb_tail hb_tailctl hb_predec hb_wldrv hb_pre hb_sense \
             hb_wdrv hb_olatch hb_ctrl hb_header hb_pgood
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists typed func test signoff clean layout layout-png crossings plots cosim
+.PHONY: all netlists typed func test signoff clean layout layout-png crossings plots cosim \
+        retention-voltage
 
 all: netlists layout
 
@@ -63,9 +64,14 @@ plots:
 crossings: netlists layout
 	tclsh scripts/crossings.tcl
 
-# March C- self-test on transistors through d_cosim, outside CI
+# the self-test on transistors through d_cosim, outside CI
 cosim: netlists
 	tclsh scripts/cosim.tcl
+
+# data-retention voltage and retention floor at every corner, outside CI (the
+# plot needs gnuplot)
+retention-voltage: netlists
+	tclsh scripts/retention_voltage.tcl -plot doc/plots
 
 clean:
 	rm -rf build

@@ -9,6 +9,7 @@
 *   vgnd_levels   the VGND level of each state
 *   state_names   the states' names, in the same order
 *   gmin_levels   the gmin exponents, highest gmin first, e.g. ( 16 17 )
+*   sweep_points  optional, the points of each sweep, 100 if not set
 * For each state VDD and the bitlines go to its supply and VGND is held at its
 * level. At each gmin level Q is swept with QB read, then QB with Q read, into
 * vtc_q_STATE_gN.dat and vtc_qb_STATE_gN.dat. The SNM script takes each state's
@@ -17,7 +18,7 @@
 * Why DC: cold, the hvt pull-up that holds a node high carries femtoamperes, so
 * a latch does not follow a transient sweep of a millisecond (the project's tool
 * notes, "Hold states"). 100 points a sweep: against 400 they moved no figure
-* by more than 1 mV at sf, -40 C and 0.9 V. ngspice needs some 25 Newton
+* by more than 1 mV at sf, -40 C and 0.9 V, and 50 points by up to 3 mV. ngspice needs some 25 Newton
 * iterations a DC point here, and bypass leaves out the fifteen other cells of
 * the word, which do not move while VGND is held, from most of them.
 
@@ -34,11 +35,15 @@ vfix      vgnd_set 0 0
 .options bypass=1
 
 .control
+set points_v = 100
+if $?sweep_points
+  set points_v = $sweep_points
+end
 set slot = 1
 foreach name $state_names
   set top_v = $sweep_levels[$slot]
   set vgnd_state_v = $vgnd_levels[$slot]
-  let sweep_step = $top_v/100
+  let sweep_step = $top_v/$points_v
   set sweep_step_v = "$&sweep_step"
   alter vvdd dc = $top_v
   alter vbl dc = $top_v

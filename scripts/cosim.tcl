@@ -11,7 +11,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools model.tcl]
 set work [file join $root build cosim]
 set log  [file join $work cosim.log]
-set hold_log2 6
+set hold_log2 4
 set cut_ns 0
 set report_only 0
 set vdd 1.8

@@ -1,0 +1,74 @@
+* retention_drv  hold butterfly of one cell at VDD = vret in the worse hold state,
+*                for the data-retention voltage (make retention-voltage)
+.include ../build/xschem/hb_bitcell.spice
+.include ../build/xschem/hb_tail.spice
+.option gmin=1e-15
+
+* The word's hold is solved at both ends of the access supply, and the butterfly
+* is taken at vret with VGND held at the higher of the two levels. At one VDD a
+* higher VGND leaves the latch less supply, and in the retention_snm bench that
+* state (lagging from 1.98 V) was the lowest of its three at every corner and
+* both temperature ends; this bench sweeps it alone, at a third of the cost.
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+vact act 0 0
+vwl  wl  0 0
+vbl  bl  0 {vdd}
+vref ret_ref 0 {vret}
+
+* one word in hold, bitlines parked, cell 0 under test
+.include word.spice
+
+.control
+let vret_level = @vref[dc]
+set vret_v = "$&vret_level"
+set node_q = .q
+set node_qb = .qb
+
+* VGND settled at either end of the access supply; shell variables outlive the
+* op plots that the next analyses replace
+alter vvdd dc = 1.62
+alter vbl dc = 1.62
+op
+let vgnd_162 = v(vgnd)
+set vgnd_162_v = "$&vgnd_162"
+alter vvdd dc = 1.98
+alter vbl dc = 1.98
+op
+let vgnd_198 = v(vgnd)
+set vgnd_198_v = "$&vgnd_198"
+if $vgnd_198_v > $vgnd_162_v
+  set vgnd_v = "$vgnd_198_v"
+else
+  set vgnd_v = "$vgnd_162_v"
+end
+let vgnd_lagging_mv = $vgnd_v*1000
+echo "vgnd_lagging_mv = $&vgnd_lagging_mv"
+
+* start bits at vret with VGND held there
+alter vvdd dc = $vret_v
+alter vbl dc = $vret_v
+alter vfix dc = $vgnd_v
+alter rfix = 1m
+op
+let start_bits = 0
+let cell = 0
+while cell < 16
+  let sign = 1 - 2*(cell - 2*floor(cell/2))
+  let held = (v(x$&cell$node_q) - v(x$&cell$node_qb))*sign
+  let start_bits = start_bits + (held gt 0.5*(v(vdd) - v(vgnd)))
+  let cell = cell + 1
+end
+echo "start_bits = $&start_bits"
+alter rfix = 1e18
+
+* butterfly from the shared include; a third gmin level for the low supplies,
+* read only where the first two differ by 2 mV or more
+set state_names = ( lagging )
+set sweep_levels = ( $vret_v )
+set vgnd_levels = ( $vgnd_v )
+set gmin_levels = ( 16 17 18 )
+* 50 points a sweep, where the figure is judged in steps of 50 mV of VDD
+set sweep_points = 50
+.endc
+.include butterfly.spice
