@@ -10,6 +10,7 @@
 *   state_names   the states' names, in the same order
 *   gmin_levels   the gmin exponents, highest gmin first, e.g. ( 16 17 )
 *   sweep_points  optional, the points of each sweep, 100 if not set
+*   state_points  optional, the points of each state's sweeps, in place of it
 * For each state VDD and the bitlines go to its supply and VGND is held at its
 * level. At each gmin level Q is swept with QB read, then QB with Q read, into
 * vtc_q_STATE_gN.dat and vtc_qb_STATE_gN.dat. The SNM script takes each state's
@@ -18,9 +19,10 @@
 * Why DC: cold, the hvt pull-up that holds a node high carries femtoamperes, so
 * a latch does not follow a transient sweep of a millisecond (the project's tool
 * notes, "Hold states"). 100 points a sweep: against 400 they moved no figure
-* by more than 1 mV at sf, -40 C and 0.9 V, and 50 points by up to 3 mV. ngspice needs some 25 Newton
-* iterations a DC point here, and bypass leaves out the fifteen other cells of
-* the word, which do not move while VGND is held, from most of them.
+* by more than 1 mV at sf, -40 C and 0.9 V; 50 points, up to 5 mV. ngspice
+* needs some 25 Newton iterations a DC point here, and bypass leaves out the
+* fifteen other cells of the word, which do not move while VGND is held, from
+* most of them.
 
 * sweep fixtures
 * Each force source hangs on 1e18 ohm, open until its sweep. The VGND fixture
@@ -43,6 +45,9 @@ set slot = 1
 foreach name $state_names
   set top_v = $sweep_levels[$slot]
   set vgnd_state_v = $vgnd_levels[$slot]
+  if $?state_points
+    set points_v = $state_points[$slot]
+  end
   let sweep_step = $top_v/$points_v
   set sweep_step_v = "$&sweep_step"
   alter vvdd dc = $top_v

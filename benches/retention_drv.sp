@@ -25,18 +25,33 @@ set vret_v = "$&vret_level"
 set node_q = .q
 set node_qb = .qb
 
-* VGND settled at either end of the access supply; shell variables outlive the
-* op plots that the next analyses replace
-alter vvdd dc = 1.62
-alter vbl dc = 1.62
-op
-let vgnd_162 = v(vgnd)
-set vgnd_162_v = "$&vgnd_162"
-alter vvdd dc = 1.98
-alter vbl dc = 1.98
-op
-let vgnd_198 = v(vgnd)
-set vgnd_198_v = "$&vgnd_198"
+* VGND settled at either end of the access supply, each solved with vdd set to
+* its supply and the circuit built again so that the nodesets follow it (as in the
+* retention_snm bench); shell variables outlive the plots. start_bits is the
+* fewest latches of the word holding their pattern over the states solved.
+set start_bits = 16
+foreach supply 1.62 1.98
+  alterparam vdd = $supply
+  reset
+  op
+  let level = v(vgnd)
+  if $supply = 1.62
+    set vgnd_162_v = "$&level"
+  else
+    set vgnd_198_v = "$&level"
+  end
+  let held_bits = 0
+  let cell = 0
+  while cell < 16
+    let sign = 1 - 2*(cell - 2*floor(cell/2))
+    let held = (v(x$&cell$node_q) - v(x$&cell$node_qb))*sign
+    let held_bits = held_bits + (held gt 0.5*(v(vdd) - v(vgnd)))
+    let cell = cell + 1
+  end
+  if held_bits < $start_bits
+    set start_bits = "$&held_bits"
+  end
+end
 if $vgnd_198_v > $vgnd_162_v
   set vgnd_v = "$vgnd_198_v"
 else
@@ -45,21 +60,24 @@ end
 let vgnd_lagging_mv = $vgnd_v*1000
 echo "vgnd_lagging_mv = $&vgnd_lagging_mv"
 
-* start bits at vret with VGND held there
-alter vvdd dc = $vret_v
-alter vbl dc = $vret_v
+* the worse state at vret, VGND held there
+alterparam vdd = $vret_v
+reset
 alter vfix dc = $vgnd_v
 alter rfix = 1m
 op
-let start_bits = 0
+let held_bits = 0
 let cell = 0
 while cell < 16
   let sign = 1 - 2*(cell - 2*floor(cell/2))
   let held = (v(x$&cell$node_q) - v(x$&cell$node_qb))*sign
-  let start_bits = start_bits + (held gt 0.5*(v(vdd) - v(vgnd)))
+  let held_bits = held_bits + (held gt 0.5*(v(vdd) - v(vgnd)))
   let cell = cell + 1
 end
-echo "start_bits = $&start_bits"
+if held_bits < $start_bits
+  set start_bits = "$&held_bits"
+end
+echo "start_bits = $start_bits"
 alter rfix = 1e18
 
 * butterfly from the shared include; a third gmin level for the low supplies,
@@ -68,7 +86,8 @@ set state_names = ( lagging )
 set sweep_levels = ( $vret_v )
 set vgnd_levels = ( $vgnd_v )
 set gmin_levels = ( 16 17 18 )
-* 50 points a sweep, where the figure is judged in steps of 50 mV of VDD
+* 50 points a sweep, where the figure is judged in steps of 50 mV of VDD; they
+* give figures up to 5 mV under those of 100 points
 set sweep_points = 50
 .endc
 .include butterfly.spice

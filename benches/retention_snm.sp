@@ -1,12 +1,17 @@
-* retention_snm  hold butterflies of one cell at VDD = vret and at the 1.0 V floor,
-*                VGND settled there or lagging from the access supply
+* retention_snm  hold butterflies of one cell at VDD = vret, VGND settled there or
+*                lagging from either end of the access supply, and at the 1.0 V
+*                floor in the worse of those states
 .include ../build/xschem/hb_bitcell.spice
 .include ../build/xschem/hb_tail.spice
 .option gmin=1e-15
 
 * The word's hold is first solved at both ends of the access supply; the
 * butterflies are then taken at vret and at 1.0 V. vref carries vret to the
-* control lines.
+* control lines. Each hold is solved with vdd set to its supply and the circuit
+* built again (alterparam, reset), so that the word's nodesets follow the supply:
+* from nodesets at another supply the operating point at 1.98 V once fell into a
+* state with half the latches metastable and VGND at 0.69 V. The reset keeps the
+* mismatch draw of the run.
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vact act 0 0
@@ -24,35 +29,48 @@ set floor_v = 1.0
 set node_q = .q
 set node_qb = .qb
 
+* Each solved state counts the latches of the word that hold their pattern (even
+* cells Q high, over half of VDD less VGND across each); start_bits is the fewest
+* over the states at the access supply and at vret, floor_start_bits over those at
+* the access supply and at the floor. Shell variables outlive the plots.
+set access_bits = 16
+
 * lagging states: VGND settled at either end of the access supply
 * HOLD may rise anywhere in 1.62 to 1.98 V, and through a ramp at 0.1 V/us
 * VGND, which moves at 1 mV/us or less, stays where it was. VGND settles higher
-* at 1.98 V, so both ends are solved and each gives a state. Shell variables
-* outlive the op plots that the next analyses replace.
-alter vvdd dc = 1.62
-alter vbl dc = 1.62
-op
-let vgnd_162 = v(vgnd)
-let vgnd_162_mv = vgnd_162*1000
-set vgnd_162_v = "$&vgnd_162"
-set vgnd_162_mv = "$&vgnd_162_mv"
-alter vvdd dc = 1.98
-alter vbl dc = 1.98
-op
-let vgnd_198 = v(vgnd)
-let vgnd_198_mv = vgnd_198*1000
-set vgnd_198_v = "$&vgnd_198"
-set vgnd_198_mv = "$&vgnd_198_mv"
+* at 1.98 V, so both ends are solved and each gives a state.
+foreach supply 1.62 1.98
+  alterparam vdd = $supply
+  reset
+  op
+  let level = v(vgnd)
+  let level_mv = level*1000
+  if $supply = 1.62
+    set vgnd_162_v = "$&level"
+    set vgnd_162_mv = "$&level_mv"
+  else
+    set vgnd_198_v = "$&level"
+    set vgnd_198_mv = "$&level_mv"
+  end
+  let held_bits = 0
+  let cell = 0
+  while cell < 16
+    let sign = 1 - 2*(cell - 2*floor(cell/2))
+    let held = (v(x$&cell$node_q) - v(x$&cell$node_qb))*sign
+    let held_bits = held_bits + (held gt 0.5*(v(vdd) - v(vgnd)))
+    let cell = cell + 1
+  end
+  if held_bits < $access_bits
+    set access_bits = "$&held_bits"
+  end
+end
 
-* settled states: the hold solved at vret and at the floor
-* start bits: latches of the word holding their pattern (even cells Q high, over
-* half of VDD less VGND across each), fewest over the states at each supply
-set start_bits = 16
-set floor_start_bits = 16
+* settled states at vret and at the floor, and the lagging levels held there
+set start_bits = $access_bits
+set floor_start_bits = $access_bits
 foreach supply $vret_v $floor_v
-  alter vvdd dc = $supply
-  alter vbl dc = $supply
-  alter rfix = 1e18
+  alterparam vdd = $supply
+  reset
   op
   let settled = v(vgnd)
   set settled_v = "$&settled"
@@ -75,18 +93,36 @@ foreach supply $vret_v $floor_v
   end
   if $supply = $vret_v
     set vgnd_settled_v = "$settled_v"
-    set start_bits = "$fewest"
+    if $fewest < $start_bits
+      set start_bits = "$fewest"
+    end
   else
     set vgnd_floor_v = "$settled_v"
-    set floor_start_bits = "$fewest"
+    if $fewest < $floor_start_bits
+      set floor_start_bits = "$fewest"
+    end
   end
 end
 alter rfix = 1e18
 
+* the floor's state: the worse one, VGND at the higher of the two lagging levels
+* At one VDD a higher VGND leaves the latch less supply; the settled level at the
+* floor is lower than either lagging one (printed below).
+if $vgnd_198_v > $vgnd_162_v
+  set vgnd_worse_v = "$vgnd_198_v"
+else
+  set vgnd_worse_v = "$vgnd_162_v"
+end
+
 * butterflies from the shared include
-set state_names = ( settled lagging_162 lagging_198 floor_settled floor_lagging_162 floor_lagging_198 )
-set sweep_levels = ( $vret_v $vret_v $vret_v $floor_v $floor_v $floor_v )
-set vgnd_levels = ( $vgnd_settled_v $vgnd_162_v $vgnd_198_v $vgnd_floor_v $vgnd_162_v $vgnd_198_v )
+* The three states at vret take 100 points a curve, the floor's 50, which keeps
+* its cost near 1 CPU-minute for the 30 samples of a corner and temperature. At
+* sf and -40 C the floor's figure at 50 points is 4.7 mV under the one at 100
+* (160.2 against 164.9 mV, nominal).
+set state_names = ( settled lagging_162 lagging_198 floor )
+set sweep_levels = ( $vret_v $vret_v $vret_v $floor_v )
+set vgnd_levels = ( $vgnd_settled_v $vgnd_162_v $vgnd_198_v $vgnd_worse_v )
+set state_points = ( 100 100 100 50 )
 set gmin_levels = ( 16 17 )
 .endc
 .include butterfly.spice

@@ -124,17 +124,80 @@ and no power-up state of the self-test reaches the core or PASS. From TEST risin
 TEN takes 0.41 to 0.66 us at ff and ss (section 6.4), so a tester keeps CLK running and
 WE and HOLD low on the pins while it raises TEST. TEST falling drops TEN at once, which
 clears the select and clamps PASS to 0, and an access in progress at that moment is
-undefined. Once selected, the self-test drives A, D, WE and HOLD through the test mux and runs March C- on solid backgrounds in the order {w0},
-up(r0,w1), hold, up(r1,w0), down(r0,w1), down(r1,w0), {r0}. It launches and compares on
-the falling edge of CLK and compares each read one cycle after it is sampled. The hold
-between the second and third elements lasts 2^18 CLK cycles with the tails engaged,
-which at 50 MHz is 5.24 ms, at least twice the 90 % settling time of VGND at 27 C
-(section 6.2). A tester colder than 27 C stops CLK low during the hold for longer, since
-the hold counts CLK cycles. PASS rises after the last read of the final element only if
-nothing miscompared, and stays low otherwise. The whole test takes the 2^18 cycles of
-the hold, 160 access cycles and a few cycles of reset release and compare, about
-5.25 ms at 50 MHz. In the bist bench the model's energy count stood at 543 pJ when PASS
-rose on the good memory.
+undefined. Once selected, the self-test drives A, D, WE and HOLD through the test mux
+and runs March C- on solid backgrounds followed by a checkerboard tail:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 22 40
+
+   * - Step
+     - Element
+     - CLK cycles at 50 MHz
+     - What it holds or checks
+   * - 1
+     - {w0}
+     - 16
+     - every cell written 0
+   * - 2
+     - up(r0,w1)
+     - 32
+     - reads 0, writes 1, word 0 to 15
+   * - 3
+     - hold
+     - 2^20 (20.97 ms)
+     - every cell holds 1
+   * - 4 to 6
+     - up(r1,w0), down(r0,w1), down(r1,w0)
+     - 96
+     - March C-'s transitions in both address orders
+   * - 7
+     - {r0}
+     - 16
+     - reads 0
+   * - 8
+     - {w CB}
+     - 16
+     - CB: 0x5555 in even words, 0xAAAA in odd words
+   * - 9
+     - hold
+     - 2^20 (20.97 ms)
+     - every cell holds its CB value; each bit's neighbours in its word and column
+       hold the other
+   * - 10
+     - {r CB, w ~CB}
+     - 32
+     - reads CB, writes ~CB, so every bit moves against its neighbour in the word
+   * - 11
+     - hold
+     - 2^20 (20.97 ms)
+     - every cell holds its ~CB value
+   * - 12
+     - {r ~CB}
+     - 16
+     - reads ~CB
+
+Every cell thus holds 1 twice and 0 once, each for 2^20 CLK cycles with the tails
+engaged. Each hold is entered and left as the first one is: HOLD rises right after the
+last write of the element before it, A is held at word 0 and CLK keeps counting, and
+HOLD falls in a low phase so that the next access starts t_wake later. The hold length
+is twice the slowest settling of VGND at the production test temperature of 27 C: one
+word and its tail at ss and 1.62 V bring VGND within 10 mV of its hold level in 9.04 ms
+(row bist_hold_settle, limit 10.48 ms, half of one hold). A tester colder than 27 C
+stops CLK low during each hold for longer, since the hold counts CLK cycles. The
+self-test launches and compares on the falling edge of CLK and compares each read one
+cycle after it is sampled; PASS rises after the last read of {r ~CB} only if nothing
+miscompared, and stays low otherwise.
+
+The whole test takes the three holds (3 x 2^20 cycles), 224 access cycles and a few
+cycles of reset release and compare: about 3,145,960 CLK cycles, 62.92 ms at 50 MHz.
+
+Faults that the sequence covers, each with a case of the bist bench that PASS low
+catches (section 9.1): a stuck-at bit, a transition fault, a coupling fault between two
+words, an address fault, a cell that loses its 1 in hold, a cell that loses its 0 in
+hold, a coupling between two bits of one word, and a cell that loses its 0 only while
+it holds CB's 0 in the tail's first hold. In the bist bench the model's energy count
+stood at 1,176 pJ when PASS rose on the good memory.
 
 4. Timing
 =========
@@ -540,7 +603,7 @@ at sf and -40 C, the worst case of the run.
 
 In sleep the macro holds data with HOLD high, CLK stopped and TEST low. The self-test
 then sits on its own rail VDDT behind the header ``hb_header``, whose discharge device
-holds VDDT at VSS, so the self-test's 197 gates draw nothing and the header leaks
+holds VDDT at VSS, so the self-test's 223 gates draw nothing and the header leaks
 across the whole supply. Everything that stays on VDD is the array, the periphery, the
 test mux, the power-good detector ``hb_pgood``, the clear and select flip-flops, the
 clock gate and the PASS isolation cell.
@@ -814,26 +877,27 @@ of about 110 x 110 um. The array's own sizes follow.
 
 The self-test was taken through the kit's stock OpenROAD flow on sky130hd at 50 MHz,
 with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries, a 5 % derate,
-and its outputs held to the memory's t_su and t_h. The run placed and routed 318
-cells (423 with taps), among them 59 flip-flops and 79 delay cells
-(``dlygate4sd3_1`` and ``clkdlybuf4s15_1``), with no routing,
-DRC or antenna violation and no unrouted net among its 349 routed nets. The worst setup
-slack, 1.613 ns, was at the slow corner, and the worst hold slack, 0.248 ns, at the
-fast corner. The slack comes from the flow's own extraction, used at both timing
-corners.
+and its outputs held to the memory's t_su and t_h. In the run by hand on revision
+e1256d4 (``tclsh flow/flow.tcl``) it placed and routed 370 cells (503 with taps), with
+no routing, DRC or antenna violation and no unrouted net among its 400 routed nets. The
+worst setup slack, 1.794 ns, was at the slow corner, and the worst hold slack, 0.251 ns,
+at the fast corner. The slack comes from the flow's own extraction, used at both timing
+corners. The clean-clone run's figures are in the README.
 
 The self-test bench runs the self-test on the model at 50 MHz with the typical
-parameters. PASS rises on the good memory after a hold of exactly 2^18 cycles in which
-the model's VGND reached its hold level, and with TEST raised 1 ns and 0.1 ns before,
-at, and 0.1 ns and 1 ns after a falling edge. PASS stays low for each injected memory
-fault: a stuck-at bit, a transition fault, a coupling fault between two words, an
-address fault, and a cell that loses its 1 during a hold that reached VGND's hold level.
-Two faults that March C- on solid backgrounds cannot catch stay in as listed misses: a
-cell that loses its 0 in hold (every cell holds a 1 during the hold) and a coupling
-between two bits of one word (solid backgrounds write both alike). The self-test
-compares Q with ``!=``, so an unknown Q from the model counts as a match in its own
-verdict, and the bench catches it with its own check of Q at every compare. The reset
-test in Icarus counted no unknown output after reset.
+parameters. PASS rises on the good memory after three holds of exactly 2^20 cycles, each
+entered after its element (up(r0,w1), {w CB}, {r CB, w ~CB}) and each one in which the
+model's VGND reached its hold level, and with TEST raised 1 ns and 0.1 ns before, at, and
+0.1 ns and 1 ns after a falling edge. PASS stays low for each injected memory fault: a
+stuck-at bit, a transition fault, a coupling fault between two words, an address fault,
+a cell that loses its 1 during a hold, a cell that loses its 0 during a hold, a rise of
+one bit that sets its neighbour in the word, and a cell that loses its 0 in the tail's
+first hold alone (where it holds CB's 0; it holds 1 in the other two holds). The last
+three are caught only by the checkerboard tail. No case of the bench is a listed miss.
+The self-test compares Q with ``!=``, so an unknown Q from the model counts as a match
+in its own verdict, and the bench catches it with its own check of Q at every compare.
+The reset test in Icarus counted no unknown output after reset, and the twelve
+power-up cases of bist_power_up kept PASS at 0 until the last read of {r ~CB}.
 
 9.2 Whole test on transistors
 -----------------------------

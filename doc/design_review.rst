@@ -131,7 +131,8 @@ The table below holds the findings, most serious first.
      - The hold lasts at least twice the 90 % settling time of VGND at the test
        temperature. The settle bench gives 2.40 ms at tt and 27 C (30 ms at ss and
        -40 C), so the self-test counts 2^18 CLK cycles (5.2 ms at 50 MHz). A tester
-       colder than 27 C stops CLK low for a longer hold at that point.
+       colder than 27 C stops CLK low for a longer hold at that point. Since R21 each
+       of its three holds lasts 2^20 cycles.
      - The settle bench, run by hand at tt, ss and sf with the pull-ups at W = 0.5 um.
        At the hot corners its start from .ic lifts VGND past the 90 % level before
        the first stored point, so they give no settling time. The bist bench checks
@@ -234,6 +235,57 @@ The table below holds the findings, most serious first.
      - A CPU budget for each new bench (architecture 9.4); retention reads four words
        and counts all 256 latches from their nodes.
      - The README lists each bench's CPU time from the clean-clone run.
+     - yes
+
+   * - R18
+     - The SNM benches swept the forced node in a 1 ms transient. Cold, the hvt pull-up
+       that holds a node high carries femtoamperes, the latch does not follow, and the
+       margin is overstated (ss, -40 C, 1.14 V, lagging state: 391 mV by transient,
+       289 mV by DC sweep).
+     - high
+     - Every SNM figure by DC sweep of the forced node: snm, retention_snm,
+       retention_ramp and retention_drv take their butterflies from
+       ``benches/butterfly.spice``, at two or three gmin levels, and ``tools/snm.tcl``
+       takes each state's figure at the first level that moves it by less than 2 mV.
+       Each run's log prints gmin times VDD beside the current of the pull-up that
+       holds Q high.
+     - ``doc/snm_methods.rst``: transient against DC at gmin 1e-15 and 1e-17, ss and
+       fs, -40 C, 0.9 and 1.14 V. hold_snm and retention_snm keep their limits,
+       samples and corners and are taken again in the clean-clone run.
+     - yes
+   * - R19
+     - The lagging VGND was solved at the corner's own VDD, but HOLD may rise anywhere
+       in 1.62 to 1.98 V, and VGND settles higher at 1.98 V.
+     - medium
+     - retention_snm solves the hold at both 1.62 and 1.98 V, holds each VGND level
+       at vret and at the 1.0 V floor, and takes the worst of the two lagging states
+       and the settled one.
+     - retention_snm and retention_floor print each state's figure
+       (lagging_162_snm_mv, lagging_198_snm_mv, settled_snm_mv and the floor_ ones)
+       and take the least.
+     - yes
+   * - R20
+     - A data-retention voltage at mean - 3 sigma above 0 per cell leaves about 29 % of
+       256-bit parts with a failing bit.
+     - medium
+     - The data-retention voltage is taken at mean - 4.5 sigma above 0 with the sample
+       count beside it; the retention floor at mean - 3 sigma of 100 mV or more.
+     - ``make retention-voltage`` (outside CI) and the datasheet's data-retention
+       table; the row retention_floor at 1.0 V in CI.
+     - yes
+   * - R21
+     - The self-test held only once, after up(r0,w1), so every cell held 1 in it; and
+       each hold of 2^18 cycles (5.24 ms at 50 MHz) ended before VGND settled on slow
+       silicon at 27 C.
+     - medium
+     - A checkerboard tail after March C-: {w CB}, hold, {r CB, w ~CB}, hold,
+       {r ~CB}. Each of the three holds lasts 2^20 cycles, twice VGND's slowest
+       settling at the production test temperature.
+     - Row bist_hold_settle (one word and its tail at ss, 1.62 V and 27 C: VGND within
+       10 mV of its hold level in at most half of one hold). The bist bench catches
+       retention_loses_0, coupling_in_word and cb_hold_loses_0, which only the tail
+       can catch; the planted fault bist_tail_no_inverse (~CB written and read as CB)
+       fails it.
      - yes
 
 3. Cases of the corners and mismatch step

@@ -9,7 +9,7 @@ retention SNM's lagging states. It was run once, outside CI, and is not a row.
 ======
 
 ``signoff sim signoff/hutbit.toml snm_methods --corner ss,fs --at temp=-40 --at
-vret=0.9,1.14 -j 2 --out build/snm_methods``, on revision 6c3f0a1's benches (schematic
+vret=0.9,1.14 -j 2 --out build/snm_methods``, with the benches of revision e5378ab (schematic
 cells, nominal sample, no mismatch).
 
 ``benches/snm_methods.sp`` solves the SNM word's hold at 1.62 V and at 1.98 V, holds each

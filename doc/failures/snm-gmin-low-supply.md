@@ -1,0 +1,20 @@
+# Cold SNM at low supply moved by gmin
+
+## Symptom
+The DC butterfly at ss, -40 C and 0.9 V gave 113 mV at gmin 1e-15 and 148 mV at
+1e-17 for the state lagging from 1.98 V, and the floor state at 1.0 V moved 11 mV
+between the same levels. Lowering gmin to 1e-19 at ss, -40 C and 1.62 V left single
+DC points off the curve, which tools/snm.tcl refused as curves that travel back.
+
+## Cause
+At 1 V or less the current that holds a node high cold is of the order of gmin times
+VDD (about 1 fA at 1e-15), so gmin itself pulls the read node and lowers the margin.
+Far below that, at 1e-19, ngspice accepted a few points after a failed dynamic gmin
+step.
+
+## Fix
+Each state is swept at two gmin levels, 1e-16 and 1e-17 in CI, and tools/snm.tcl takes
+the figure at the first level that moves it by less than 2 mV; where none does, the
+run fails instead of giving a figure. The data-retention bench, which goes to 0.64 V,
+has a third level, 1e-18, that the script reads only when the first two differ. The
+bench logs print gmin times VDD beside the current of the pull-up that holds Q high.
