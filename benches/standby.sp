@@ -15,6 +15,14 @@
 .param vhigh={vdd}
 vvdd vdd 0 {vdd}
 vref ret_ref 0 {vret}
+
+* entry=1 (set by hand, --at entry=1) enters the hold as the leak bench does, for
+* the cold end of the datasheet's curve, where the DC hold point of the whole
+* macro does not converge: the operating point is solved with the footers on,
+* HOLD rises at 2 ns, and the currents are read once VGND has settled, over the
+* last tenth of a 40 ms run. Only the pass at the corner's VDD is run.
+.param entry=0
+vflag entry_flag 0 {entry}
 vvss vss 0 0
 
 * periphery and array, the array's VSS on varray
@@ -36,7 +44,7 @@ va2   a2_src     0 0
 va3   a3_src     0 0
 vd_e  d_even_src 0 0
 vd_o  d_odd_src  0 0
-vhold hold_src   0 {vdd}
+vhold hold_src   0 dc {vdd*(1 - entry)} pwl(0 {vdd*(1 - entry)} 2n {vdd*(1 - entry)} 2.2n {vdd})
 
 .save v(vdd) v(vddt) i(vvdd) i(varray)
 + v(xarray.vgnd0) v(xarray.vgnd1) v(xarray.vgnd2) v(xarray.vgnd3)
@@ -50,24 +58,42 @@ vhold hold_src   0 {vdd}
 * were not its DC level (about 1 mV/us at the clamp's current).
 let vret_level = @vref[dc]
 set vret_v = "$&vret_level"
-foreach pass 1 2
+let entry_mode = @vflag[dc]
+set passes = ( 1 2 )
+if entry_mode > 0.5
+  set passes = ( 1 )
+end
+foreach pass $passes
   if $pass = 2
     alterparam vhigh=$vret_v
     reset
     alter vvdd dc = $vret_v
     alter vhold dc = $vret_v
+    alter vhold pwl = [ 0 $vret_v 1 $vret_v ]
   end
-  tran 10n 2u 0 20n
+  if entry_mode > 0.5
+    tran 1u 40m 0 200u
+    let window_start = 36m
+    let window_end = 40m
+  else
+    tran 10n 2u 0 20n
+    let window_start = 1u
+    let window_end = 2u
+  end
 
   * state
   let sample = length(time) - 1
+  let first = 0
+  if entry_mode > 0.5
+    let first = floor(length(time)*0.9)
+  end
   let sign_even = 1
   let sign_odd = -1
 .include ../spice/cells_retained.spice
   let widest_drift_mv = 0
   let word = 0
   while word < 16
-    let drift_mv = abs(v(xarray.vgnd$&word)[sample] - v(xarray.vgnd$&word)[0])*1000
+    let drift_mv = abs(v(xarray.vgnd$&word)[sample] - v(xarray.vgnd$&word)[first])*1000
     if drift_mv > widest_drift_mv
       let widest_drift_mv = drift_mv
     end
@@ -77,9 +103,9 @@ foreach pass 1 2
   let vgnd_mv = v(xarray.vgnd15)[sample]*1000
   let vddt_mv = v(vddt)[sample]*1000
 
-  * currents over the second microsecond
-  meas tran array_a avg i(varray) from=1u to=2u
-  meas tran vdd_a avg i(vvdd) from=1u to=2u
+  * currents over the second microsecond, or the last tenth of the entry run
+  meas tran array_a avg i(varray) from=$&window_start to=$&window_end
+  meas tran vdd_a avg i(vvdd) from=$&window_start to=$&window_end
   let array_na = array_a/1n
   let macro_na = -vdd_a/1n
 

@@ -1,9 +1,12 @@
 # ----------------------------------------------------------------------------
 # standby_plots.tcl  Standby current plots from standby bench sweeps
 # ----------------------------------------------------------------------------
-# Usage: tclsh scripts/standby_plots.tcl TEMP_RUN SUPPLY_RUN [OUT_DIR]
-# TEMP_RUN is the --out folder of
-#   signoff sim signoff/hutbit.toml standby --corner ff --at temp=-40,0,27,55,85
+# Usage: tclsh scripts/standby_plots.tcl TEMP_RUNS SUPPLY_RUN [OUT_DIR]
+# TEMP_RUNS are the --out folders, joined by commas, of
+#   signoff sim signoff/hutbit.toml standby --corner ff --at temp=0,27,55,85
+#   signoff sim signoff/hutbit.toml standby --corner ff --at temp=-40 --at entry=1
+# (the DC hold point of the whole macro does not converge at ff and -40 C, so that
+# point enters the hold as the leak bench does)
 # and SUPPLY_RUN that of
 #   signoff sim signoff/hutbit.toml standby --corner ff --at vdd=1.26,1.4,1.62,1.8,1.98
 # Each point is read from its run's log (array_na and macro_na). A run that gave no
@@ -30,9 +33,12 @@ file mkdir $work
 
 # One point a run folder: the swept value from the folder's name, both currents
 # from its log.
-proc sweep {run key} {
+proc sweep {runs key} {
     set points {}
-    set folders [glob -nocomplain -directory [file join $run spec standby] -type d *]
+    set folders {}
+    foreach run [split $runs ,] {
+        lappend folders {*}[glob -nocomplain -directory [file join $run spec standby] -type d *]
+    }
     foreach folder $folders {
         set name [file tail $folder]
         if {[string match *retention* $name]} { continue }
@@ -54,7 +60,7 @@ proc sweep {run key} {
         lappend points [list $value {*}$figures]
     }
     if {[llength $points] < 2} {
-        fail "$run holds fewer than two points swept in $key"
+        fail "$runs hold fewer than two points swept in $key"
     }
     return [lsort -real -index 0 $points]
 }
