@@ -11,6 +11,8 @@
 *   gmin_levels   the gmin exponents, highest gmin first, e.g. ( 16 17 )
 *   sweep_points  optional, the points of each sweep, 100 if not set
 *   state_points  optional, the points of each state's sweeps, in place of it
+*   state_deeper  optional, 1 for a state that takes one more gmin level,
+*                 deeper_level, after gmin_levels, 0 for one that does not
 * For each state VDD and the bitlines go to its supply and VGND is held at its
 * level. At each gmin level Q is swept with QB read, then QB with Q read, into
 * vtc_q_STATE_gN.dat and vtc_qb_STATE_gN.dat. The SNM script takes each state's
@@ -48,13 +50,19 @@ foreach name $state_names
   if $?state_points
     set points_v = $state_points[$slot]
   end
+  set levels_here = ( $gmin_levels )
+  if $?state_deeper
+    if $state_deeper[$slot] = 1
+      set levels_here = ( $gmin_levels $deeper_level )
+    end
+  end
   let sweep_step = $top_v/$points_v
   set sweep_step_v = "$&sweep_step"
   alter vvdd dc = $top_v
   alter vbl dc = $top_v
   alter vfix dc = $vgnd_state_v
   alter rfix = 1m
-  foreach level $gmin_levels
+  foreach level $levels_here
     option gmin=1e-$level
     * the weakest current that holds a node high, beside what gmin adds
     op

@@ -124,6 +124,10 @@ set sweep_levels = ( $vret_v $vret_v $vret_v $floor_v )
 set vgnd_levels = ( $vgnd_settled_v $vgnd_162_v $vgnd_198_v $vgnd_worse_v )
 set state_points = ( 100 100 100 50 )
 set gmin_levels = ( 16 17 )
+* The floor's state, cold, can still move by 2 mV from 1e-16 to 1e-17 (ss, -40 C),
+* so it also takes 1e-18, which the SNM script reads only where it must.
+set state_deeper = ( 0 0 0 1 )
+set deeper_level = 18
 .endc
 .include butterfly.spice
 .control
