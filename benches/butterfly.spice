@@ -8,11 +8,10 @@
 *   sweep_levels  the supply of each state's butterfly (VDD, parked bitlines)
 *   vgnd_levels   the VGND level of each state
 *   state_names   the states' names, in the same order
-*   gmin_levels   the gmin exponents, highest gmin first, e.g. ( 16 17 )
+*   gmin_levels   gmin as the decades below 1, highest gmin first, e.g. ( 16 17 )
+*                 for 1e-16 and 1e-17, or ( 16.5 17 ) for 3.2e-17 and 1e-17
 *   sweep_points  optional, the points of each sweep, 100 if not set
 *   state_points  optional, the points of each state's sweeps, in place of it
-*   state_deeper  optional, 1 for a state that takes one more gmin level,
-*                 deeper_level, after gmin_levels, 0 for one that does not
 * For each state VDD and the bitlines go to its supply and VGND is held at its
 * level. At each gmin level Q is swept with QB read, then QB with Q read, into
 * vtc_q_STATE_gN.dat and vtc_qb_STATE_gN.dat. The SNM script takes each state's
@@ -50,25 +49,22 @@ foreach name $state_names
   if $?state_points
     set points_v = $state_points[$slot]
   end
-  set levels_here = ( $gmin_levels )
-  if $?state_deeper
-    if $state_deeper[$slot] = 1
-      set levels_here = ( $gmin_levels $deeper_level )
-    end
-  end
+
   let sweep_step = $top_v/$points_v
   set sweep_step_v = "$&sweep_step"
   alter vvdd dc = $top_v
   alter vbl dc = $top_v
   alter vfix dc = $vgnd_state_v
   alter rfix = 1m
-  foreach level $levels_here
-    option gmin=1e-$level
+  foreach level $gmin_levels
+    let gmin_value = 10^(-$level)
+    set gmin_v = "$&gmin_value"
+    option gmin=$gmin_v
     * the weakest current that holds a node high, beside what gmin adds
     op
     let i_pullup_fa = @m.x0.xmpu1.msky130_fd_pr__pfet_01v8_hvt[id]*1e15
-    let gmin_vdd_fa = 1e-$level*$top_v*1e15
-    echo "$name gmin 1e-$level: i_pullup_fa = $&i_pullup_fa, gmin_vdd_fa = $&gmin_vdd_fa"
+    let gmin_vdd_fa = $gmin_v*$top_v*1e15
+    echo "$name gmin $gmin_v: i_pullup_fa = $&i_pullup_fa, gmin_vdd_fa = $&gmin_vdd_fa"
     alter rforce_q = 1m
     dc vforce_q 0 $top_v $sweep_step_v
     wrdata vtc_q_{$name}_g{$level}.dat v(x0.qb)

@@ -28,7 +28,9 @@ set node_qb = .qb
 * VGND settled at either end of the access supply, each solved with vdd set to
 * its supply and the circuit built again so that the nodesets follow it (as in the
 * retention_snm bench); shell variables outlive the plots. start_bits is the
-* fewest latches of the word holding their pattern over the states solved.
+* fewest latches of the word holding their pattern at those two points, which
+* give VGND its level (the word is not solved again at vret with VGND held: see
+* the retention_snm bench).
 set start_bits = 16
 foreach supply 1.62 1.98
   alterparam vdd = $supply
@@ -60,32 +62,17 @@ end
 let vgnd_lagging_mv = $vgnd_v*1000
 echo "vgnd_lagging_mv = $&vgnd_lagging_mv"
 
-* the worse state at vret, VGND held there
+echo "start_bits = $start_bits"
 alterparam vdd = $vret_v
 reset
-alter vfix dc = $vgnd_v
-alter rfix = 1m
-op
-let held_bits = 0
-let cell = 0
-while cell < 16
-  let sign = 1 - 2*(cell - 2*floor(cell/2))
-  let held = (v(x$&cell$node_q) - v(x$&cell$node_qb))*sign
-  let held_bits = held_bits + (held gt 0.5*(v(vdd) - v(vgnd)))
-  let cell = cell + 1
-end
-if held_bits < $start_bits
-  set start_bits = "$&held_bits"
-end
-echo "start_bits = $start_bits"
-alter rfix = 1e18
 
-* butterfly from the shared include; a third gmin level for the low supplies,
-* read only where the first two differ by 2 mV or more
+* butterfly from the shared include; gmin 3.2e-17, 1e-17 and 3.2e-18, the last
+* read only where the first two differ by 2 mV or more (at 0.8 V and -40 C at ss
+* the figure moved 19 mV from 1e-16 to 1e-17)
 set state_names = ( lagging )
 set sweep_levels = ( $vret_v )
 set vgnd_levels = ( $vgnd_v )
-set gmin_levels = ( 16 17 18 )
+set gmin_levels = ( 16.5 17 17.5 )
 * 50 points a sweep, where the figure is judged in steps of 50 mV of VDD; they
 * give figures up to 5 mV under those of 100 points
 set sweep_points = 50

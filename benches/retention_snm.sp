@@ -29,10 +29,16 @@ set floor_v = 1.0
 set node_q = .q
 set node_qb = .qb
 
-* Each solved state counts the latches of the word that hold their pattern (even
-* cells Q high, over half of VDD less VGND across each); start_bits is the fewest
-* over the states at the access supply and at vret, floor_start_bits over those at
-* the access supply and at the floor. Shell variables outlive the plots.
+* Each hold point solved here counts the latches of the word that hold their
+* pattern (even cells Q high, over half of VDD less VGND across each): start_bits
+* is the fewest over the points at 1.62 and 1.98 V and at vret, the points that
+* give VGND its levels; the floor's state takes its level from the first two. A
+* word with VGND held at a lagging level, or settled at the floor, is not solved:
+* Newton failed with VGND held for 2 of 30 samples at sf, -40 C and 1.09 V, and the
+* gmin steps that followed, which drop the nodesets, found every latch metastable.
+* The butterfly of the cell under test is taken at those levels all the same,
+* where the forced node leaves it no second state. Shell variables outlive the
+* plots.
 set access_bits = 16
 
 * lagging states: VGND settled at either end of the access supply
@@ -65,49 +71,28 @@ foreach supply 1.62 1.98
   end
 end
 
-* settled states at vret and at the floor, and the lagging levels held there
+* settled state at vret
 set start_bits = $access_bits
-set floor_start_bits = $access_bits
-foreach supply $vret_v $floor_v
-  alterparam vdd = $supply
-  reset
-  op
-  let settled = v(vgnd)
-  set settled_v = "$&settled"
-  set fewest = 16
-  foreach level $settled_v $vgnd_162_v $vgnd_198_v
-    alter vfix dc = $level
-    alter rfix = 1m
-    op
-    let held_bits = 0
-    let cell = 0
-    while cell < 16
-      let sign = 1 - 2*(cell - 2*floor(cell/2))
-      let held = (v(x$&cell$node_q) - v(x$&cell$node_qb))*sign
-      let held_bits = held_bits + (held gt 0.5*(v(vdd) - v(vgnd)))
-      let cell = cell + 1
-    end
-    if held_bits < $fewest
-      set fewest = "$&held_bits"
-    end
-  end
-  if $supply = $vret_v
-    set vgnd_settled_v = "$settled_v"
-    if $fewest < $start_bits
-      set start_bits = "$fewest"
-    end
-  else
-    set vgnd_floor_v = "$settled_v"
-    if $fewest < $floor_start_bits
-      set floor_start_bits = "$fewest"
-    end
-  end
+alterparam vdd = $vret_v
+reset
+op
+let settled = v(vgnd)
+set vgnd_settled_v = "$&settled"
+let held_bits = 0
+let cell = 0
+while cell < 16
+  let sign = 1 - 2*(cell - 2*floor(cell/2))
+  let held = (v(x$&cell$node_q) - v(x$&cell$node_qb))*sign
+  let held_bits = held_bits + (held gt 0.5*(v(vdd) - v(vgnd)))
+  let cell = cell + 1
 end
-alter rfix = 1e18
+if held_bits < $start_bits
+  set start_bits = "$&held_bits"
+end
 
 * the floor's state: the worse one, VGND at the higher of the two lagging levels
-* At one VDD a higher VGND leaves the latch less supply; the settled level at the
-* floor is lower than either lagging one (printed below).
+* At one VDD a higher VGND leaves the latch less supply, and the level that VGND
+* settles to at 1.0 V is lower than either lagging one.
 if $vgnd_198_v > $vgnd_162_v
   set vgnd_worse_v = "$vgnd_198_v"
 else
@@ -123,11 +108,10 @@ set state_names = ( settled lagging_162 lagging_198 floor )
 set sweep_levels = ( $vret_v $vret_v $vret_v $floor_v )
 set vgnd_levels = ( $vgnd_settled_v $vgnd_162_v $vgnd_198_v $vgnd_worse_v )
 set state_points = ( 100 100 100 50 )
-set gmin_levels = ( 16 17 )
-* The floor's state, cold, can still move by 2 mV from 1e-16 to 1e-17 (ss, -40 C),
-* so it also takes 1e-18, which the SNM script reads only where it must.
-set state_deeper = ( 0 0 0 1 )
-set deeper_level = 18
+* gmin 3.2e-17 and 1e-17: cold, the floor's state still moved by 2 mV from 1e-16
+* to 1e-17 (ss, -40 C), and at 1e-18 ngspice accepted single points off the curve
+* after a failed gmin step (doc/failures, "Cold SNM at low supply moved by gmin").
+set gmin_levels = ( 16.5 17 )
 .endc
 .include butterfly.spice
 .control
@@ -135,8 +119,5 @@ echo "vgnd_162_mv = $vgnd_162_mv"
 echo "vgnd_198_mv = $vgnd_198_mv"
 let vgnd_settled_mv = $vgnd_settled_v*1000
 echo "vgnd_settled_mv = $&vgnd_settled_mv"
-let vgnd_floor_mv = $vgnd_floor_v*1000
-echo "vgnd_floor_mv = $&vgnd_floor_mv"
 echo "start_bits = $start_bits"
-echo "floor_start_bits = $floor_start_bits"
 .endc

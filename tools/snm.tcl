@@ -246,7 +246,7 @@ proc snm::converged {name levels figure_at} {
         }
         set previous $figure
     }
-    error [format "snm: state %s: the figure still moved %.1f mV at gmin 1e-%s; lower gmin further" \
+    error [format "snm: state %s: the figure still moved %.1f mV at gmin 10^-%s; lower gmin further" \
                $name [expr {$step * 1000.0}] [lindex $levels end]]
 }
 
@@ -323,8 +323,8 @@ proc snm::main {arguments} {
             exit 2
         }
         foreach level $levels {
-            if {![string is digit -strict $level]} {
-                puts stderr "snm: gmin level '$level' is not an exponent such as 17"
+            if {![regexp {^[0-9]+(\.[0-9]+)?$} $level]} {
+                puts stderr "snm: gmin level '$level' is not a decade such as 17 or 16.5"
                 exit 2
             }
         }
