@@ -113,10 +113,11 @@ let pass_end = v(pass)[final]
 echo "stop = $&stop"
 echo "pass_end = $&pass_end"
 
-* the self-test's release, from the clear
+* R, the falling edge on which the self-test's registers leave reset, from the
+* clear's release
 meas tran clear_rise when v(test_clear_n)=$&half rise=1
 let release = 20n*(floor(clear_rise/20n) + 2)
-let pass_due = release + 30n + 20n*last
+let pass_due = release + 30n + 20n*last + 30n
 echo "release = $&release"
 if release > release_bound
   echo "release_late = 1"

@@ -6,7 +6,8 @@ Self-test co-simulation
 =========
 
 The self-test runs on the transistor memory only outside CI. ``make cosim`` runs the
-whole March C- once on the whole circuit in ngspice at tt, 1.8 V and 27 C, with the
+whole self-test, March C- and its checkerboard tail, once on the whole circuit in
+ngspice at tt, 1.8 V and 27 C, with the
 self-test's RTL (``rtl/hb_bist.sv``) running in Icarus through the XSPICE d_cosim model
 (``simulation="ivlng"``). The memory is the schematic top of the all-words bench: the
 typed schematic array with its wire loads (``spice/hb_array_sch.spice``), the test mux
@@ -57,11 +58,17 @@ array, 769 in the periphery, 264 in the test mux).
 
 ``benches/cosim.sp`` drives every pin through 50 ohm with 0.2 ns edges and loads Q and
 PASS with 20 fF. CLK runs at 50 MHz and rises at 10 + 20k ns. A, D, WE and HOLD are
-held low, and TEST rises at 65 ns, after three falling CLK edges. Every cell starts at
-1 from .ic, so that {w0} flips each of them, and every read latch starts at 0 from .ic.
+held low, and TEST rises at 65 ns. Every cell starts at 1 from .ic, so that {w0} flips
+each of them, and every read latch starts at 0 from .ic (``spice/latches_ic_sch.spice``,
+with the schematic periphery's hierarchical names).
 
-The self-test leaves reset on the falling edge at 100 ns, and its access k rises at
-130 + 20k ns. The march runs as listed below, with H = 2^HOLD_CYCLES_LOG2.
+TEST powers the self-test's rail; TEN follows once VDDT is up and power-good has
+risen, and the clear flip-flop lets go on the next falling CLK edge. The bench
+measures that release on TEST_CLEAR_N, and the self-test's two-stage synchroniser
+releases its registers two falling edges later, at R. Its access k then rises at
+R + 30 + 20k ns, and the bench counts every access from there, so the timeline follows
+the run and not a fixed clear. The march runs as listed below, with H =
+2^HOLD_CYCLES_LOG2.
 
 .. list-table::
    :header-rows: 1
@@ -91,29 +98,47 @@ The self-test leaves reset on the falling edge at 100 ns, and its access k rises
    * - {r0}
      - 144 + H to 159 + H
      - 0 in each word
+   * - {w CB}
+     - 160 + H to 175 + H
+     - none
+   * - hold
+     - H rising edges
+     - none
+   * - {r CB, w ~CB}
+     - 176 + 2H to 207 + 2H
+     - CB in each word: 0x5555 in even words, 0xAAAA in odd ones
+   * - hold
+     - H rising edges
+     - none
+   * - {r ~CB}
+     - 208 + 3H to 223 + 3H
+     - ~CB in each word
 
 The self-test samples Q on the falling edge after each read and compares it one cycle
 later, so PASS is launched 30 ns after the last access rises. Besides PASS, the bench
 checks Q at the pins 14 ns after every read's CLK rise, with the output latch closed,
-which gives an account of the 80 reads (1,280 bits) that does not rely on the
-self-test's own compare. It also prints the edges of CORE_HOLD and ACT, the peak of
-VGND15 in the hold and the time from HOLD falling to the next CLK rise.
+which gives an account of the 112 reads (1,792 bits) that does not rely on the
+self-test's own compare. It also prints the edges of CORE_HOLD and ACT in the first
+hold and of CORE_HOLD in the other two, the peak of VGND15 in the first hold and the
+time from HOLD falling to the next CLK rise. The transient runs to the PASS that a
+release as late as 1 us would give; a later release fails the run.
 
 3. Hold length
 ==============
 
-The self-test holds for 2^18 CLK cycles, 5.2 ms at 50 MHz, so that VGND reaches its
-hold level before the cells are read back. That is 5.2 ms of toggling CLK on 4,059
-MOSFETs, far beyond what ngspice can run here, so ``make cosim`` compiles the RTL with
-``-Phb_bist.HOLD_CYCLES_LOG2=6``, a hold of 64 cycles (1.28 us). The run log and this
-note state the shortened length.
+The self-test holds three times for 2^20 CLK cycles, 21 ms at 50 MHz each, so that VGND
+reaches its hold level before the cells are read back. That is 63 ms of toggling CLK on
+the whole circuit's MOSFETs, far beyond what ngspice can run here, so ``make cosim`` compiles the RTL
+with ``-Phb_bist.HOLD_CYCLES_LOG2=4``, holds of 16 cycles (0.32 us). The run log and
+this note state the shortened length.
 
-The run therefore checks the hold entry and exit sequence on transistors: HOLD rising
-right after the last write of up(r0,w1), the footers opening, CLK toggling while the
-part is in hold, HOLD falling in the low phase, and the first reads after the wake. It
-does not check retention at a settled VGND, because VGND rises for only 1.28 us. The
-leak bench and the model's hold check cover retention, and the shortened hold stands
-in for the real one in no claim.
+The run therefore checks the entry and exit of each hold on transistors: HOLD rising
+right after the last write of the element before it, the footers opening, CLK toggling
+while the part is in hold, HOLD falling in the low phase, and the first reads after the
+wake, in March C- and in the tail. It does not check retention at a settled VGND,
+because VGND rises for only 0.32 us. The leak bench, the retention SNM rows and the
+model's hold checks cover retention, and the shortened holds stand in for the real
+ones in no claim.
 
 4. Commands
 ===========
@@ -123,14 +148,16 @@ The run is made from the project root::
     make cosim
 
 which builds the netlists and runs ``tclsh scripts/cosim.tcl``. The script compiles
-the RTL into ``build/cosim/hb_bist.vvp``, copies ``mux2_1``, ``dlygate4sd3_1`` and
-``buf_2`` from the kit's ``sky130_fd_sc_hd`` SPICE library into
-``build/cosim/cells.spice``, writes ``build/cosim/run.sp`` with the kit's combined tt
-models loaded file by file as the sign-off decks do, ``.option klu`` and
-``set num_threads=1``, and runs ngspice once in ``build/cosim``. The log is
-``build/cosim/cosim.log``. The options ``-hold LOG2`` and ``-cut NS`` change the hold
-length and end the transient early, and ``-report`` prints the outcome of the last run
-again.
+the RTL into ``build/cosim/hb_bist.vvp``, copies every subcircuit that the run's
+netlist places and does not define from the kit's ``sky130_fd_sc_hd`` SPICE library
+into ``build/cosim/cells.spice`` (the clear and select flip-flops, the clock gate's
+and2, the PASS isolation cell, the test mux's mux2 cells and the delay cells and
+buffers of the self-test's view), and stops with the cell's name where the kit has
+none. It writes ``build/cosim/run.sp`` with the kit's combined tt models loaded file by
+file as the sign-off decks do, ``.option klu`` and ``set num_threads=1``, and runs
+ngspice once in ``build/cosim``. The log is ``build/cosim/cosim.log``. The options
+``-hold LOG2`` (4 unless given) and ``-cut NS`` change the hold length and end the
+transient early, and ``-report`` prints the outcome of the last run again.
 
 The script exits non-zero if ngspice fails or its outcome can't be read. A self-test
 that fails (PASS low at the end) is an outcome, which the script prints as FAILED and
@@ -143,99 +170,60 @@ time in a 300 ns development run while the edges above moved by less than 15 ps.
 5. Results
 ==========
 
-Both runs below are on the schematic: the typed schematic array with its estimated
-wire loads, the xschem periphery from ``build/xschem`` and the kit cells, at tt, 1.8 V
-and 27 C, with a hold of 64 CLK cycles. Their CPU times are those of one
-single-threaded ngspice process with the Icarus image that it loads, as the script
-prints them. Setup is the netlist expansion before the initial point, which every run
-pays once.
+Both runs below used the benches, scripts and RTL of revision e5378ab, on the
+schematic: the typed schematic array with its estimated wire loads, the xschem
+periphery from ``build/xschem`` and the kit cells, at tt, 1.8 V and 27 C. Their CPU
+times are those of one single-threaded ngspice process with the Icarus image that it
+loads, as the script prints them.
 
-The cut-down run stopped after the first two elements, to measure the time a cycle::
+A cut-down run, with holds of 64 cycles, stopped at 800 ns to check the netlist and the
+release::
 
-    tclsh scripts/cosim.tcl -cut 1090
+    tclsh scripts/cosim.tcl -hold 6 -cut 800
 
-The whole run then ran once, on the netlists that ``make cosim`` had just built::
+It found R, the falling edge on which the self-test's registers leave reset, at
+540 ns, in 468 CPU-seconds (4.46 s a cycle of transient). The whole run then ran once::
 
-    tclsh scripts/cosim.tcl
-
-The figures of both runs are listed below.
+    make cosim
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 45 55
 
    * - Figure
-     - Cut-down run
-     - Whole run
+     - Whole run, holds of 16 cycles
    * - Simulated time
-     - 0 to 1090 ns (54.5 cycles)
-     - 0 to 4650 ns (232.5 cycles)
+     - 0 to 6510 ns (325.5 cycles)
    * - CPU time
-     - 757 s (12.6 min)
-     - 1675 s (27.9 min)
-   * - Setup, initial point
-     - 334 s, 32 s
-     - 330 s, 31 s
-   * - Transient
-     - 392 s, 7.19 s a cycle
-     - 1313 s, 5.65 s a cycle
-   * - Pin reads as the march expects
-     - 256 of 256 bits
-     - 1,280 of 1,280 bits
+     - 2014 s (33.6 min), wall 2348 s beside other runs
+   * - Setup, initial point, transient
+     - 8 s, 41 s, 1965 s (6.04 s a cycle)
+   * - R, registers out of reset
+     - CLK fall at 540 ns
+   * - Holds (CORE_HOLD high)
+     - 1521.77 to 1842.10 ns, 4401.77 to 4722.10 ns, 5361.77 to 5682.10 ns
+   * - ACT low in the first hold
+     - 1521.77 to 1842.22 ns
+   * - Wake
+     - HOLD fell 7.90 ns before the next CLK rise
+   * - Pin reads as the test expects
+     - 1,792 of 1,792 bits
    * - PASS at the end
-     - 0 V (not yet due)
      - 1.800 V
 
-The whole run passed. PASS rose through VDD/2 at 4621.71 ns, 1.7 ns after the falling
-CLK edge at 4620 ns that launches it, 228 CLK cycles after TEST rose. That is the
-count of the timeline in section 2, with three cycles of reset release, 160 accesses,
-64 cycles of hold and one cycle of compare. The self-test found no miscompare, and
-every one of the 80 reads checked at the pins returned what the march expects. The
-process held about 3.9 GB resident from the end of the setup onwards.
-
-The script of the whole run stopped with a Tcl error after it had printed the CPU
-time, PASS and the pin reads, because it misread the format of ngspice's measure
-lines. The other figures here were read from that run's log. The corrected script
-prints the same figures with ``-report`` from a copy of that log, to which the exit
-status and CPU time that the earlier revision printed but did not log were added.
-
-The hold entry and exit are listed below, from the same run.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 50 50
-
-   * - Event
-     - Time or level
-   * - CLK falls after the last write of up(r0,w1)
-     - 1080 ns
-   * - CORE_HOLD rises through VDD/2
-     - 1081.74 ns
-   * - ACT falls through VDD/2, footers off
-     - 1081.81 ns
-   * - CORE_HOLD falls through VDD/2
-     - 2361.79 ns
-   * - ACT rises through VDD/2, footers on
-     - 2362.05 ns
-   * - First CLK rise after the hold
-     - 2370 ns, 8.21 ns after CORE_HOLD fell (t_wake limit 5 ns)
-   * - Highest VGND15 during the hold
-     - -8.6 mV
-
-CORE_HOLD stayed high for 1280.05 ns, which is 64 cycles, and every read of
-up(r1,w0) returned the 1s written before the hold. VGND15 never rose above VSS during
-the hold. At 27 C a word leaks far too little to lift VGND within 1.28 us (90 %
-settling takes 2.37 ms at tt, doc/datasheet.rst section 6.2), so this run shows that the tails
-open and close around the hold in the right order and that the data survive the
-sequence, and nothing about retention at the hold level of VGND.
-
-A first attempt through ``make cosim`` was stopped by the kernel's out-of-memory
-killer at 1.01 us of simulated time, while other simulations held most of the
-machine's 23 GB. It produced no outcome of the self-test.
+The whole run passed. PASS rose through VDD/2 at 6021.76 ns, 1.76 ns after the falling
+CLK edge at 6020 ns that launches it, 298 CLK cycles after TEST rose: 25 cycles of
+power-up, clear and reset release, 224 accesses, three holds of 16 cycles and one cycle
+of compare. Each hold began 0.77 ns after a falling edge, as the first one does, and
+lasted 16 cycles. The self-test found no miscompare, and every one of the 112 reads
+checked at the pins returned what the test expects. The run's log gives 5990 ns as the
+launch edge: the bench of that revision left out the 30 ns from the last access to the
+launch of PASS, which the bench now adds; the edge above is the one that the timeline
+of section 2 gives.
 
 6. Open items
 =============
 
-The run covers tt only. The other corners would cost the same 28 CPU-minutes each
-and were not run. The launch delay of the view's output stages stands in for the
-routed self-test's hold buffers, and the routed netlist itself was not simulated.
+The run covers tt only. The other corners would cost about 34 CPU-minutes each and
+were not run. The launch delay of the view's output stages stands in for the routed
+self-test's hold buffers, and the routed netlist itself was not simulated.

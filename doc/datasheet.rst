@@ -659,13 +659,18 @@ at tt, 1.14 V at ss, sf and fs, and 1.26 V at ff. At ff the whole macro's 11.5 n
 array's 1.6 nA and about 9.8 nA of periphery, test mux, enable, isolation and header.
 
 The plot shows the worst case, ff at 1.98 V, against temperature, from the standby bench
-run by hand (``signoff sim signoff/hutbit.toml standby --corner ff --at
-temp=0,27,55``, on the bench before its second, vret pass was added, with 85 C from the
-clean-clone run). Unlike the leak bench of section 6.1, it takes the hold from the DC point,
-so it needs no settling time. The typical
-standby current of the whole macro, tt, 1.8 V and 27 C, is 0.29 nA. At ff the bench was also started at -40 C, by hand; its operating point
-was still in gmin stepping after 13 minutes and was stopped, so the ff curve starts at 0 C.
-The -40 C figures at ss and fs are in the table above.
+run by hand on revision cfed114 (``signoff sim signoff/hutbit.toml standby --corner ff
+--at temp=0,27,55,85``, extracted array). Unlike the leak bench of section 6.1, it takes
+the hold from the DC point, so it needs no settling time. At ff and -40 C that DC point
+of the whole macro does not converge (ngspice was still in gmin stepping after 13
+minutes), so that point enters the hold as the leak bench does (``--at temp=-40 --at
+entry=1``): the operating point is solved with the footers on, HOLD rises at 2 ns, and
+the currents are read over the last 4 ms of a 40 ms run, once all 256 bits are retained
+and no VGND moves by 1 mV. It gave 1.25 nA for the whole macro and 0.083 nA for the
+array, with VGND15 at 286 mV. The ff curve: 1.25 nA at -40 C, 1.34 nA at 0 C, 1.60 nA
+at 27 C, 3.51 nA at 55 C and 19.3 nA at 85 C. The typical standby current of the whole
+macro, tt, 1.8 V and 27 C, is 0.29 nA. The -40 C figures at ss and fs are in the table
+above.
 
 .. image:: plots/standby_temperature.png
 
@@ -909,16 +914,18 @@ power-up cases of bist_power_up kept PASS at 0 until the last read of {r ~CB}.
 9.2 Whole test on transistors
 -----------------------------
 
-``make cosim``, outside CI, runs the whole March C- in ngspice at tt, 1.8 V and 27 C on
-the schematic memory (typed schematic array with wire loads, xschem periphery, test
-mux), with the self-test's RTL in Icarus through d_cosim and kit delay cells and
-buffers on its outputs (doc/cosim.rst). The hold is shortened to 64 CLK cycles, because
-2^18 cycles of a toggling clock on 4,059 MOSFETs is far beyond ngspice here, so the run
-checks the hold entry and exit sequence on transistors and not retention at a settled
-VGND. The one whole run passed: PASS rose at 4621.71 ns, 228 CLK cycles after TEST,
-the self-test found no miscompare, and all 1,280 bits of the 80 reads matched the march
-at the pins. HOLD fell 8.21 ns before the next CLK rise. The run took 27.9 CPU-minutes.
-No other corner was run.
+``make cosim``, outside CI, runs the whole self-test, March C- and its checkerboard tail,
+in ngspice at tt, 1.8 V and 27 C on the schematic memory (typed schematic array with
+wire loads, xschem periphery, test level with the self-test's rail), with the
+self-test's RTL in Icarus through d_cosim and kit delay cells and buffers on its
+outputs (doc/cosim.rst). Each of the three holds is shortened to 16 CLK cycles, because
+3 x 2^20 cycles of a toggling clock on the whole circuit is far beyond ngspice here, so
+the run checks the entry and exit of each hold on transistors and not retention at a
+settled VGND. The one whole run (benches of revision e5378ab) passed: PASS rose at
+6021.76 ns, 1.76 ns after its launch edge and 298 CLK cycles after TEST, the self-test
+found no miscompare, and all 1,792 bits of the 112 reads matched the test at the pins.
+The holds began 0.77 ns after their falling edges, and HOLD fell 7.90 ns before the
+next CLK rise. The run took 33.6 CPU-minutes. No other corner was run.
 
 9.3 Planted faults
 ------------------

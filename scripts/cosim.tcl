@@ -201,7 +201,7 @@ puts "cosim: three holds of $hold CLK cycles, shortened from 2^20 (see $log)"
 if {[figure release_late] ne ""} {
     fail "the self-test left its clear at [figure release] s, later than the run allows"
 }
-puts [format "cosim: the self-test left its clear on the CLK fall at %.1f ns" \
+puts [format "cosim: the self-test's registers left reset on the CLK fall at %.1f ns" \
     [expr {[figure release] * 1e9}]]
 set cycles_run [expr {$stop / 20e-9}]
 puts [format "cosim: transient to %.1f ns (%.1f CLK cycles), CPU %.0f s (%.1f min),\

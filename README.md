@@ -259,7 +259,8 @@ stay equal. The table gives each fault's catch in the run above, except where no
 | layout_col_keeper_gate | the column slice's keeper has its gate pad on the RBL track in place of SO | hb_col | LVS of hb_col |
 | wdrv_data_gate         | the BL pull-down of `hb_wdrv` is gated by D instead of DN, so no 0 is written | hutbit | write_column_fs: no write in any of 30 samples |
 | sense_keeper_length    | the keeper of `hb_sense` is drawn at L = 0.15 um in place of 1 um | hb_col | col_read_ns: 4.46 ns at fs, limit 2.5 ns (run after the CI run, below) |
-| bist_hold_low_byte     | the hold element of `hb_bist` ends on the low byte of its counter, 256 cycles | hutbit | bist_bench: 28 failed checks |
+| bist_hold_low_byte     | the hold elements of `hb_bist` end on the low byte of their counter, 256 cycles | hutbit | bist_bench: FAILED_LOW_BYTE failed checks |
+| bist_tail_no_inverse   | the checkerboard tail writes and reads CB where it should use ~CB, so each cell holds one value in both of the tail's holds | hutbit | bist_bench: FAILED_TAIL failed checks |
 | iso_sleep_inverted     | the PASS isolation takes TEN inverted in place of the select, so it passes PASS outside test and clamps it in test | hutbit | pass_isolated: 0 of 4 checks at ss |
 
 In the run above, sense_keeper_length was still listed in `signoff/hutbit.toml` against
@@ -296,13 +297,16 @@ may rise at any point of the cycle, with WE and HOLD held low on the pins.
 ## 4. Self-test
 
 `rtl/hb_bist.sv` runs March C- on solid backgrounds in the order {w0}, up(r0,w1), hold,
-up(r1,w0), down(r0,w1), down(r1,w0), {r0}, launching and comparing on the falling CLK
-edge, and raises PASS at the end if nothing miscompared. The hold between the second
-and third elements lasts 2^18 CLK cycles (5.2 ms at 50 MHz), at least twice the 90 %
-settling time of a word's VGND at 27 C (2.37 ms at tt in the model bench's tail run), so
-that an open clamp or a cell that loses its 1 at the raised VGND fails the test. A
-tester colder than 27 C stops CLK low during the hold for longer, since the hold counts
-CLK cycles.
+up(r1,w0), down(r0,w1), down(r1,w0), {r0}, then a checkerboard tail: {w CB}, hold,
+{r CB, w ~CB}, hold, {r ~CB}, where CB is 0x5555 in even words and 0xAAAA in odd words.
+It launches and compares on the falling CLK edge and raises PASS at the end if nothing
+miscompared. Every cell holds 1 twice and 0 once, and the write of ~CB over CB moves
+every bit against its neighbour in the word, so a cell that loses either value in hold
+and a coupling inside a word fail the test. Each hold lasts 2^20 CLK cycles (21 ms at
+50 MHz), twice the time that one word's VGND takes to come within 10 mV of its hold
+level at ss, 1.62 V and the production test temperature of 27 C (row bist_hold_settle);
+the whole test takes 62.9 ms at 50 MHz. A tester colder than 27 C stops CLK low during
+each hold for longer, since the hold counts CLK cycles.
 
 The self-test sits on VDDT behind `hb_header` (a weak and a main pfet_01v8_hvt, 5 pF of
 decoupling and a discharge device that empties VDDT while TEST is low). On VDD, beside
@@ -363,9 +367,11 @@ hb_row.toml and hb_ctl.toml for the drawn blocks, hb_core.toml for the drawn cor
 its LEF, hutbit.toml for the whole circuit, the model and the self-test), and prints
 the open items. Outside CI, `make crossings` reruns the supply, temperature and passive
 crossings of doc/crossings.rst, `make cosim` runs the whole self-test on transistors,
+`make retention-voltage` takes the data-retention voltage and the retention floor at
+every corner and both temperature ends (its table is in the datasheet, section 6.6),
 and `make plots RUN=DIR` draws the datasheet's plots from the build/signoff/hutbit
-folder of a whole sign-off run; `tclsh scripts/standby_plots.tcl TEMP_RUN SUPPLY_RUN`
-draws the standby plots from two sweeps of the standby bench (its header gives them).
+folder of a whole sign-off run; `tclsh scripts/standby_plots.tcl TEMP_RUNS SUPPLY_RUN`
+draws the standby plots from sweeps of the standby bench (its header gives them).
 
 ## 8. Files
 
@@ -379,13 +385,13 @@ draws the standby plots from two sweeps of the standby bench (its header gives t
 | spice/hutbit.spice          | top level, with its instances in spice/hutbit_body.spice and the test mux in spice/hutbit_test.spice |
 | spice/hb_bist_reset.spice, spice/hb_bist_high.spice, spice/hb_bist_cosim.spice | the self-test held in reset, with every output high, and its RTL through d_cosim |
 | spice/hb_bist_gates.spice   | the self-test's synthesised gates, typed by scripts/hb_bist_gates.tcl (Yosys) |
-| rtl/hb_bist.sv              | the March C- self-test                                          |
+| rtl/hb_bist.sv              | the self-test: March C- and its checkerboard tail               |
 | model/                      | the real-number model and its typical parameters               |
 | flow/                       | the self-test's stock flow settings, SDC and script             |
 | scripts/hb_netlists.tcl     | types hb_array, hb_array_sch, hutbit_sch, their bodies, the start states and the retained-bit count in spice/ |
-| scripts/                    | crossings, whole-test co-simulation, layout pictures, datasheet and standby plots |
-| benches/                    | ngspice decks and SystemVerilog benches, one a bench, and their shared pin drivers and hold-pattern control lines |
-| tools/                      | the command benches (model, bist, bist_reset, bist_power_up), their measurement and parameter readers, and the butterfly hold SNM |
+| scripts/                    | crossings, whole-test co-simulation, data-retention voltage, layout pictures, datasheet and standby plots |
+| benches/                    | ngspice decks and SystemVerilog benches, one a bench, and their shared parts: pin drivers, hold-pattern control lines, the core wired with its array ammeter (core_ammeters.spice), the SNM word (word.spice) and its DC butterflies (butterfly.spice) |
+| tools/                      | the command benches (model, bist, bist_reset, bist_power_up), their measurement and parameter readers, and the butterfly hold SNM with its gmin steps |
 | signoff/                    | sign-off configurations, the locked limits and open items       |
 | tests/                      | tests of the measurement and parameter scripts, their cases and the planted faults |
-| doc/                        | datasheet, design review, layout, mismatch, crossings, co-simulation, design and failure notes |
+| doc/                        | datasheet, design review, layout, mismatch, crossings, co-simulation, the record of transient against DC butterflies (snm_methods.rst), design and failure notes |
