@@ -763,8 +763,10 @@ through the cells, and the butterfly there gave 434.7 mV. The lagging state of t
 VGND held at its settled access-supply level, is thus the harder of the two.
 
 The plot shows the hold current against the supply at ff and 85 C, from the standby
-bench run by hand (``signoff sim signoff/hutbit.toml standby --corner ff --at
-vdd=1.26,1.4,1.62,1.8``, with 1.98 V from the clean-clone run).
+bench run by hand on revision cfed114 (``signoff sim signoff/hutbit.toml standby
+--corner ff --at vdd=1.26,1.4,1.62,1.8,1.98``, extracted array): the whole macro draws
+8.23 nA at 1.26 V, 9.59 nA at 1.4 V, 12.3 nA at 1.62 V, 15.2 nA at 1.8 V and 19.3 nA at
+1.98 V.
 
 .. image:: plots/standby_supply.png
 
