@@ -596,8 +596,9 @@ the DC hold level, from the butterfly of one cell, and reported as the mean less
 standard deviations of 30 fixed-seed mismatch samples. Every SNM figure is a DC
 butterfly (``benches/butterfly.spice``): VDD and VGND are solved, VGND is held, and one
 storage node is forced by a ``dc`` sweep of 100 points while the other is read, then
-the other way round. Each butterfly is swept at gmin 1e-16 and 1e-17, and the figure
-counts only once the lower gmin moves it by less than 2 mV; each run's log gives gmin
+the other way round. Each butterfly is swept at gmin 1e-16 and 1e-17 (3.2e-17 and
+1e-17 for the retention states), and the figure counts only once the lower gmin moves
+it by less than 2 mV; each run's log gives gmin
 times VDD beside the current of the pull-up that holds Q high. A 1 ms transient sweep,
 which the benches used before, is not quasi-static cold and erred by up to 102 mV
 either way at 1.14 V (doc/snm_methods.rst). The plot shows the 30 butterflies at sf

@@ -245,8 +245,10 @@ The table below holds the findings, most serious first.
      - high
      - Every SNM figure by DC sweep of the forced node: snm, retention_snm,
        retention_ramp and retention_drv take their butterflies from
-       ``benches/butterfly.spice``, at two or three gmin levels, and ``tools/snm.tcl``
-       takes each state's figure at the first level that moves it by less than 2 mV.
+       ``benches/butterfly.spice``, at two gmin levels (1e-16 and 1e-17 at 1.62 V,
+       3.2e-17 and 1e-17 for retention, a third at 3.2e-18 for the data-retention
+       voltage), and ``tools/snm.tcl`` takes each state's figure at the first level
+       that moves it by less than 2 mV.
        Each run's log prints gmin times VDD beside the current of the pull-up that
        holds Q high.
      - ``doc/snm_methods.rst``: transient against DC at gmin 1e-15 and 1e-17, ss and
@@ -257,12 +259,12 @@ The table below holds the findings, most serious first.
      - The lagging VGND was solved at the corner's own VDD, but HOLD may rise anywhere
        in 1.62 to 1.98 V, and VGND settles higher at 1.98 V.
      - medium
-     - retention_snm solves the hold at both 1.62 and 1.98 V, holds each VGND level
-       at vret and at the 1.0 V floor, and takes the worst of the two lagging states
-       and the settled one.
-     - retention_snm and retention_floor print each state's figure
-       (lagging_162_snm_mv, lagging_198_snm_mv, settled_snm_mv and the floor_ ones)
-       and take the least.
+     - retention_snm solves the hold at both 1.62 and 1.98 V and at vret, and takes
+       the worst of the two lagging states and the settled one at vret; the floor at
+       1.0 V takes the worse lagging level (the higher VGND).
+     - retention_snm prints each state's figure (settled_snm_mv, lagging_162_snm_mv,
+       lagging_198_snm_mv, floor_snm_mv) and both lagging VGND levels, and takes the
+       least.
      - yes
    * - R20
      - A data-retention voltage at mean - 3 sigma above 0 per cell leaves about 29 % of

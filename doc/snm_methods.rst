@@ -96,9 +96,10 @@ Hold SNM in mV. "Lagging 1.62" is VGND settled at 1.62 V and left there at vret,
   not: 1e-15 lowers them by 7 to 35 mV, because the current that holds a node high
   there is of the order of gmin times VDD (about 1 fA); the bench logs print the two
   side by side. So the SNM benches step gmin (``tools/snm.tcl``): each state is swept
-  at 1e-16 and 1e-17 in CI, and the figure counts only once the lower level moves it by
-  less than 2 mV. The data-retention bench, which goes down to 0.64 V, adds 1e-18.
-- gmin below 1e-17 is not free: at ss, -40 C and 1.62 V, sweeps at 1e-19 and once at
-  1e-18 held single DC points that ngspice accepted after a failed dynamic gmin step,
-  which the SNM script refuses as curves that travel back. The benches therefore lower
-  gmin only as far as the figure needs.
+  at two levels, and the figure counts only once the lower level moves it by less than
+  2 mV. The hold SNM at 1.62 V takes 1e-16 and 1e-17, the retention states 3.2e-17 and
+  1e-17, and the data-retention bench, which goes down to 0.64 V, adds 3.2e-18.
+- gmin below 1e-17 is not free: at ss, -40 C and 1.62 V, sweeps at 1e-19, and at
+  1e-18 once at 1.14 V and once at 1.0 V, held single DC points that ngspice accepted
+  after a failed dynamic gmin step, which the SNM script refuses as curves that travel
+  back. The benches therefore lower gmin only as far as the figures need.

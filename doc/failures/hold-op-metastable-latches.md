@@ -17,7 +17,11 @@ where VGND was then held, and found all sixteen latches holding, so nothing flag
 The retention_snm and retention_drv benches solve each hold with `alterparam vdd` at
 its supply and `reset`, so that the nodesets follow the supply (the reset keeps the
 run's mismatch draw: a device's threshold read before and after it agreed to eleven
-digits). Each solved state now counts the latches that hold their pattern, and
-start_bits and floor_start_bits take the fewest over every state. The same 30 samples
-then gave 408 to 436 mV with VGND at 85 to 95 mV. The first data-retention run was
-stopped and run again.
+digits), and the nodesets start each latch's low node at VSS in place of 0.2 V, which
+at 0.69 V and 85 C had left two latches of a word in the other state. Every hold point
+that gives VGND a level counts the latches that hold their pattern, and start_bits
+takes the fewest. A word with VGND held at a lagging level is no longer solved: there
+Newton failed for 2 of 30 samples at sf, -40 C and 1.09 V, and the gmin steps that
+followed, which drop the nodesets, found every latch metastable; the butterfly of the
+cell under test needs no such point. The same 30 samples at fs and 85 C then gave 408
+to 436 mV with VGND at 85 to 95 mV, and the data-retention run was started again.

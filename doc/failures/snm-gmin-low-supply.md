@@ -13,8 +13,12 @@ Far below that, at 1e-19, ngspice accepted a few points after a failed dynamic g
 step.
 
 ## Fix
-Each state is swept at two gmin levels, 1e-16 and 1e-17 in CI, and tools/snm.tcl takes
-the figure at the first level that moves it by less than 2 mV; where none does, the
-run fails instead of giving a figure. The data-retention bench, which goes to 0.64 V,
-has a third level, 1e-18, that the script reads only when the first two differ. The
-bench logs print gmin times VDD beside the current of the pull-up that holds Q high.
+Each state is swept at two gmin levels and tools/snm.tcl takes the figure at the first
+level that moves it by less than 2 mV; where none does, the run fails instead of giving
+a figure. The hold SNM at 1.62 V takes 1e-16 and 1e-17. The retention states, with the
+floor at 1.0 V, take 3.2e-17 and 1e-17: from 1e-16 the floor state still moved by
+2.2 mV in one run at ss and -40 C, and a third level at 1e-18 gave one sample of 30 a
+point off the curve after a failed gmin step, which the script refused. The
+data-retention bench, which goes down to 0.64 V, adds 3.2e-18, read only where the
+first two differ. The bench logs print gmin times VDD beside the current of the
+pull-up that holds Q high.
