@@ -18,6 +18,7 @@ vref ret_ref 0 {vret}
 
 * one word in hold, bitlines parked, cell 0 under test
 .include word.spice
+.include word_hold.spice
 
 .control
 let vret_level = @vref[dc]
@@ -26,8 +27,8 @@ set node_q = .q
 set node_qb = .qb
 
 * VGND settled at either end of the access supply, each solved with vdd set to
-* its supply and the circuit built again so that the nodesets follow it (as in the
-* retention_snm bench); shell variables outlive the plots. start_bits is the
+* its supply and the circuit built again, by a 20 ns transient from the word's
+* hold cards (as in the retention_snm bench); shell variables outlive the plots. start_bits is the
 * fewest latches of the word holding their pattern at those two points, which
 * give VGND its level (the word is not solved again at vret with VGND held: see
 * the retention_snm bench).
@@ -35,8 +36,9 @@ set start_bits = 16
 foreach supply 1.62 1.98
   alterparam vdd = $supply
   reset
-  op
-  let level = v(vgnd)
+  tran 1n 20n
+  let last = length(time) - 1
+  let level = v(vgnd)[last]
   if $supply = 1.62
     set vgnd_162_v = "$&level"
   else
@@ -46,8 +48,8 @@ foreach supply 1.62 1.98
   let cell = 0
   while cell < 16
     let sign = 1 - 2*(cell - 2*floor(cell/2))
-    let held = (v(x$&cell$node_q) - v(x$&cell$node_qb))*sign
-    let held_bits = held_bits + (held gt 0.5*(v(vdd) - v(vgnd)))
+    let held = (v(x$&cell$node_q)[last] - v(x$&cell$node_qb)[last])*sign
+    let held_bits = held_bits + (held gt 0.5*(v(vdd)[last] - v(vgnd)[last]))
     let cell = cell + 1
   end
   if held_bits < $start_bits

@@ -8,10 +8,11 @@
 * The word's hold is first solved at both ends of the access supply; the
 * butterflies are then taken at vret and at 1.0 V. vref carries vret to the
 * control lines. Each hold is solved with vdd set to its supply and the circuit
-* built again (alterparam, reset), so that the word's nodesets follow the supply:
-* from nodesets at another supply the operating point at 1.98 V once fell into a
-* state with half the latches metastable and VGND at 0.69 V. The reset keeps the
-* mismatch draw of the run.
+* built again (alterparam, reset), by a 20 ns transient whose first point holds
+* each latch's high node at that supply (benches/word_hold.spice): from nodesets
+* alone the operating point at 1.98 V fell, in some samples, into a state with half
+* the latches metastable and VGND near 0.7 V. The reset keeps the mismatch draw of
+* the run.
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vact act 0 0
@@ -21,6 +22,7 @@ vref ret_ref 0 {vret}
 
 * one word in hold, bitlines parked, cell 0 under test
 .include word.spice
+.include word_hold.spice
 
 .control
 let vret_level = @vref[dc]
@@ -48,8 +50,9 @@ set access_bits = 16
 foreach supply 1.62 1.98
   alterparam vdd = $supply
   reset
-  op
-  let level = v(vgnd)
+  tran 1n 20n
+  let last = length(time) - 1
+  let level = v(vgnd)[last]
   let level_mv = level*1000
   if $supply = 1.62
     set vgnd_162_v = "$&level"
@@ -62,8 +65,8 @@ foreach supply 1.62 1.98
   let cell = 0
   while cell < 16
     let sign = 1 - 2*(cell - 2*floor(cell/2))
-    let held = (v(x$&cell$node_q) - v(x$&cell$node_qb))*sign
-    let held_bits = held_bits + (held gt 0.5*(v(vdd) - v(vgnd)))
+    let held = (v(x$&cell$node_q)[last] - v(x$&cell$node_qb)[last])*sign
+    let held_bits = held_bits + (held gt 0.5*(v(vdd)[last] - v(vgnd)[last]))
     let cell = cell + 1
   end
   if held_bits < $access_bits
@@ -75,15 +78,16 @@ end
 set start_bits = $access_bits
 alterparam vdd = $vret_v
 reset
-op
-let settled = v(vgnd)
+tran 1n 20n
+let last = length(time) - 1
+let settled = v(vgnd)[last]
 set vgnd_settled_v = "$&settled"
 let held_bits = 0
 let cell = 0
 while cell < 16
   let sign = 1 - 2*(cell - 2*floor(cell/2))
-  let held = (v(x$&cell$node_q) - v(x$&cell$node_qb))*sign
-  let held_bits = held_bits + (held gt 0.5*(v(vdd) - v(vgnd)))
+  let held = (v(x$&cell$node_q)[last] - v(x$&cell$node_qb)[last])*sign
+  let held_bits = held_bits + (held gt 0.5*(v(vdd)[last] - v(vgnd)[last]))
   let cell = cell + 1
 end
 if held_bits < $start_bits
