@@ -760,8 +760,15 @@ level, as it is after a ramp (VGND moves by 1 mV/us or less through the clamp). 
 run outside CI (``signoff sim signoff/hutbit.toml retention_ramp --corner ss --at
 vdd=1.62``, schematic word, nominal) holds for 2 ms at 1.62 V from VGND at 0 V, where
 VGND reached 25.6 mV, and then ramps to 1.14 V: the ramp coupled VGND down to -200 mV
-through the cells, and the butterfly there gave 434.7 mV. The lagging state of the row,
+through the cells, and the DC butterfly there gives 430.8 mV (revision e1256d4). The lagging state of the row,
 VGND held at its settled access-supply level, is thus the harder of the two.
+
+The periphery at the retention floor. The whole circuit's retention bench was run once
+outside CI with vret = 1.0 V, 0.14 V below the lowest retention level, at ss and ff
+(``signoff sim signoff/hutbit.toml retention --corner ss,ff --at vret=1.0``, drawn array
+and periphery extracted with capacitance, revision e5378ab): every one of the 256
+latches held through the ramps and the stay, the four words read back after the wake
+(64 bits), and no wordline rose above 6.0 uV at ss or 4.5 uV at ff.
 
 The plot shows the hold current against the supply at ff and 85 C, from the standby
 bench run by hand on revision cfed114 (``signoff sim signoff/hutbit.toml standby

@@ -333,6 +333,14 @@ for 2 ms, falls to vret at 0.1 V/us, and the butterfly is taken at vret with VGN
 where the run left it. ``signoff sim signoff/hutbit.toml retention_ramp --corner ss --at
 vdd=1.62`` gave VGND at 25.6 mV after the 2 ms, VGND at -200 mV after the ramp (the cells
 couple it down with the supply, and the clamp does not pull it back up), and a hold SNM
-of 434.7 mV. The row retention_snm's lagging state, VGND held at the level it settles
+of 434.7 mV by the transient butterfly of that time; the DC butterfly on revision e1256d4
+gives 430.8 mV. The row retention_snm's lagging state, VGND held at the level it settles
 to at the access supply, is the harder of the two.
 
+
+For R20, ``make retention-voltage`` runs the retention_drv bench (DC butterfly, 30
+samples, VGND lagging from the higher of its 1.62 V and 1.98 V levels) from 1.14 V down
+in 50 mV steps at every corner and both temperature ends; its table and plot are in
+section 6.6 of the datasheet. The whole circuit's retention bench at vret = 1.0 V, at
+ss and ff, is in section 6.5 of the datasheet: all 256 latches held, 64 bits read back,
+every wordline below 6.0 uV.
