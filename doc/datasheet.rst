@@ -35,9 +35,11 @@ or the real-number model. Sections 1 to 4, 8 and the summary in section 5 come f
 HOME, on the drawn core. The per-corner tables of sections 5 and 6 come from the earlier
 clean-clone run of revision 0a8a7cb (2026-12-24), on the extracted array with the
 periphery on its schematic, and are marked so; they were not taken again on the drawn
-periphery. The README's results table gives every row from the run of 07e874f; a
-second clean-clone run of the final revision 7cb9abd ended ``SIGNOFF PASS`` for every
-configuration with the same figures.
+periphery, except the SNM rows, which are all by DC butterfly from the run of d75239b.
+The README's results table gives every row from the clean-clone run of d75239b
+(2026-12-25), which ended ``SIGNOFF PASS`` for every configuration with the figures of
+07e874f in every row that the retention step did not touch; sections 3.3, 6.3, 6.5,
+6.6 and 9 give that step's figures and the runs that made them.
 
 2. Pins
 =======
@@ -266,8 +268,9 @@ The run of 07e874f on the drawn core gave, at the worst corner of each row: read
 access 4.39 ns (ss), write 0.966 ns (ss), hold leakage 1.63 nA (ff), power at 10 MHz
 45.1 uW (tt), standby of the whole macro 19.3 nA (ff) and 8.23 nA at vret, model
 against transistors 0.73 %. The per-corner tables below come from the earlier run of
-0a8a7cb, on the extracted array with the periphery on its schematic; the periphery's
-drawing moved the read, power and standby figures as given here and in the README.
+0a8a7cb, on the extracted array with the periphery on its schematic, except the SNM
+rows, which come from the run of d75239b (DC butterflies); the periphery's drawing moved
+the read, power and standby figures as given here and in the README.
 
 5.1 Specification rows
 ----------------------
@@ -317,13 +320,13 @@ slow pfets, 1.62 V, 85 C) and fs (slow nfets, fast pfets, 1.62 V, -40 C).
      - 1.79
      - extracted
      - met
-   * - hold_snm, mean - 3 sigma, 1.62 V, worse of -40 C and 85 C (mV)
+   * - hold_snm, mean - 3 sigma, 1.62 V, worse of -40 C and 85 C, DC butterfly, run of d75239b (mV)
      - 100 at least
-     - 496
-     - 492
-     - 501
-     - 449
-     - 546
+     - 487
+     - 482
+     - 498
+     - 442
+     - 538
      - schematic
      - met
    * - write_2ns (ns)
@@ -530,14 +533,24 @@ The project adds the rows below, from its design review and its mismatch benches
      - 0.0028 (ss)
      - extracted
      - met
-   * - retention_snm (mV)
+   * - retention_snm, DC butterfly, run of d75239b (mV)
      - 100 at least
-     - 286 (sf, 85 C, 30 samples)
+     - 204 (sf, -40 C, 30 samples)
      - schematic
      - met
-   * - retention_snm_start_bits (bits)
+   * - retention_snm_start_bits, run of d75239b (bits)
      - 16
      - 16 (every corner, 30 samples)
+     - schematic
+     - met
+   * - retention_floor, 1.0 V, DC butterfly, run of d75239b (mV)
+     - 100 at least
+     - 143 (sf, -40 C, 30 samples)
+     - schematic
+     - met
+   * - bist_hold_settle, ss, 1.62 V, 27 C, run of d75239b (ms)
+     - 10.48 at most
+     - 9.04
      - schematic
      - met
    * - test_power_up (mV)
@@ -733,8 +746,8 @@ holds. The sequence:
      - first access
      - t_wake after HOLD falls (section 4)
 
-The rows (clean-clone run, extracted array for the whole circuit, schematic cells for
-the SNM):
+The rows (clean-clone run of 0a8a7cb, extracted array for the whole circuit; the SNM
+rows from the run of d75239b, schematic cells, DC butterflies):
 
 ==============================  ===============  ==========================================
 Row                             Limit            Figure
@@ -742,10 +755,13 @@ Row                             Limit            Figure
 retention_bits                  64 bits          64 bits at every corner, with all 256
                                                  latches held at the end of the stay
 retention_wordline_mv           100 mV or less   2.8 uV at most (ss), every corner
-retention_snm                   100 mV or more   286 mV (sf, 85 C), mean - 3 sigma of 30
-                                                 samples; 317 to 398 mV at the other
+retention_snm                   100 mV or more   204 mV (sf, -40 C), mean - 3 sigma of 30
+                                                 samples, DC; 235 to 404 mV at the other
                                                  corners and ends
-retention_snm_start_bits        16 bits          16 bits in both states, every sample
+retention_snm_start_bits        16 bits          16 bits at every hold point, every sample
+retention_floor                 100 mV or more   143 mV (sf, -40 C), 1.0 V, mean - 3 sigma
+                                                 of 30 samples, DC; 165 to 333 mV at the
+                                                 other corners and ends
 retention_leakage               100 nA or less   1.34 nA, ff, 1.26 V, 85 C, 256 bits
                                                  retained
 macro_standby_retention         10 nA or less    5.83 nA, ff (section 6.4)
@@ -754,9 +770,12 @@ macro_standby_retention         10 nA or less    5.83 nA, ff (section 6.4)
 The retention bench runs step 1 from the DC hold point of the checkerboard at the
 corner's VDD, ramps at 0.1 V/us to vret, stays 20 us, ramps back, lets HOLD fall 1 us
 later and reads words 0, 5, 10 and 15 (64 bits); it counts all 256 latches from their
-nodes at the end of the stay. The retention SNM is the worse of two states at vret: the
-hold settled there, and the hold solved at the access supply with VGND left at that
-level, as it is after a ramp (VGND moves by 1 mV/us or less through the clamp). One ss
+nodes at the end of the stay. The retention SNM is the worst of three states at vret:
+the hold settled there, and the hold solved at either end of the access supply (1.62
+and 1.98 V, since HOLD may rise anywhere in that range) with VGND left at that level, as
+it is after a ramp (VGND moves by 1 mV/us or less through the clamp). VGND settles
+higher at 1.98 V, so that state is the worst at every corner; retention_floor takes it
+at 1.0 V. One ss
 run outside CI (``signoff sim signoff/hutbit.toml retention_ramp --corner ss --at
 vdd=1.62``, schematic word, nominal) holds for 2 ms at 1.62 V from VGND at 0 V, where
 VGND reached 25.6 mV, and then ramps to 1.14 V: the ramp coupled VGND down to -200 mV

@@ -9,7 +9,7 @@ cell, made of a wide footer that shorts VGND to VSS in operation and opens in ho
 and a diode-connected NMOS that clamps VGND about 0.1 V above VSS when hot and 0.25 V
 when cold. The periphery is plain static CMOS on the kit's hvt pull-ups. The array,
 the column slices, the row slices and the control block are drawn in Magic at the
-array's pitch and extracted, and they abut into one core with its LEF. A March C- self-test in
+array's pitch and extracted, and they abut into one core with its LEF. A March C- self-test with a checkerboard tail in
 SystemVerilog sits on its own switched rail (VDDT) behind a two-stage header, so that in
 sleep it draws nothing; when TEST is high and the rail is up it reaches the memory
 through 22 kit mux2 cells and reports on PASS through an isolation cell. The memory
@@ -68,21 +68,15 @@ of the drawn core.
 ## 2. Results
 
 The table below lists every row of the specification and the project's own rows. The
-figures come from one `.ci/run` on a clean clone of revision 07e874f ("Model parameters
-from the drawn periphery, control links beside their rows, failure notes for the drawn
-periphery"), with an empty HOME, run here on 2026-12-25. It ended `SIGNOFF PASS` for
-`signoff/hb_array.toml`, `hb_col.toml`, `hb_row.toml`, `hb_ctl.toml` and `hb_core.toml`,
-and every row of `signoff/hutbit.toml` was met (36 of 36 items); that configuration
-failed on one planted fault, whose entry has since moved (section 2.3). A second
-`.ci/run` on a clean clone of revision 7cb9abd ("Layout notes: the keeper fault beside
-the column slice's checks"), with the fault moved, exited 0 with `SIGNOFF PASS` for all
-six configurations in 44.9 minutes of wall time, an empty pending list, and the same
-figure in every line of each configuration's values.csv as the run of 07e874f. A third
-clean-clone run, of revision d600d80 ("Core layout starts from an empty cell, so a
-rebuild keeps no shapes or port numbers of the last one"), after two commits that
-redraw the same geometry through shared procedures, exited 0 with `SIGNOFF PASS` for
-all six configurations in 40.3 minutes and again the same figures. The commits after
-it change documentation only.
+figures come from one `.ci/run` on a clean clone of revision d75239b ("Failure note: the
+three attempts at the hold points of the SNM word"), with an empty HOME, run here on
+2026-12-25. It exited 0 in 84.8 minutes of wall time, with `SIGNOFF PASS` for all six
+configurations (`signoff/hb_array.toml`, `hb_col.toml`, `hb_row.toml`, `hb_ctl.toml`,
+`hb_core.toml` and `hutbit.toml`, whose 39 row items and 4 planted faults all passed),
+and an empty pending list. Every figure of a row that this step did not touch (function,
+read, write, leakage, power, model, standby, retention mode, mismatch and block rows)
+equals that of the earlier clean-clone runs of 07e874f, 7cb9abd and d600d80. The commits
+after d75239b change documentation only.
 
 The netlist column says what each row ran on. "Drawn" means the drawn array and the
 drawn periphery (column slices, row slices and control block), each extracted by Magic
@@ -98,7 +92,7 @@ rows that run at several, and doc/datasheet.rst gives the figure at each corner.
 | function                   | 128 bits       | 128 bits  | all five                           | drawn     | met       |
 | function_all_words         | 512 bits       | 512 bits  | all five                           | schematic array, drawn periphery | met |
 | read_access                | 8 ns or less   | 4.39 ns   | ss                                 | drawn     | met       |
-| hold_snm                   | 100 mV or more | 449 mV    | sf, 1.62 V, -40 C, 30 samples      | schematic | met       |
+| hold_snm                   | 100 mV or more | 442 mV    | sf, 1.62 V, -40 C, 30 samples, DC butterfly | schematic | met |
 | write_2ns                  | 2 ns or less   | 0.966 ns  | ss                                 | drawn     | met       |
 | hold_leakage               | 500 nA or less | 1.63 nA   | ff                                 | drawn     | met       |
 | hold_leakage_stretch       | 100 nA or less | 1.63 nA   | ff                                 | drawn     | met (stretch) |
@@ -108,8 +102,8 @@ rows that run at several, and doc/datasheet.rst gives the figure at each corner.
 | bist_bench                 | 0 failed checks | 0        | model, typical parameters          | model     | met       |
 | bist_reset                 | 0 unknowns     | 0         | Icarus                             | RTL       | met       |
 | flow_violations            | 0              | 0         | routed self-test                   | routed    | met       |
-| flow_setup_slack           | 0 ns or more   | 1.613 ns  | slow, 5 % derate                   | routed    | met       |
-| flow_hold_slack            | 0 ns or more   | 0.248 ns  | fast, 5 % derate                   | routed    | met       |
+| flow_setup_slack           | 0 ns or more   | 1.794 ns  | slow, 5 % derate                   | routed    | met       |
+| flow_hold_slack            | 0 ns or more   | 0.251 ns  | fast, 5 % derate                   | routed    | met       |
 | function_hold_time (project)     | 128 bits     | 128 bits | ss and ff                     | drawn     | met       |
 | write_2ns_fs (project)           | 2 ns or less | 0.684 ns | fs                            | drawn     | met       |
 | hold_retained_bits (project)     | 256 bits     | 256 bits | ff, fewest of three patterns  | drawn     | met       |
@@ -140,18 +134,30 @@ Each drawn block has a configuration of its own with rows on that block alone (d
 
 | Row                        | Limit           | Figure    | Worst corner                          | Netlist   | Status |
 |----------------------------|-----------------|-----------|---------------------------------------|-----------|--------|
-| macro_standby              | 20 nA or less   | 19.3 nA   | ff (0.41 nA at tt)                    | drawn     | met    |
+| macro_standby              | 20 nA or less   | 19.3 nA   | ff (0.41 nA at tt), the self-test's 223 gates behind the header | drawn | met |
 | macro_standby_retention    | 10 nA or less   | 8.23 nA   | ff at vret = 1.26 V                   | drawn     | met    |
 | hold_leakage_corners       | 500 nA or less  | 1.97 nA   | sf (1.61 nA at ff)                    | drawn     | met    |
 | retention_leakage          | 100 nA or less  | 1.34 nA   | ff at 1.26 V, 85 C                    | drawn     | met    |
 | retention_bits             | 64 bits         | 64 bits   | every corner, all 256 latches held    | drawn     | met    |
 | retention_wordline_mv      | 100 mV or less  | 0.0033 mV | sf                                    | drawn     | met    |
-| retention_snm              | 100 mV or more  | 286 mV    | sf, 85 C, 30 samples                  | schematic | met    |
-| retention_snm_start_bits   | 16 bits         | 16 bits   | every corner, 30 samples              | schematic | met    |
+| retention_snm              | 100 mV or more  | 204 mV    | sf, -40 C, 30 samples, worst of three hold states, DC butterfly | schematic | met |
+| retention_snm_start_bits   | 16 bits         | 16 bits   | every corner, 30 samples, hold points at 1.62 V, 1.98 V and vret | schematic | met |
+| retention_floor            | 100 mV or more  | 143 mV    | sf, -40 C, 1.0 V, 30 samples, VGND lagging from 1.98 V | schematic | met |
 | test_power_up              | 16 mV or less   | 8.56 mV   | ff (3.24 mV at ss)                    | schematic | met    |
 | test_power_up_clear        | 3 bits          | 3 bits    | ss and ff                             | schematic | met    |
 | pass_isolated              | 4 checks        | 4 checks  | ss and ff                             | schematic | met    |
 | bist_power_up              | 0 cases failed  | 0         | twelve power-up cases                 | RTL       | met    |
+| bist_hold_settle           | 10.48 ms or less | 9.04 ms  | ss, 1.62 V, 27 C; half of one 2^20-cycle hold at 50 MHz | schematic | met |
+| bist_hold_settle_start_bits | 16 bits        | 16 bits   | ss, 1.62 V, 27 C                      | schematic | met    |
+
+Every SNM figure is a DC butterfly, taken at two gmin levels and counted once the lower
+one moves it by less than 2 mV (doc/datasheet.rst, section 6.3). A 1 ms transient
+sweep, which the benches used before, is not quasi-static cold (doc/snm_methods.rst),
+so the retention SNM's worst case moved from 286 mV at sf and 85 C to 204 mV at sf and
+-40 C, where the lagging VGND from 1.98 V leaves the latch the least supply. The hold
+SNM at 1.62 V moved from 449 to 442 mV. The new row retention_floor holds the retention
+SNM 0.14 V below the lowest retention level; `make retention-voltage` takes the
+data-retention voltage at every corner (datasheet, section 6.6).
 
 The drawn periphery costs margin in three figures, each still inside its limit. The
 read access at ss is 4.39 ns (2.26 ns with the schematic periphery), power at tt
@@ -212,65 +218,75 @@ array, 26 devices in the column slice, 16 in the row slice,
 
 ### 2.2 Run time
 
-The run of 07e874f took 57.2 minutes of wall time on 8 cores (256 CPU-minutes of user
-time for the whole `.ci/run`), and the run of 7cb9abd 44.9 minutes (207 CPU-minutes),
-with one fault fewer in `signoff/hutbit.toml`; both use `signoff run -j 5` because a
-standby run needs about 4 GB. Both are over the 30 minutes aimed at. The ngspice runs of `signoff/hutbit.toml`
-took 230 CPU-minutes in the run of 07e874f, as counted below. Each bench's time is listed in minutes a corner,
-summed over the runs at that corner, taken as the wall time of each single-threaded
-ngspice run from its deck to the end of its log, with at most one run a core.
+The run of d75239b took 84.8 minutes of wall time on 8 cores, with `signoff run -j 5`
+because a standby run needs about 4 GB: 62.5 minutes for the rows of
+`signoff/hutbit.toml` and 18.6 minutes for its four planted faults, two of which run
+the self-test bench (about 15 CPU-minutes each beside the others). That is over the 30
+minutes aimed at, and more than the 40.3 minutes of the run of d600d80: the DC
+butterflies took retention_snm from 10.6 to 89.4 CPU-minutes and snm from 7.8 to 22.8,
+and the self-test's three holds of 2^20 cycles took the bist bench from under one
+minute to about 10 CPU-minutes a run. ngspice in the sign-off's HSPICE-compatible mode
+needs some 25 Newton iterations a DC point on the SNM word (doc/failures, "DC
+butterflies thirty times slower than the transient ones"). The retention floor adds
+the floor state's two curves at two gmin levels and 50 points to each retention_snm
+run, four of its sixteen sweeps at half the points: by that count about 2 of the run's
+18 s, about 1 CPU-minute for the 30 samples of a corner and temperature (an estimate
+from the sweep counts; the floor was not timed alone). The ngspice runs of
+`signoff/hutbit.toml` took 292 CPU-minutes. Each bench's time is listed in minutes a
+corner, summed over the runs at that corner, taken as the wall time of each
+single-threaded ngspice run from its deck to the end of its log, with at most one run a
+core.
 
-| Bench         | tt   | ss    | ff   | sf   | fs   | Runs and notes |
-|---------------|------|-------|------|------|------|----------------|
-| func_ext      | 3.72 | 11.45 | 8.13 | 3.90 | 3.65 | ss and ff run twice, for function_hold_time too |
-| func_all      | 9.27 | 9.53  | 9.02 | 8.63 | 9.03 |  |
-| read          | 8.70 | 8.50  | 8.40 | 8.38 | 9.22 |  |
-| write         |      | 4.55  |      |      | 4.45 |  |
-| leak          |      |       | 9.28 |      |      | 85 C, 55 C and 70 C, and 85 C at vret, three patterns each |
-| power         | 3.98 |       |      |      |      |  |
-| powerup       | 1.37 | 1.67  | 1.28 |      |      | at 1.62 V |
-| standby       | 5.58 | 5.87  | 5.60 | 6.90 | 7.53 | hold points at VDD and at vret in one run |
-| retention     | 2.07 | 2.75  | 2.60 | 2.57 | 2.20 | ramps, 20 us at vret, four reads |
-| header        |      | 3.57  | 2.70 |      |      | two runs: empty rail, then flip-flops at 1 |
-| pass_isolated |      | 0.22  | 0.20 |      |      |  |
-| snm           | 1.57 | 1.43  | 1.47 | 1.70 | 1.58 | 60 runs a corner (30 samples, two temperatures) |
-| retention_snm | 2.17 | 1.98  | 2.13 | 2.08 | 2.20 | 60 runs a corner (30 samples, two temperatures), two states each |
-| read_column   |      | 2.98  |      |      | 2.45 | 30 samples |
-| write_column  |      |       |      |      | 1.67 | 30 samples |
-| wl_replica    |      | 3.67  | 4.58 |      |      | 30 samples |
-| array_leak    |      |       | 1.13 |      |      | signoff/hb_array.toml |
-| col_read      | 0.02 | 0.02  | 0.03 | 0.02 | 0.02 | signoff/hb_col.toml |
-| row_wl        | 0.03 | 0.03  | 0.03 | 0.03 | 0.02 | signoff/hb_row.toml |
-| ctl_cycle     | 0.23 | 0.15  | 0.15 | 0.15 | 0.17 | signoff/hb_ctl.toml |
-| core_func     | 1.33 |       |      |      |      | signoff/hb_core.toml, the core extracted whole |
+| Bench         | tt   | ss    | ff   | sf    | fs    | Runs and notes |
+|---------------|------|-------|------|-------|-------|----------------|
+| func_ext      | 3.20 | 8.40  | 6.37 | 3.34  | 3.44  | ss and ff run twice, for function_hold_time too |
+| func_all      | 7.82 | 7.61  | 7.78 | 7.25  | 7.74  |  |
+| read          | 7.25 | 7.26  | 7.11 | 7.24  | 7.52  |  |
+| write         |      | 3.20  |      |       | 3.24  |  |
+| leak          |      |       | 7.51 |       |       | 85 C, 55 C and 70 C, and 85 C at vret, three patterns each |
+| power         | 2.80 |       |      |       |       |  |
+| powerup       | 1.24 | 1.48  | 1.12 |       |       | at 1.62 V |
+| standby       | 6.22 | 4.57  | 5.72 | 6.75  | 5.79  | hold points at VDD and at vret in one run |
+| retention     | 1.78 | 2.08  | 1.76 | 1.93  | 1.88  | ramps, 20 us at vret, four reads |
+| header        |      | 3.81  | 2.61 |       |       | two runs: empty rail, then flip-flops at 1 |
+| pass_isolated |      | 0.18  | 0.18 |       |       |  |
+| hold_settle   |      | 0.01  |      |       |       | at 27 C |
+| snm           | 4.31 | 4.98  | 4.15 | 4.43  | 4.95  | 60 runs a corner (30 samples, two temperatures), DC butterfly at two gmin levels |
+| retention_snm | 17.56 | 21.60 | 16.73 | 15.58 | 17.91 | 60 runs a corner, three states at vret and the floor, DC butterflies at two gmin levels |
+| read_column   |      | 2.28  |      |       | 1.93  | 30 samples |
+| write_column  |      |       |      |       | 1.88  | 30 samples |
+| wl_replica    |      | 3.83  | 4.33 |       |       | 30 samples |
+| array_leak    |      |       | 1.32 |       |       | signoff/hb_array.toml |
+| col_read      | 0.01 | 0.02  | 0.03 | 0.01  | 0.03  | signoff/hb_col.toml |
+| row_wl        | 0.02 | 0.02  | 0.03 | 0.04  | 0.02  | signoff/hb_row.toml |
+| ctl_cycle     | 0.15 | 0.16  | 0.20 | 0.24  | 0.16  | signoff/hb_ctl.toml |
+| core_func     | 1.31 |       |      |       |       | signoff/hb_core.toml, the core extracted whole |
 
 The command benches of `signoff/hutbit.toml` (model, bist, bist_reset, bist_power_up,
-flow) and its planted faults are not in the table; the faults took 322 s together.
+flow) and its planted faults are not in the table.
 
 ### 2.3 Planted faults
 
 Each fault is a patch under tests/faults/ that signoff applies to a copy of the project.
 The two circuit faults change the xschem leaf and the drawn slice alike, so both views
-stay equal. The table gives each fault's catch in the run above, except where noted.
+stay equal. The table gives each fault's catch in the run of d75239b.
 
 | Fault                  | Slip                                                      | Configuration | Caught by |
 |------------------------|-----------------------------------------------------------|---------------|-----------|
 | layout_shared_vgnd     | the tail's VGND strap reaches the shared VDD edge, so mirrored words share one VGND | hb_array | LVS of hb_array |
 | layout_col_keeper_gate | the column slice's keeper has its gate pad on the RBL track in place of SO | hb_col | LVS of hb_col |
 | wdrv_data_gate         | the BL pull-down of `hb_wdrv` is gated by D instead of DN, so no 0 is written | hutbit | write_column_fs: no write in any of 30 samples |
-| sense_keeper_length    | the keeper of `hb_sense` is drawn at L = 0.15 um in place of 1 um | hb_col | col_read_ns: 4.46 ns at fs, limit 2.5 ns (run after the CI run, below) |
-| bist_hold_low_byte     | the hold elements of `hb_bist` end on the low byte of their counter, 256 cycles | hutbit | bist_bench: FAILED_LOW_BYTE failed checks |
-| bist_tail_no_inverse   | the checkerboard tail writes and reads CB where it should use ~CB, so each cell holds one value in both of the tail's holds | hutbit | bist_bench: FAILED_TAIL failed checks |
+| sense_keeper_length    | the keeper of `hb_sense` is drawn at L = 0.15 um in place of 1 um | hb_col | col_read_ns: 4.46 ns at fs, limit 2.5 ns, 2 of 5 corners outside |
+| bist_hold_low_byte     | the hold elements of `hb_bist` end on the low byte of their counter, 256 cycles | hutbit | bist_bench: 90 failed checks |
+| bist_tail_no_inverse   | the checkerboard tail writes and reads CB where it should use ~CB, so each cell holds one value in both of the tail's holds | hutbit | bist_bench: 18 failed checks; retention_loses_0 and coupling_in_word go uncaught |
 | iso_sleep_inverted     | the PASS isolation takes TEN inverted in place of the select, so it passes PASS outside test and clamps it in test | hutbit | pass_isolated: 0 of 4 checks at ss |
 
-In the run above, sense_keeper_length was still listed in `signoff/hutbit.toml` against
+In the run of 07e874f, sense_keeper_length was still listed in `signoff/hutbit.toml` against
 read_column_bits_fs_ss, and it was not caught there: on the drawn periphery every one of
 the 60 samples at fs and ss still read both bits. The slowest read went from 1.86 to
 2.16 ns at fs to 2.61 to 5.80 ns, and from 2.42 to 2.73 ns at ss to 2.78 to 3.52 ns,
 inside the 8 ns read limit. The slip is now caught by the
-column slice's own row col_read_ns, which holds its read to the plan's budget of 2.5 ns;
-`signoff run signoff/hb_col.toml --only faults`, run by hand after the CI run, caught it
-at 4.46 ns at fs, with 2 of 5 corners outside. The slip also moves the model: the model
+column slice's own row col_read_ns, which holds its read to the plan's budget of 2.5 ns. The slip also moves the model: the model
 bench at tt on a patched copy, run by hand, gave T_WL_Q_NS = 1.735 ns against 1.319 ns
 (read access 2.958 ns in the model against 2.983 ns on the transistors).
 
@@ -335,7 +351,7 @@ the self-test. Its nine parameters (access, wordline fall, wake, write, read and
 energy, hold current, VGND settling) come from block simulations that the model bench
 (`tools/model.tcl`) makes at tt on the drawn core, and the same bench compares the
 model's read access with a transistor read of the whole circuit: 2.543 ns against
-2.562 ns in the run above. doc/datasheet.rst lists the parameters.
+2.562 ns in the run of d75239b. doc/datasheet.rst lists the parameters.
 
 ## 6. Tools
 
