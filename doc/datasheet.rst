@@ -123,7 +123,7 @@ on VDD then raises the enable TEN, which held the self-test's clear until then. 
 first falling CLK edge after TEN releases the clear, and the next one hands the core to
 the self-test and opens the PASS isolation, so TEST may rise at any point of the cycle
 and no power-up state of the self-test reaches the core or PASS. From TEST rising to
-TEN takes 0.41 to 0.66 us at ff and ss (section 6.4), so a tester keeps CLK running and
+TEN takes 0.43 to 0.67 us at ff and ss (section 6.4), so a tester keeps CLK running and
 WE and HOLD low on the pins while it raises TEST. TEST falling drops TEN at once, which
 clears the select and clamps PASS to 0, and an access in progress at that moment is
 undefined. Once selected, the self-test drives A, D, WE and HOLD through the test mux
@@ -555,7 +555,7 @@ The project adds the rows below, from its design review and its mismatch benches
      - met
    * - test_power_up (mV)
      - 16 at most
-     - 8.56 (ff)
+     - 8.26 (ff, run of d75239b)
      - schematic
      - met
    * - test_power_up_clear (bits)
@@ -694,17 +694,18 @@ is within about a threshold of VDD a long nfet turns the main device (W = 50 um,
 um) on over some 100 ns, and the second detector raises TEN with VDDT within about 0.4 V
 of VDD. The header bench feeds VDD through 10 ohm with 1.9 pF, the macro's own VDD
 capacitance (AC analysis of the whole macro in hold at tt, rounded down), and runs
-the self-test's gates on VDDT at 50 MHz:
+the self-test's gates on VDDT at 50 MHz (clean-clone run of d75239b, with the 223
+gates of the self-test with its checkerboard tail):
 
 ==========================================  ========  ========
 Figure                                      ss        ff
 ==========================================  ========  ========
-TEST rising to VDDT at 90 % of VDD (us)     0.672     0.416
-TEST rising to TEN (us)                     0.663     0.414
-VDD droop when TEST rises (mV)              3.24      8.56
-VDDT droop at the self-test's clock edges   48.3      91.9
+TEST rising to VDDT at 90 % of VDD (us)     0.680     0.425
+TEST rising to TEN (us)                     0.670     0.425
+VDD droop when TEST rises (mV)              3.55      8.26
+VDDT droop at the self-test's clock edges   52.5      122.8
 (mV)
-VDDT where the clear lets go (% of VDD)     99.5      99.8
+VDDT where the clear lets go (% of VDD)     99.2      99.8
 flip-flops low as the clear lets go         3 of 3    3 of 3
 ==========================================  ========  ========
 
@@ -959,9 +960,13 @@ next CLK rise. The run took 33.6 CPU-minutes. No other corner was run.
 9.3 Planted faults
 ------------------
 
-Each planted fault is a patch that signoff applies to a copy of the project. All five
-were caught in the run. The write-driver fault left every one of 30 samples at fs
-without a write of 0, and the logic fault gave 28 failed checks in the bist bench.
+Each planted fault is a patch that signoff applies to a copy of the project. All seven
+were caught in the clean-clone run of d75239b. The write-driver fault left every one of
+30 samples at fs without a write of 0, the hold-length fault gave 90 failed checks in
+the bist bench, and the tail fault 18: 16 accesses out of the test's order in each of
+its fourteen cases, and in retention_loses_0 and coupling_in_word a fault that never
+acted and PASS high at the end (the breakdown is from the same patch run by hand with
+``tclsh tools/bist.tcl`` on a clone with the same RTL and bench, which also gave 18).
 
 .. list-table::
    :header-rows: 1
@@ -984,7 +989,12 @@ without a write of 0, and the logic fault gave 28 failed checks in the bist benc
        and in the column slice
      - col_read_ns of the column slice
    * - bist_hold_low_byte
-     - the hold element of ``hb_bist`` ends on the low byte of its counter, 256 cycles
+     - the hold elements of ``hb_bist`` end on the low byte of their counter, 256 cycles
+     - bist_bench
+   * - bist_tail_no_inverse
+     - the checkerboard tail writes and reads CB where it should use ~CB, so each cell
+       holds one value in both of the tail's holds and no bit moves against its
+       neighbour
      - bist_bench
    * - iso_sleep_inverted
      - the PASS isolation takes TEN inverted in place of the select, so it passes PASS
@@ -998,7 +1008,8 @@ access of 2.958 ns in the model against 2.983 ns on the transistors. read_error_
 stays at 0.83 %, because the model and the transistors move together. On the drawn core
 every read under mismatch still returns the right bit with the patch, so the fault is
 caught by the column slice's read budget: ``signoff run signoff/hb_col.toml --only
-faults`` gave col_read_ns = 4.46 ns at fs against its 2.5 ns limit. Before the
+faults`` gave col_read_ns = 4.46 ns at fs against its 2.5 ns limit, as the clean-clone
+run of d75239b did. Before the
 periphery was drawn, 8 of the read column's 60 samples at fs and ss gave no read of 0
 with the patch applied.
 

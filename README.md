@@ -73,10 +73,13 @@ three attempts at the hold points of the SNM word"), with an empty HOME, run her
 2026-12-25. It exited 0 in 84.8 minutes of wall time, with `SIGNOFF PASS` for all six
 configurations (`signoff/hb_array.toml`, `hb_col.toml`, `hb_row.toml`, `hb_ctl.toml`,
 `hb_core.toml` and `hutbit.toml`, whose 39 row items and 4 planted faults all passed),
-and an empty pending list. Every figure of a row that this step did not touch (function,
-read, write, leakage, power, model, standby, retention mode, mismatch and block rows)
-equals that of the earlier clean-clone runs of 07e874f, 7cb9abd and d600d80. The commits
-after d75239b change documentation only.
+and an empty pending list. Against the clean-clone run of d600d80, the function, read,
+write, hold leakage, power, model, retention mode, mismatch and block rows gave the same
+figure on every line of values.csv. The self-test's larger gate netlist (223 cells in
+place of 197) moved the standby rows by less than 1 % (19.305 against 19.304 nA at ff)
+and test_power_up from 8.56 to 8.26 mV at ff and from 3.24 to 3.55 mV at ss; the flow's
+slack, the SNM rows and the new rows are this step's. The commits after d75239b change
+documentation only.
 
 The netlist column says what each row ran on. "Drawn" means the drawn array and the
 drawn periphery (column slices, row slices and control block), each extracted by Magic
@@ -143,7 +146,7 @@ Each drawn block has a configuration of its own with rows on that block alone (d
 | retention_snm              | 100 mV or more  | 204 mV    | sf, -40 C, 30 samples, worst of three hold states, DC butterfly | schematic | met |
 | retention_snm_start_bits   | 16 bits         | 16 bits   | every corner, 30 samples, hold points at 1.62 V, 1.98 V and vret | schematic | met |
 | retention_floor            | 100 mV or more  | 143 mV    | sf, -40 C, 1.0 V, 30 samples, VGND lagging from 1.98 V | schematic | met |
-| test_power_up              | 16 mV or less   | 8.56 mV   | ff (3.24 mV at ss)                    | schematic | met    |
+| test_power_up              | 16 mV or less   | 8.26 mV   | ff (3.55 mV at ss)                    | schematic | met    |
 | test_power_up_clear        | 3 bits          | 3 bits    | ss and ff                             | schematic | met    |
 | pass_isolated              | 4 checks        | 4 checks  | ss and ff                             | schematic | met    |
 | bist_power_up              | 0 cases failed  | 0         | twelve power-up cases                 | RTL       | met    |
