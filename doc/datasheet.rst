@@ -1029,9 +1029,8 @@ The points below bound what this sheet claims.
   self-test at its reset level, kit tie cells on every output
   (``spice/hb_bist_reset.spice``). The standby and header benches run the self-test as
   its synthesised gates on VDDT, and the isolation bench as a view with every output
-  high. The whole March runs on transistors only in ``make cosim``, outside CI, with a
-  shortened hold (section 9.2); that run predates the switched rail and was not
-  repeated after it.
+  high. The whole self-test runs on transistors only in ``make cosim``, outside CI, at
+  tt, with each of its three holds shortened to 16 cycles (section 9.2).
 * The level that joins the self-test, the header, the detector and the mux is SPICE;
   its LVS with VDDT as a net of its own waits for it to be drawn.
 * The model holds one parameter set for one corner and has no supply or temperature
@@ -1046,3 +1045,13 @@ The points below bound what this sheet claims.
 * The retention mode is shown for ramps of exactly 0.1 V/us and a 20 us stay; a slower
   ramp or a longer stay is covered by the DC hold points at vret (standby bench,
   retention SNM), not by a transient.
+* Each SNM is the butterfly of one cell of its word, taken at the VGND levels that the
+  word's hold points give. A word solved again with VGND held at a lagging level does
+  not converge in every sample, so the other fifteen cells are checked at the hold
+  points only, not at vret with VGND lagging. The retention floor's curves have 50
+  points, which at sf and -40 C gave 4.7 mV less than 100 points.
+* The data-retention voltage is judged in 50 mV steps of VDD in hold, on 30 samples,
+  at 50 points a curve, with the VGND lagging from the access supply; below 0.64 V no
+  step was run (section 6.6).
+* ff at -40 C reaches its standby hold point only through the leak bench's entry
+  (section 6.4); its DC hold point does not converge.
