@@ -798,6 +798,111 @@ bench run by hand on revision cfed114 (``signoff sim signoff/hutbit.toml standby
 
 .. image:: plots/standby_supply.png
 
+6.6 Data-retention voltage
+--------------------------
+
+``make retention-voltage``, outside CI, takes the retention SNM of one cell by DC
+butterfly (``benches/retention_drv.sp``: 50 points a curve, gmin 3.2e-17 and 1e-17, and
+3.2e-18 where those two differ by 2 mV or more) with VGND lagging from the higher of its
+1.62 V and 1.98 V levels, the worse state at every corner in the retention_snm rows. It
+runs 30 mismatch samples at VDD in hold from 1.14 V down in 50 mV steps, at every corner
+and both temperature ends, and stops a corner at the first step that fails the
+data-retention test, or at 0.64 V. Two figures are given for each:
+
+- the data-retention voltage: the lowest VDD at which mean - 4.5 sigma of the SNM is
+  above 0, one part in a thousand with a failing bit among 256 cells;
+- the retention floor: the lowest VDD at which mean - 3 sigma is 100 mV or more, the
+  margin that the specification asks of the hold at 1.62 V.
+
+A sample that gives no figure fails its step. "Or lower" marks a corner whose last step
+run still passed.
+
+The one run, on the benches of revision d75239b, gave the table below, with 30
+samples at every step run. It was stopped by hand while tt, ff and sf at -40 C ran
+their 0.74 V step, and the table and plot come from ``tclsh
+scripts/retention_voltage.tcl -report -plot doc/plots`` on its folders, with the
+report's handling of a corner cut short added to the script after the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 18 18 44
+
+   * - Corner
+     - Temp.
+     - Data-retention voltage
+     - Retention floor
+     - Where each corner stopped
+   * - tt
+     - -40 C
+     - 0.79 V or lower
+     - 0.84 V
+     - 0.79 V passed (mean - 4.5 sigma 69 mV, mean - 3 sigma 81 mV); stopped by hand
+       during 0.74 V
+   * - tt
+     - 85 C
+     - 0.64 V or lower
+     - 0.64 V or lower
+     - lowest step (mean - 4.5 sigma 99 mV at 0.64 V)
+   * - ss
+     - -40 C
+     - 0.99 V
+     - 0.99 V
+     - at 0.94 V one sample of 30 gave no figure: its SNM still moved 2.3 mV from gmin
+       1e-17 to 3.2e-18. The other 29 gave mean - 4.5 sigma 123 mV and mean - 3 sigma
+       136 mV, so the figure is bounded by the bench here, not by the cell
+   * - ss
+     - 85 C
+     - 0.64 V or lower
+     - 0.64 V or lower
+     - lowest step
+   * - ff
+     - -40 C
+     - 0.79 V or lower
+     - 0.84 V
+     - 0.79 V passed (mean - 4.5 sigma 88 mV, mean - 3 sigma 98 mV); stopped by hand
+       during 0.74 V
+   * - ff
+     - 85 C
+     - 0.64 V or lower
+     - 0.64 V or lower
+     - lowest step
+   * - sf
+     - -40 C
+     - 0.79 V or lower
+     - 0.94 V
+     - 0.79 V passed (mean 63 mV, sigma 7.6 mV, mean - 4.5 sigma 29 mV); stopped by
+       hand during 0.74 V
+   * - sf
+     - 85 C
+     - 0.64 V or lower
+     - 0.79 V
+     - lowest step (mean - 4.5 sigma 35 mV at 0.64 V)
+   * - fs
+     - -40 C
+     - 0.89 V
+     - 0.89 V
+     - at 0.84 V one sample of 30 gave no figure, as at ss; the other 29 gave mean -
+       4.5 sigma 136 mV and mean - 3 sigma 148 mV
+   * - fs
+     - 85 C
+     - 0.64 V or lower
+     - 0.64 V or lower
+     - lowest step
+
+Hot, every corner keeps its data down to the lowest step of 0.64 V. Cold, the SNM falls
+by about 23 mV for each 50 mV of VDD, set by the VGND that lags from 1.98 V (260 to
+340 mV), and sf is the worst corner: its floor is 0.94 V, 0.06 V above the row
+retention_floor's 1.0 V, and its data-retention voltage is 0.79 V or lower, where
+mean - 4.5 sigma is 29 mV. At ss and fs, cold, the bench itself bounds the figure:
+one sample a step gave no converged figure even at 3.2e-18, so the step counts as
+failed, and those two figures are conservative. The three corners cut short are given
+as "or lower". ``build/retention_voltage/steps.dat`` holds every step's mean and sigma.
+
+The plot shows the mean and mean - 4.5 sigma against VDD in hold at sf, the corner with
+the lowest cold SNM, at both temperature ends.
+
+.. image:: plots/retention_voltage.png
+
 7. Real-number model
 ====================
 

@@ -12,9 +12,10 @@
 # A step where a sample gives no figure (its word lost a latch, or its curves
 # could not be read) counts as failing both. Each corner and temperature stops
 # at the first step that fails the data-retention test, or at 0.64 V, below
-# which no step is run. -report prints the table of the last run again, and
-# -plot draws the SNM against VDD at the corner with the highest cold
-# data-retention voltage (gnuplot, pngcairo). Runs go to build/retention_voltage.
+# which no step is run; a figure whose chain ended on a passing step is given as
+# "or lower". -report prints the table of the last run again, and
+# -plot draws the SNM against VDD at the corner with the lowest cold SNM at
+# 1.14 V (gnuplot, pngcairo). Runs go to build/retention_voltage.
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set work    [file join $root build retention_voltage]
@@ -181,8 +182,9 @@ if {!$report_only} {
     vwait finished
 } else {
     foreach chain $chains {
+        # a step counts once its run has finished and left sim.log
         for {set k 0} {[supply $k] >= $lowest} {incr k} {
-            if {![file isdirectory [step_folder $chain $k]]} {
+            if {![file exists [file join [step_folder $chain $k] sim.log]]} {
                 break
             }
             set figures($chain,$k) [step_figures [step_folder $chain $k]]
@@ -226,15 +228,19 @@ foreach chain $chains {
     if {$last_k < 0} {
         fail "no step of $chain was run"
     }
+    # A chain whose last step still passed stopped at 0.64 V, or was cut short
+    # before its data-retention test failed (-report after a stopped run); either
+    # way its figures are "or lower".
+    set open_end [passes $figures($chain,$last_k) 4.5 0.0]
     if {$drv eq ""} {
         set drv "above [supply 0]"
-    } elseif {$drv == $lowest} {
-        set drv "$lowest or lower"
+    } elseif {$open_end} {
+        set drv "$drv or lower"
     }
     if {$floor eq ""} {
         set floor "above [supply 0]"
-    } elseif {$floor == $lowest && $floor_open} {
-        set floor "$lowest or lower"
+    } elseif {$floor_open} {
+        set floor "$floor or lower"
     }
     set line [format "%-6s %6s %18s %18s %8d" $corner $temp $drv $floor $samples]
     puts $line
@@ -247,19 +253,21 @@ close $stats
 # Plot
 # ----------------------------------------------------------------------------
 if {$plot_dir ne ""} {
-    # the corner with the highest cold data-retention voltage: the one that
-    # stopped first going down
+    # the worst corner: the lowest cold mean at the first step, 1.14 V
     set worst ""
-    set shortest 1e9
+    set lowest_mean 1e9
     foreach corner $corners {
-        set steps 0
-        while {[info exists figures($corner/-40,$steps)]} {
-            incr steps
+        if {![info exists figures($corner/-40,0)]} {
+            continue
         }
-        if {$steps < $shortest} {
-            set shortest $steps
+        set mean [lindex $figures($corner/-40,0) 2]
+        if {$mean ne "" && $mean < $lowest_mean} {
+            set lowest_mean $mean
             set worst $corner
         }
+    }
+    if {$worst eq ""} {
+        fail "no cold figure at [supply 0] V to choose the plot's corner"
     }
     file mkdir $plot_dir
     set data [file join $work plot_$worst.dat]
