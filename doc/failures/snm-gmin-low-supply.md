@@ -22,3 +22,8 @@ point off the curve after a failed gmin step, which the script refused. The
 data-retention bench, which goes down to 0.64 V, adds 3.2e-18, read only where the
 first two differ. The bench logs print gmin times VDD beside the current of the
 pull-up that holds Q high.
+In the data-retention run, at ss and -40 C at 0.94 V and at fs and -40 C at 0.84 V, one
+sample of 30 still moved by 2.3 mV from 1e-17 to 3.2e-18 and gave no figure, so those
+steps count as failed and the two corners' data-retention voltages are conservative
+(datasheet, section 6.6). Lower gmin was not tried there, for the points off the curve
+that it gave before.
