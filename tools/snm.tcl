@@ -227,7 +227,8 @@ proc snm::hold_snm {vtc_q_path vtc_qb_path} {
 # One state at successive gmin levels, highest gmin first: figure_at gives the
 # figure at a level. The state's figure is the one at the first level that moved
 # it by less than step_limit from the level before, and the levels below it are
-# not read; with none, gmin was not lowered far enough.
+# not read; with none, gmin was not lowered far enough. Returns the figure, its
+# step and the {level figure} pairs read.
 namespace eval snm {
     variable step_limit 0.002
 }
@@ -238,11 +239,13 @@ proc snm::converged {name levels figure_at} {
         error "snm: state $name: [llength $levels] gmin levels, need at least 2"
     }
     set previous [{*}$figure_at [lindex $levels 0]]
+    set readings [list [lindex $levels 0] $previous]
     foreach level [lrange $levels 1 end] {
         set figure [{*}$figure_at $level]
+        lappend readings $level $figure
         set step [expr {abs($figure - $previous)}]
         if {$step < $step_limit} {
-            return [list $figure $level $step]
+            return [list $figure $step $readings]
         }
         set previous $figure
     }
@@ -254,16 +257,11 @@ proc snm::converged {name levels figure_at} {
 # each state and each level, in the order that gmin was lowered. Each group
 # names a figure and the states whose least margin it is.
 proc snm::level_figure {folder state level} {
-    variable read
-    set q  [file join $folder vtc_q_${state}_g${level}.dat]
-    set qb [file join $folder vtc_qb_${state}_g${level}.dat]
-    set value [hold_snm $q $qb]
-    dict lappend read $state $level $value
-    return $value
+    return [hold_snm [file join $folder vtc_q_${state}_g${level}.dat] \
+                     [file join $folder vtc_qb_${state}_g${level}.dat]]
 }
 
 proc snm::stepped {folder groups levels} {
-    variable read [dict create]
     set lines  {}
     set margin [dict create]
     dict for {figure states} $groups {
@@ -271,8 +269,8 @@ proc snm::stepped {folder groups levels} {
         foreach state $states {
             if {![dict exists $margin $state]} {
                 lassign [converged $state $levels [list snm::level_figure $folder $state]] \
-                    value level step
-                foreach {read_level read_value} [dict get $snm::read $state] {
+                    value step readings
+                foreach {read_level read_value} $readings {
                     lappend lines [format "%s_g%s_snm_mv = %.3f" $state $read_level \
                                        [expr {$read_value * 1000.0}]]
                 }
@@ -288,6 +286,15 @@ proc snm::stepped {folder groups levels} {
 }
 
 # Command line
+
+# An error of the figures, prefixed as the script's own, ends the run with 1.
+proc snm::fail {message} {
+    if {![string match "snm:*" $message]} {
+        set message "snm: $message"
+    }
+    puts stderr $message
+    exit 1
+}
 
 # One pair of files gives its margin. Several pairs, one for each hold state of
 # the same cell, give each state's margin and the least of them as the figure.
@@ -329,11 +336,7 @@ proc snm::main {arguments} {
             }
         }
         if {[catch {stepped [lindex $rest 0] $groups $levels} result]} {
-            if {![string match "snm:*" $result]} {
-                set result "snm: $result"
-            }
-            puts stderr $result
-            exit 1
+            fail $result
         }
         puts [join $result \n]
         exit 0
@@ -347,11 +350,7 @@ proc snm::main {arguments} {
     set margins {}
     foreach {vtc_q vtc_qb} $arguments {
         if {[catch {hold_snm $vtc_q $vtc_qb} result]} {
-            if {![string match "snm:*" $result]} {
-                set result "snm: $result"
-            }
-            puts stderr $result
-            exit 1
+            fail $result
         }
         lappend margins $result
     }
