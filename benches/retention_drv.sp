@@ -23,48 +23,23 @@ vref ret_ref 0 {vret}
 .control
 let vret_level = @vref[dc]
 set vret_v = "$&vret_level"
-set node_q = .q
-set node_qb = .qb
 
-* VGND settled at either end of the access supply, each solved with vdd set to
-* its supply and the circuit built again, by a 20 ns transient from the word's
-* hold cards (as in the retention_snm bench); shell variables outlive the plots. start_bits is the
-* fewest latches of the word holding their pattern at those two points, which
-* give VGND its level (the word is not solved again at vret with VGND held: see
-* the retention_snm bench).
-set start_bits = 16
-foreach supply 1.62 1.98
-  alterparam vdd = $supply
-  reset
-  tran 1n 20n
-  let last = length(time) - 1
-  let level = v(vgnd)[last]
-  if $supply = 1.62
-    set vgnd_162_v = "$&level"
-  else
-    set vgnd_198_v = "$&level"
-  end
-  let held_bits = 0
-  let cell = 0
-  while cell < 16
-    let sign = 1 - 2*(cell - 2*floor(cell/2))
-    let held = (v(x$&cell$node_q)[last] - v(x$&cell$node_qb)[last])*sign
-    let held_bits = held_bits + (held gt 0.5*(v(vdd)[last] - v(vgnd)[last]))
-    let cell = cell + 1
-  end
-  if held_bits < $start_bits
-    set start_bits = "$&held_bits"
-  end
-end
-if $vgnd_198_v > $vgnd_162_v
-  set vgnd_v = "$vgnd_198_v"
+* VGND settled at either end of the access supply, from the shared hold points;
+* start_bits covers the two, which give VGND its level (the word is not solved
+* again at vret with VGND held: see the retention_snm bench).
+set hold_supplies = ( 1.62 1.98 )
+.endc
+.include hold_points.spice
+.control
+if $vgnd_solved[2] > $vgnd_solved[1]
+  set vgnd_v = $vgnd_solved[2]
 else
-  set vgnd_v = "$vgnd_162_v"
+  set vgnd_v = $vgnd_solved[1]
 end
 let vgnd_lagging_mv = $vgnd_v*1000
 echo "vgnd_lagging_mv = $&vgnd_lagging_mv"
-
 echo "start_bits = $start_bits"
+* the butterfly's supply, with the word's cards at it
 alterparam vdd = $vret_v
 reset
 

@@ -7,12 +7,7 @@
 
 * The word's hold is first solved at both ends of the access supply; the
 * butterflies are then taken at vret and at 1.0 V. vref carries vret to the
-* control lines. Each hold is solved with vdd set to its supply and the circuit
-* built again (alterparam, reset), by a 20 ns transient whose first point holds
-* each latch's high node at that supply (benches/word_hold.spice): from nodesets
-* alone the operating point at 1.98 V fell, in some samples, into a state with half
-* the latches metastable and VGND near 0.7 V. The reset keeps the mismatch draw of
-* the run.
+* control lines. The hold points come from benches/hold_points.spice.
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vact act 0 0
@@ -28,71 +23,25 @@ vref ret_ref 0 {vret}
 let vret_level = @vref[dc]
 set vret_v = "$&vret_level"
 set floor_v = 1.0
-set node_q = .q
-set node_qb = .qb
 
-* Each hold point solved here counts the latches of the word that hold their
-* pattern (even cells Q high, over half of VDD less VGND across each): start_bits
-* is the fewest over the points at 1.62 and 1.98 V and at vret, the points that
-* give VGND its levels; the floor's state takes its level from the first two. A
-* word with VGND held at a lagging level, or settled at the floor, is not solved:
-* Newton failed with VGND held for 2 of 30 samples at sf, -40 C and 1.09 V, and the
-* gmin steps that followed, which drop the nodesets, found every latch metastable.
-* The butterfly of the cell under test is taken at those levels all the same,
-* where the forced node leaves it no second state. Shell variables outlive the
-* plots.
-set access_bits = 16
-
-* lagging states: VGND settled at either end of the access supply
-* HOLD may rise anywhere in 1.62 to 1.98 V, and through a ramp at 0.1 V/us
-* VGND, which moves at 1 mV/us or less, stays where it was. VGND settles higher
-* at 1.98 V, so both ends are solved and each gives a state.
-foreach supply 1.62 1.98
-  alterparam vdd = $supply
-  reset
-  tran 1n 20n
-  let last = length(time) - 1
-  let level = v(vgnd)[last]
-  let level_mv = level*1000
-  if $supply = 1.62
-    set vgnd_162_v = "$&level"
-    set vgnd_162_mv = "$&level_mv"
-  else
-    set vgnd_198_v = "$&level"
-    set vgnd_198_mv = "$&level_mv"
-  end
-  let held_bits = 0
-  let cell = 0
-  while cell < 16
-    let sign = 1 - 2*(cell - 2*floor(cell/2))
-    let held = (v(x$&cell$node_q)[last] - v(x$&cell$node_qb)[last])*sign
-    let held_bits = held_bits + (held gt 0.5*(v(vdd)[last] - v(vgnd)[last]))
-    let cell = cell + 1
-  end
-  if held_bits < $access_bits
-    set access_bits = "$&held_bits"
-  end
-end
-
-* settled state at vret
-set start_bits = $access_bits
-alterparam vdd = $vret_v
-reset
-tran 1n 20n
-let last = length(time) - 1
-let settled = v(vgnd)[last]
-set vgnd_settled_v = "$&settled"
-let held_bits = 0
-let cell = 0
-while cell < 16
-  let sign = 1 - 2*(cell - 2*floor(cell/2))
-  let held = (v(x$&cell$node_q)[last] - v(x$&cell$node_qb)[last])*sign
-  let held_bits = held_bits + (held gt 0.5*(v(vdd)[last] - v(vgnd)[last]))
-  let cell = cell + 1
-end
-if held_bits < $start_bits
-  set start_bits = "$&held_bits"
-end
+* Hold points: VGND settled at either end of the access supply, and at vret.
+* HOLD may rise anywhere in 1.62 to 1.98 V, and through a ramp at 0.1 V/us VGND,
+* which moves at 1 mV/us or less, stays where it was. VGND settles higher at
+* 1.98 V, so both ends are solved and each gives a lagging state; the floor's
+* state takes its level from them. start_bits covers the three points, the ones
+* that give VGND its levels. A word with VGND held at a lagging level, or settled
+* at the floor, is not solved: Newton failed with VGND held for 2 of 30 samples at
+* sf, -40 C and 1.09 V, and the gmin steps that followed, which drop the
+* nodesets, found every latch metastable. The butterfly of the cell under test is
+* taken at those levels all the same, where the forced node leaves it no second
+* state.
+set hold_supplies = ( 1.62 1.98 $vret_v )
+.endc
+.include hold_points.spice
+.control
+set vgnd_162_v = $vgnd_solved[1]
+set vgnd_198_v = $vgnd_solved[2]
+set vgnd_settled_v = $vgnd_solved[3]
 
 * the floor's state: the worse one, VGND at the higher of the two lagging levels
 * At one VDD a higher VGND leaves the latch less supply, and the level that VGND
@@ -119,8 +68,10 @@ set gmin_levels = ( 16.5 17 )
 .endc
 .include butterfly.spice
 .control
-echo "vgnd_162_mv = $vgnd_162_mv"
-echo "vgnd_198_mv = $vgnd_198_mv"
+let vgnd_162_mv = $vgnd_162_v*1000
+echo "vgnd_162_mv = $&vgnd_162_mv"
+let vgnd_198_mv = $vgnd_198_v*1000
+echo "vgnd_198_mv = $&vgnd_198_mv"
 let vgnd_settled_mv = $vgnd_settled_v*1000
 echo "vgnd_settled_mv = $&vgnd_settled_mv"
 echo "start_bits = $start_bits"
