@@ -43,13 +43,15 @@ echo "start_bits = $start_bits"
 alterparam vdd = $vret_v
 reset
 
-* butterfly from the shared include; gmin 3.2e-17, 1e-17 and 3.2e-18, the last
-* read only where the first two differ by 2 mV or more (at 0.8 V and -40 C at ss
-* the figure moved 19 mV from 1e-16 to 1e-17)
+* butterfly from the shared include; gmin 3.2e-17, 1e-17, 3.2e-18 and 1e-18,
+* each after the first read only where the two above it differ by 2 mV or more
+* (at 0.8 V and -40 C at ss the figure moved 19 mV from 1e-16 to 1e-17; at 0.94 V
+* and -40 C, one sample of 30 at ss, and at 0.84 V one at fs, still moved 2.3 mV
+* from 1e-17 to 3.2e-18, which left those steps without a figure)
 set state_names = ( lagging )
 set sweep_levels = ( $vret_v )
 set vgnd_levels = ( $vgnd_v )
-set gmin_levels = ( 16.5 17 17.5 )
+set gmin_levels = ( 16.5 17 17.5 18 )
 * 50 points a sweep, where the figure is judged in steps of 50 mV of VDD; they
 * give figures up to 5 mV under those of 100 points
 set sweep_points = 50
