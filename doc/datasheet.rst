@@ -802,26 +802,25 @@ bench run by hand on revision cfed114 (``signoff sim signoff/hutbit.toml standby
 --------------------------
 
 ``make retention-voltage``, outside CI, takes the retention SNM of one cell by DC
-butterfly (``benches/retention_drv.sp``: 50 points a curve, gmin 3.2e-17 and 1e-17, and
-3.2e-18 where those two differ by 2 mV or more) with VGND lagging from the higher of its
-1.62 V and 1.98 V levels, the worse state at every corner in the retention_snm rows. It
-runs 30 mismatch samples at VDD in hold from 1.14 V down in 50 mV steps, at every corner
-and both temperature ends, and stops a corner at the first step that fails the
-data-retention test, or at 0.64 V. Two figures are given for each:
+butterfly (``benches/retention_drv.sp``: 50 points a curve, gmin 3.2e-17 and 1e-17, then
+3.2e-18 and 1e-18, each read only where the two levels above it differ by 2 mV or more)
+with VGND lagging from the higher of its 1.62 V and 1.98 V levels, the worse state at
+every corner in the retention_snm rows. It runs 30 mismatch samples at VDD in hold from
+1.14 V down in 50 mV steps, at every corner and both temperature ends, and stops a
+corner at the first step that fails the data-retention test, or at 0.64 V. Two figures
+are given for each:
 
 - the data-retention voltage: the lowest VDD at which mean - 4.5 sigma of the SNM is
   above 0, one part in a thousand with a failing bit among 256 cells;
 - the retention floor: the lowest VDD at which mean - 3 sigma is 100 mV or more, the
   margin that the specification asks of the hold at 1.62 V.
 
-A sample that gives no figure fails its step. "Or lower" marks a corner whose last step
-run still passed.
+A sample that gives no figure fails its step. "Or lower" marks a corner whose last step,
+0.64 V, still passed.
 
-The one run, on the benches of revision d75239b, gave the table below, with 30
-samples at every step run. It was stopped by hand while tt, ff and sf at -40 C ran
-their 0.74 V step, and the table and plot come from ``tclsh
-scripts/retention_voltage.tcl -report -plot doc/plots`` on its folders, with the
-report's handling of a corner cut short added to the script after the run.
+The table comes from one whole run of ``make retention-voltage`` on revision e8c3f94,
+which ran every chain to its end in 48 minutes on 8 cores, with 30 samples at every step.
+The figures are schematic (xschem cell and tail).
 
 .. list-table::
    :header-rows: 1
@@ -834,10 +833,11 @@ report's handling of a corner cut short added to the script after the run.
      - Where each corner stopped
    * - tt
      - -40 C
-     - 0.79 V or lower
+     - 0.79 V
      - 0.84 V
-     - 0.79 V passed (mean - 4.5 sigma 69 mV, mean - 3 sigma 81 mV); stopped by hand
-       during 0.74 V
+     - at 0.74 V one sample of 30 gave no figure: its SNM still moved 2.0 mV from gmin
+       3.2e-18 to 1e-18. The other 29 gave mean - 4.5 sigma 50 mV, so the figure is
+       bounded by the bench, not by the cell
    * - tt
      - 85 C
      - 0.64 V or lower
@@ -845,61 +845,62 @@ report's handling of a corner cut short added to the script after the run.
      - lowest step (mean - 4.5 sigma 99 mV at 0.64 V)
    * - ss
      - -40 C
-     - 0.99 V
-     - 0.99 V
-     - at 0.94 V one sample of 30 gave no figure: its SNM still moved 2.3 mV from gmin
-       1e-17 to 3.2e-18. The other 29 gave mean - 4.5 sigma 123 mV and mean - 3 sigma
-       136 mV, so the figure is bounded by the bench here, not by the cell
+     - 0.84 V
+     - 0.89 V
+     - at 0.79 V two samples of 30 gave no figure (2.4 and 2.9 mV from 3.2e-18 to
+       1e-18); the other 28 gave mean - 4.5 sigma 63 mV, bounded by the bench as at tt
    * - ss
      - 85 C
      - 0.64 V or lower
      - 0.64 V or lower
-     - lowest step
+     - lowest step (mean - 4.5 sigma 94 mV)
    * - ff
      - -40 C
-     - 0.79 V or lower
+     - 0.64 V or lower
      - 0.84 V
-     - 0.79 V passed (mean - 4.5 sigma 88 mV, mean - 3 sigma 98 mV); stopped by hand
-       during 0.74 V
+     - lowest step (mean - 4.5 sigma 19 mV)
    * - ff
      - 85 C
      - 0.64 V or lower
      - 0.64 V or lower
-     - lowest step
+     - lowest step (mean - 4.5 sigma 104 mV)
    * - sf
      - -40 C
-     - 0.79 V or lower
+     - 0.74 V
      - 0.94 V
-     - 0.79 V passed (mean 63 mV, sigma 7.6 mV, mean - 4.5 sigma 29 mV); stopped by
-       hand during 0.74 V
+     - at 0.69 V four samples of 30 gave curves that are not inverter curves, and the
+       other 26 gave mean 16.5 mV and mean - 4.5 sigma -21 mV: the cell fails here
    * - sf
      - 85 C
      - 0.64 V or lower
      - 0.79 V
-     - lowest step (mean - 4.5 sigma 35 mV at 0.64 V)
+     - lowest step (mean - 4.5 sigma 35 mV)
    * - fs
      - -40 C
-     - 0.89 V
-     - 0.89 V
-     - at 0.84 V one sample of 30 gave no figure, as at ss; the other 29 gave mean -
-       4.5 sigma 136 mV and mean - 3 sigma 148 mV
+     - 0.84 V
+     - 0.84 V
+     - at 0.79 V one sample of 30 gave no figure (2.8 mV from 3.2e-18 to 1e-18); the
+       other 29 gave mean - 4.5 sigma 126 mV, bounded by the bench as at tt
    * - fs
      - 85 C
      - 0.64 V or lower
      - 0.64 V or lower
-     - lowest step
+     - lowest step (mean - 4.5 sigma 163 mV)
 
 Hot, every corner keeps its data down to the lowest step of 0.64 V. Cold, the SNM falls
 by about 23 mV for each 50 mV of VDD, set by the VGND that lags from 1.98 V (260 to
-340 mV), and sf is the worst corner: its floor is 0.94 V, 0.06 V above the row
-retention_floor's 1.0 V, and its data-retention voltage is 0.79 V or lower, where
-mean - 4.5 sigma is 29 mV. At ss and fs, cold, the bench itself bounds the figure:
-one sample a step gave no converged figure even at 3.2e-18, so the step counts as
-failed, and those two figures are conservative. The three corners cut short are given
-as "or lower". ``build/retention_voltage/steps.dat`` holds every step's mean and sigma.
+340 mV), and sf is the worst corner: its floor is 0.94 V, 0.06 V under the row
+retention_floor's 1.0 V, and its data-retention voltage is 0.74 V, where mean - 4.5 sigma
+is 10 mV; at 0.69 V it fails. At tt, ss and fs, cold, the bench bounds the figure: one or
+two samples at the next step still moved by 2 mV or more at gmin 1e-18, so the step
+counts as failed, and those figures are conservative (the other samples of those steps
+pass with 50 mV or more). In the run before this one, with three gmin levels, the same
+happened at ss at 0.94 V and at fs at 0.84 V, and tt, ff and sf cold were stopped by hand
+at 0.74 V. ``build/retention_voltage/steps.dat`` holds every step's mean and sigma.
 
 The plot shows the mean and mean - 4.5 sigma against VDD in hold at sf, the corner with
-the lowest cold SNM, at both temperature ends.
+the lowest cold SNM, at both temperature ends; its point at 0.69 V and -40 C is of the
+26 samples that gave a figure.
 
 .. image:: plots/retention_voltage.png
 

@@ -246,8 +246,8 @@ The table below holds the findings, most serious first.
      - Every SNM figure by DC sweep of the forced node: snm, retention_snm,
        retention_ramp and retention_drv take their butterflies from
        ``benches/butterfly.spice``, at two gmin levels (1e-16 and 1e-17 at 1.62 V,
-       3.2e-17 and 1e-17 for retention, a third at 3.2e-18 for the data-retention
-       voltage), and ``tools/snm.tcl`` takes each state's figure at the first level
+       3.2e-17 and 1e-17 for retention, 3.2e-18 and 1e-18 after them for the
+       data-retention voltage), and ``tools/snm.tcl`` takes each state's figure at the first level
        that moves it by less than 2 mV.
        Each run's log prints gmin times VDD beside the current of the pull-up that
        holds Q high.
@@ -341,6 +341,8 @@ to at the access supply, is the harder of the two.
 For R20, ``make retention-voltage`` runs the retention_drv bench (DC butterfly, 30
 samples, VGND lagging from the higher of its 1.62 V and 1.98 V levels) from 1.14 V down
 in 50 mV steps at every corner and both temperature ends; its table and plot are in
-section 6.6 of the datasheet. The whole circuit's retention bench at vret = 1.0 V, at
+section 6.6 of the datasheet. Its whole run on revision e8c3f94 found sf at -40 C the
+worst corner, with the data-retention voltage at 0.74 V and the retention floor at
+0.94 V, under the 1.0 V of the row retention_floor. The whole circuit's retention bench at vret = 1.0 V, at
 ss and ff, is in section 6.5 of the datasheet: all 256 latches held, 64 bits read back,
 every wordline below 6.0 uV.

@@ -98,7 +98,8 @@ Hold SNM in mV. "Lagging 1.62" is VGND settled at 1.62 V and left there at vret,
   side by side. So the SNM benches step gmin (``tools/snm.tcl``): each state is swept
   at two levels, and the figure counts only once the lower level moves it by less than
   2 mV. The hold SNM at 1.62 V takes 1e-16 and 1e-17, the retention states 3.2e-17 and
-  1e-17, and the data-retention bench, which goes down to 0.64 V, adds 3.2e-18.
+  1e-17, and the data-retention bench, which goes down to 0.64 V, adds 3.2e-18 and
+  1e-18, each read only where the two levels above it differ by 2 mV or more.
 - gmin below 1e-17 is not free: at ss, -40 C and 1.62 V, sweeps at 1e-19, and at
   1e-18 once at 1.14 V and once at 1.0 V, held single DC points that ngspice accepted
   after a failed dynamic gmin step, which the SNM script refuses as curves that travel

@@ -159,14 +159,10 @@ so the retention SNM's worst case moved from 286 mV at sf and 85 C to 204 mV at 
 -40 C, where the lagging VGND from 1.98 V leaves the latch the least supply. The hold
 SNM at 1.62 V moved from 449 to 442 mV. The new row retention_floor holds the retention
 SNM 0.14 V below the lowest retention level; `make retention-voltage` takes the
-data-retention voltage at every corner (datasheet, section 6.6). In its one run, hot,
-every corner held down to its lowest step of 0.64 V; cold, sf is the worst corner, with
-its retention floor (mean - 3 sigma of 100 mV) at 0.94 V and its data-retention voltage
-(mean - 4.5 sigma above 0) at 0.79 V or lower, where that run was stopped by hand.
-
-The commits after d75239b change documentation, and scripts/retention_voltage.tcl,
-which CI does not run: its report now marks a corner cut short as "or lower" and picks
-the plot's corner by its cold SNM at 1.14 V. `make test` passes on the last commit.
+data-retention voltage at every corner (datasheet, section 6.6). In its whole run on
+e8c3f94, hot, every corner held down to its lowest step of 0.64 V; cold, sf is the
+worst corner, with its retention floor (mean - 3 sigma of 100 mV) at 0.94 V and its
+data-retention voltage (mean - 4.5 sigma above 0) at 0.74 V.
 
 The drawn periphery costs margin in three figures, each still inside its limit. The
 read access at ss is 4.39 ns (2.26 ns with the schematic periphery), power at tt
