@@ -68,14 +68,19 @@ of the drawn core.
 ## 2. Results
 
 The table below lists every row of the specification and the project's own rows. The
-figures come from one `.ci/run` on a clean clone of revision d75239b ("Failure note: the
-three attempts at the hold points of the SNM word"), with an empty HOME, run here on
-2026-12-25. It exited 0 in 84.8 minutes of wall time, with `SIGNOFF PASS` for all six
-configurations (`signoff/hb_array.toml`, `hb_col.toml`, `hb_row.toml`, `hb_ctl.toml`,
-`hb_core.toml` and `hutbit.toml`, whose 39 row items and 4 planted faults all passed),
-and an empty pending list. Against the clean-clone run of d600d80, the function, read,
-write, hold leakage, power, model, retention mode, mismatch and block rows gave the same
-figure on every line of values.csv. The self-test's larger gate netlist (223 cells in
+figures come from one `.ci/run` on a clean clone of revision 05bfaac ("Datasheet, README
+and records: the data-retention table from the whole run of make retention-voltage on
+e8c3f94"), with an empty HOME, run here on 2026-12-25. It exited 0 in 63.4 minutes of
+wall time, with `SIGNOFF PASS` for all six configurations (`signoff/hb_array.toml`,
+`hb_col.toml`, `hb_row.toml`, `hb_ctl.toml`, `hb_core.toml` and `hutbit.toml`, whose 39
+row items and 4 planted faults all passed), and an empty pending list. Each figure of
+the tables below was compared with this run's values.csv: all stood as they were but
+ctl_pre_ns, which the table gave as 3.58 ns from the run of 07e874f and which is 3.47 ns
+here (the values of the runs between are no longer on this machine, so the revision that
+moved it was not traced). In the previous step's record, the clean-clone run of
+d75239b gave, against the clean-clone run of d600d80, the same figure on every line of
+values.csv for the function, read, write, hold leakage, power, model, retention mode,
+mismatch and block rows. The self-test's larger gate netlist (223 cells in
 place of 197) moved the standby rows by less than 1 % (19.305 against 19.304 nA at ff)
 and test_power_up from 8.56 to 8.26 mV at ff and from 3.24 to 3.55 mV at ss; the flow's
 slack, the SNM rows and the new rows are this step's.
@@ -129,7 +134,7 @@ Each drawn block has a configuration of its own with rows on that block alone (d
 | row_select_ok  | 3 checks       | 3 checks   | every corner | drawn row slice    | met    |
 | row_wl_ns      | 1.0 ns or less | 0.474 ns   | ss           | drawn row slice    | met    |
 | ctl_checks     | 13 checks      | 13 checks  | every corner | drawn control block | met   |
-| ctl_pre_ns     | 5 ns or less   | 3.58 ns    | ss           | drawn control block | met   |
+| ctl_pre_ns     | 5 ns or less   | 3.47 ns    | ss           | drawn control block | met   |
 | core_bits      | 64 bits        | 64 bits    | tt           | drawn core, extracted whole | met |
 
 #### Retention mode and standby (project rows)
@@ -223,49 +228,52 @@ array, 26 devices in the column slice, 16 in the row slice,
 
 ### 2.2 Run time
 
-The run of d75239b took 84.8 minutes of wall time on 8 cores, with `signoff run -j 5`
-because a standby run needs about 4 GB: 62.5 minutes for the rows of
-`signoff/hutbit.toml` and 18.6 minutes for its four planted faults, two of which run
-the self-test bench (about 15 CPU-minutes each beside the others). That is over the 30
-minutes aimed at, and more than the 40.3 minutes of the run of d600d80: the DC
-butterflies took retention_snm from 10.6 to 89.4 CPU-minutes and snm from 7.8 to 22.8,
-and the self-test's three holds of 2^20 cycles took the bist bench from under one
-minute to about 10 CPU-minutes a run. ngspice in the sign-off's HSPICE-compatible mode
-needs some 25 Newton iterations a DC point on the SNM word (doc/failures, "DC
-butterflies thirty times slower than the transient ones"). The retention floor adds
-the floor state's two curves at two gmin levels and 50 points to each retention_snm
-run, four of its sixteen sweeps at half the points: by that count about 2 of the run's
-18 s, about 1 CPU-minute for the 30 samples of a corner and temperature (an estimate
-from the sweep counts; the floor was not timed alone). The ngspice runs of
-`signoff/hutbit.toml` took 292 CPU-minutes. Each bench's time is listed in minutes a
-corner, summed over the runs at that corner, taken as the wall time of each
-single-threaded ngspice run from its deck to the end of its log, with at most one run a
-core.
+The run of 05bfaac took 63.4 minutes of wall time on 8 cores, with `signoff run -j 5`
+because a standby run needs about 4 GB: 51.1 minutes for the rows of
+`signoff/hutbit.toml` and 9.5 minutes for its four planted faults, two of which run
+the self-test bench. That is over the 30 minutes aimed at. The earlier run of d75239b,
+on the same benches but for the shared hold-point include, took 84.8 minutes (62.5 for
+the rows and 18.6 for the faults), in an earlier session on a machine of the same kind
+(8 cores), each run with nothing beside it; the reason for the difference was not found. The
+DC butterflies took retention_snm from 10.6 CPU-minutes in the run of d600d80 to 56.1
+here and snm from 7.8 to 17.2, and the self-test's three holds of 2^20 cycles took the
+bist bench from under one minute to about 10 CPU-minutes a run (measured in the earlier
+session; the command benches are not timed here). ngspice in the
+sign-off's HSPICE-compatible mode needs some 25 Newton iterations a DC point on the SNM
+word (doc/failures, "DC butterflies thirty times slower than the transient ones"). The
+retention floor adds the floor state's two curves at two gmin levels and 50 points to
+each retention_snm run, four of its sixteen sweeps at half the points: by that count
+about an eighth of the run, under 1 CPU-minute for the 30 samples of a corner and
+temperature (an estimate from the sweep counts; the floor was not timed alone). The
+ngspice runs of `signoff/hutbit.toml` took 237 CPU-minutes. Each bench's time is listed
+in minutes a corner, summed over the runs at that corner, taken as the wall time of each
+single-threaded ngspice run from its deck to the end of its log, with at most five runs
+at a time on 8 cores.
 
 | Bench         | tt   | ss    | ff   | sf    | fs    | Runs and notes |
 |---------------|------|-------|------|-------|-------|----------------|
-| func_ext      | 3.20 | 8.40  | 6.37 | 3.34  | 3.44  | ss and ff run twice, for function_hold_time too |
-| func_all      | 7.82 | 7.61  | 7.78 | 7.25  | 7.74  |  |
-| read          | 7.25 | 7.26  | 7.11 | 7.24  | 7.52  |  |
-| write         |      | 3.20  |      |       | 3.24  |  |
-| leak          |      |       | 7.51 |       |       | 85 C, 55 C and 70 C, and 85 C at vret, three patterns each |
-| power         | 2.80 |       |      |       |       |  |
-| powerup       | 1.24 | 1.48  | 1.12 |       |       | at 1.62 V |
-| standby       | 6.22 | 4.57  | 5.72 | 6.75  | 5.79  | hold points at VDD and at vret in one run |
-| retention     | 1.78 | 2.08  | 1.76 | 1.93  | 1.88  | ramps, 20 us at vret, four reads |
-| header        |      | 3.81  | 2.61 |       |       | two runs: empty rail, then flip-flops at 1 |
-| pass_isolated |      | 0.18  | 0.18 |       |       |  |
+| func_ext      | 2.78 | 7.28  | 6.07 | 2.75  | 2.89  | ss and ff run twice, for function_hold_time too |
+| func_all      | 7.64 | 7.67  | 7.57 | 7.04  | 7.44  |  |
+| read          | 6.92 | 6.92  | 7.00 | 6.72  | 6.85  |  |
+| write         |      | 3.26  |      |       | 3.17  |  |
+| leak          |      |       | 5.23 |       |       | 85 C, 55 C and 70 C, and 85 C at vret, three patterns each |
+| power         | 3.08 |       |      |       |       |  |
+| powerup       | 1.10 | 1.25  | 1.00 |       |       | at 1.62 V |
+| standby       | 4.14 | 6.11  | 5.79 | 8.45  | 5.53  | hold points at VDD and at vret in one run |
+| retention     | 1.45 | 1.68  | 1.53 | 1.55  | 1.62  | ramps, 20 us at vret, four reads |
+| header        |      | 3.34  | 2.24 |       |       | two runs: empty rail, then flip-flops at 1 |
+| pass_isolated |      | 0.15  | 0.13 |       |       |  |
 | hold_settle   |      | 0.01  |      |       |       | at 27 C |
-| snm           | 4.31 | 4.98  | 4.15 | 4.43  | 4.95  | 60 runs a corner (30 samples, two temperatures), DC butterfly at two gmin levels |
-| retention_snm | 17.56 | 21.60 | 16.73 | 15.58 | 17.91 | 60 runs a corner, three states at vret and the floor, DC butterflies at two gmin levels |
-| read_column   |      | 2.28  |      |       | 1.93  | 30 samples |
-| write_column  |      |       |      |       | 1.88  | 30 samples |
-| wl_replica    |      | 3.83  | 4.33 |       |       | 30 samples |
-| array_leak    |      |       | 1.32 |       |       | signoff/hb_array.toml |
-| col_read      | 0.01 | 0.02  | 0.03 | 0.01  | 0.03  | signoff/hb_col.toml |
-| row_wl        | 0.02 | 0.02  | 0.03 | 0.04  | 0.02  | signoff/hb_row.toml |
-| ctl_cycle     | 0.15 | 0.16  | 0.20 | 0.24  | 0.16  | signoff/hb_ctl.toml |
-| core_func     | 1.31 |       |      |       |       | signoff/hb_core.toml, the core extracted whole |
+| snm           | 3.37 | 3.65  | 3.49 | 2.99  | 3.68  | 60 runs a corner (30 samples, two temperatures), DC butterfly at two gmin levels |
+| retention_snm | 10.73 | 11.89 | 10.89 | 10.85 | 11.71 | 60 runs a corner, three states at vret and the floor, DC butterflies at two gmin levels |
+| read_column   |      | 1.29  |      |       | 1.41  | 30 samples |
+| write_column  |      |       |      |       | 0.98  | 30 samples |
+| wl_replica    |      | 2.42  | 2.35 |       |       | 30 samples |
+| array_leak    |      |       | 0.93 |       |       | signoff/hb_array.toml |
+| col_read      | 0.02 | 0.01  | 0.01 | 0.01  | 0.02  | signoff/hb_col.toml |
+| row_wl        | 0.01 | 0.01  | 0.01 | 0.01  | 0.02  | signoff/hb_row.toml |
+| ctl_cycle     | 0.10 | 0.09  | 0.09 | 0.10  | 0.13  | signoff/hb_ctl.toml |
+| core_func     | 1.20 |       |      |       |       | signoff/hb_core.toml, the core extracted whole |
 
 The command benches of `signoff/hutbit.toml` (model, bist, bist_reset, bist_power_up,
 flow) and its planted faults are not in the table.
@@ -274,7 +282,8 @@ flow) and its planted faults are not in the table.
 
 Each fault is a patch under tests/faults/ that signoff applies to a copy of the project.
 The two circuit faults change the xschem leaf and the drawn slice alike, so both views
-stay equal. The table gives each fault's catch in the run of d75239b.
+stay equal. The table gives each fault's catch in the run of d75239b; the run of 05bfaac
+caught each the same way (the same counts for the two self-test faults and pass_isolated).
 
 | Fault                  | Slip                                                      | Configuration | Caught by |
 |------------------------|-----------------------------------------------------------|---------------|-----------|
