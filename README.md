@@ -160,13 +160,14 @@ Each drawn block has a configuration of its own with rows on that block alone (d
 Every SNM figure is a DC butterfly, taken at two gmin levels and counted once the lower
 one moves it by less than 2 mV (doc/datasheet.rst, section 6.3). A 1 ms transient
 sweep, which the benches used before, is not quasi-static cold (doc/snm_methods.rst),
-so the retention SNM's worst case moved from 286 mV at sf and 85 C to 204 mV at sf and
--40 C, where the lagging VGND from 1.98 V leaves the latch the least supply. The hold
-SNM at 1.62 V moved from 449 to 442 mV. The new row retention_floor holds the retention
+so the retention SNM's worst case, on the schematic cell, moved from 286 mV at sf and
+85 C (transient, clean-clone run of 07e874f) to 204 mV at sf and -40 C (DC, run of
+05bfaac), where the lagging VGND from 1.98 V leaves the latch the least supply. The hold
+SNM at 1.62 V moved from 449 to 442 mV between the same two runs. The new row retention_floor holds the retention
 SNM 0.14 V below the lowest retention level; `make retention-voltage` takes the
-data-retention voltage at every corner (datasheet, section 6.6). In its whole run on
-e8c3f94, hot, every corner held down to its lowest step of 0.64 V; cold, sf is the
-worst corner, with its retention floor (mean - 3 sigma of 100 mV) at 0.94 V and its
+data-retention voltage at every corner (datasheet, section 6.6). In its whole run on the
+schematic cell at e8c3f94, hot, every corner held down to its lowest step of 0.64 V;
+cold, sf is the worst corner, with its retention floor (mean - 3 sigma of 100 mV) at 0.94 V and its
 data-retention voltage (mean - 4.5 sigma above 0) at 0.74 V.
 
 The drawn periphery costs margin in three figures, each still inside its limit. The
