@@ -64,6 +64,28 @@ let guard_on = (v(xperiph.wpre_n)[0,points-2] lt half) + (v(act)[0,points-2] lt 
 let overlap_ns = mean(wwl_high*guard_on*step)*(points - 1)/1n
 echo "overlap_ns = $&overlap_ns"
 
+* wordline margins, for the comparison of a cut with the fixed uncut run
+* Word 15 is written in cycles 3 and 13, and each write is followed by a hold
+* entry. The gaps run from the far WWL falling through VDD/2 to the BL precharge
+* (WPRE_N) and the footers' release (ACT) crossing VDD/2 after it; the smaller of
+* the two writes is printed.
+meas tran wwl_up1 when v(wwl15)=half rise=1
+meas tran wwl_down1 when v(wwl15)=half fall=1
+meas tran pre_on1 when v(xperiph.wpre_n)=half fall=1 from=wwl_up1
+meas tran act_off1 when v(act)=half fall=1 from=wwl_up1
+meas tran wwl_up2 when v(wwl15)=half rise=2
+meas tran wwl_down2 when v(wwl15)=half fall=2
+meas tran pre_on2 when v(xperiph.wpre_n)=half fall=1 from=wwl_up2
+meas tran act_off2 when v(act)=half fall=1 from=wwl_up2
+let pre_gap1 = pre_on1 - wwl_down1
+let pre_gap2 = pre_on2 - wwl_down2
+let act_gap1 = act_off1 - wwl_down1
+let act_gap2 = act_off2 - wwl_down2
+let pre_gap_ns = (pre_gap1 + pre_gap2 - abs(pre_gap1 - pre_gap2))/2/1n
+let act_gap_ns = (act_gap1 + act_gap2 - abs(act_gap1 - act_gap2))/2/1n
+echo "wwl_pre_gap_ns = $&pre_gap_ns"
+echo "wwl_act_gap_ns = $&act_gap_ns"
+
 * words written
 echo wrote word 0: 0x5555
 echo wrote word 5: 0xaaaa

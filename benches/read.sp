@@ -29,8 +29,12 @@ vd_e  d_even_src 0 pwl(0 {vdd} 45n {vdd} 45.2n 0 85n 0 85.2n {vdd})
 vd_o  d_odd_src  0 pwl(0 {vdd} 45n {vdd} 45.2n 0 85n 0 85.2n {vdd})
 
 .control
-save v(vdd) v(clk) v(hold) v(q15) v(rwl15) v(wwl15)
-tran 0.02n 122n
+save v(vdd) v(clk) v(hold) v(q15) v(rwl15) v(wwl15) v(rbl15) v(xperiph.xcol15.so) v(xperiph.le)
+* A 50 ps maximum step. Against the 20 ps of the fixed uncut run it moved no
+* timing figure at tt by more than 0.3 %, in half the time; 100 ps moved access0
+* by 0.8 % and RBL at the sense trip by 1.1 % (README, "Cuts against the fixed
+* uncut run").
+tran 0.05n 122n
 let half = v(vdd)[0]/2
 
 * start state
@@ -66,6 +70,22 @@ meas tran clk_down_write when v(clk)=half fall=5
 meas tran wwl_down when v(wwl15)=half fall=3
 let rwl_fall_ns = (rwl_down - clk_down_read)/1n
 let wwl_fall_ns = (wwl_down - clk_down_write)/1n
+
+* sense margins, for the comparison of a cut with the fixed uncut run
+* The far column's RBL falls in the second read. rbl_trip_mv is RBL where the
+* sense output SO crosses VDD/2, trip_to_le_ns the time from that crossing to LE
+* closing the output latch, and rbl_kept_mv the lowest RBL in the third read,
+* whose cell leaves RBL to the keeper.
+meas tran so_trip when v(xperiph.xcol15.so)=half rise=1 from=70n to=80n
+meas tran rbl_trip find v(rbl15) when v(xperiph.xcol15.so)=half rise=1 from=70n to=80n
+meas tran le_close when v(xperiph.le)=half fall=1 from=so_trip to=90n
+meas tran rbl_kept min v(rbl15) from=110n to=120n
+let rbl_trip_mv = rbl_trip*1000
+let trip_to_le_ns = (le_close - so_trip)/1n
+let rbl_kept_mv = rbl_kept*1000
+echo "rbl_trip_mv = $&rbl_trip_mv"
+echo "trip_to_le_ns = $&trip_to_le_ns"
+echo "rbl_kept_mv = $&rbl_kept_mv"
 
 let vgnd_hold_mv = vgnd_hold*1000
 echo "vgnd_hold_mv = $&vgnd_hold_mv"
