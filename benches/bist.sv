@@ -95,6 +95,7 @@ module selftest_run #(
     initial foreach (writes_at_hold[index]) writes_at_hold[index] = -1;
 
     always @(posedge clk) begin
+        count_hold_and_wake();
         if (test === 1'b1 && !dut.in_hold) begin
             if (dut.core_we === 1'b1) begin
                 if (writes_seen >= WRITES
@@ -137,8 +138,13 @@ module selftest_run #(
         hold_settled[index] = 1'b0;
     end
 
-    always @(posedge clk)
+    // Counted in the rising-edge block below, with the wake margin: one process
+    // an edge for the three checks keeps the 2^20-cycle holds quick in Icarus.
+    task automatic count_hold_and_wake();
         if (dut.in_hold && holds >= 1 && holds <= HOLDS) hold_cycles[holds - 1]++;
+        if (hold_fall >= 0.0 && $realtime - hold_fall < wake_margin_ns)
+            wake_margin_ns = $realtime - hold_fall;
+    endtask
 
     always @(posedge dut.in_hold) begin
         holds++;
@@ -153,9 +159,6 @@ module selftest_run #(
         hold_fall = $realtime;
     end
 
-    always @(posedge clk)
-        if (hold_fall >= 0.0 && $realtime - hold_fall < wake_margin_ns)
-            wake_margin_ns = $realtime - hold_fall;
 
     // ------------------------------------------------------------------------
     // Q at the self-test's compare edge

@@ -127,9 +127,13 @@ module hutbit_model #(
     real energy_access_pj = 0.0;
     real energy_hold_pj   = 0.0;
 
-    // readable figures, renewed at every CLK edge and hold change
+    // readable figures, renewed at every CLK edge outside hold and at each hold
+    // change; in hold CLK is ignored, so energy_now() and vgnd_level() give them
     real energy_pj     = 0.0;
     real vgnd_fraction = 0.0;
+
+    // CLK as the core sees it: held low in hold, where it does nothing
+    wire clk_run = CLK & !in_hold;
 
     // ------------------------------------------------------------------------
     // VGND and energy
@@ -159,7 +163,7 @@ module hutbit_model #(
         return energy_access_pj + energy_hold_pj + running;
     endfunction
 
-    always @(CLK or in_hold) begin
+    always @(clk_run or in_hold) begin
         energy_pj     = energy_now();
         vgnd_fraction = vgnd_level();
     end
@@ -205,7 +209,7 @@ module hutbit_model #(
     endtask
 
     // HOLD counts only while CLK is low, and CLK is ignored in hold.
-    always @(core_hold or CLK) begin
+    always @(core_hold or clk_run) begin
         if (!in_hold && core_hold === 1'b1 && CLK === 1'b0) enter_hold();
         else if (in_hold && core_hold !== 1'b1)             leave_hold();
     end
