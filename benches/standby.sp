@@ -53,13 +53,19 @@ vhold hold_src   0 dc {vdd*(1 - entry)} pwl(0 {vdd*(1 - entry)} 2n {vdd*(1 - ent
 + v(xarray.vgnd12) v(xarray.vgnd13) v(xarray.vgnd14) v(xarray.vgnd15)
 
 .control
-* Two hold points: at the corner's VDD, then at its retention level vret. Each is
-* followed by a short transient, 2 us, long enough to see VGND move if the point
-* were not its DC level (about 1 mV/us at the clamp's current).
+* Two hold points: at the retention level vret (pass 2), then at the corner's VDD
+* (pass 1). Each is followed by a short transient, 2 us, long enough to see VGND
+* move if the point were not its DC level (about 1 mV/us at the clamp's current).
+* vret goes first: from no start point its operating point took about 40 s at tt
+* where the one at VDD took about 200 s, and after the reset ngspice starts the
+* VDD point from the vret one (109 s for the run against 289 s, figures within
+* 0.02 %; README, "Cuts against the fixed uncut run").
 let vret_level = @vref[dc]
 set vret_v = "$&vret_level"
+let vdd_level = @vvdd[dc]
+set vdd_v = "$&vdd_level"
 let entry_mode = @vflag[dc]
-set passes = ( 1 2 )
+set passes = ( 2 1 )
 if entry_mode > 0.5
   set passes = ( 1 )
 end
@@ -70,6 +76,15 @@ foreach pass $passes
     alter vvdd dc = $vret_v
     alter vhold dc = $vret_v
     alter vhold pwl = [ 0 $vret_v 1 $vret_v ]
+  end
+  if $pass = 1
+    if entry_mode < 0.5
+      alterparam vhigh=$vdd_v
+      reset
+      alter vvdd dc = $vdd_v
+      alter vhold dc = $vdd_v
+      alter vhold pwl = [ 0 $vdd_v 1 $vdd_v ]
+    end
   end
   if entry_mode > 0.5
     tran 1u 40m 0 200u
