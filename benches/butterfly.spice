@@ -65,14 +65,57 @@ foreach name $state_names
     let i_pullup_fa = @m.x0.xmpu1.msky130_fd_pr__pfet_01v8_hvt[id]*1e15
     let gmin_vdd_fa = $gmin_v*$top_v*1e15
     echo "$name gmin $gmin_v: i_pullup_fa = $&i_pullup_fa, gmin_vdd_fa = $&gmin_vdd_fa"
-    alter rforce_q = 1m
-    dc vforce_q 0 $top_v $sweep_step_v
-    wrdata vtc_q_{$name}_g{$level}.dat v(x0.qb)
-    alter rforce_q = 1e18
-    alter rforce_qb = 1m
-    dc vforce_qb 0 $top_v $sweep_step_v
-    wrdata vtc_qb_{$name}_g{$level}.dat v(x0.q)
-    alter rforce_qb = 1e18
+    * Q is swept with QB read, then QB with Q read. An inverter's curve never
+    * rises; where a point does by more than 10 mV, Newton failed there and the
+    * gmin steps that followed landed off the curve (doc/failures, "SNM butterfly
+    * point off the curve"), and the sweep is taken again at one and then three
+    * points more, whose grids miss that bias point. A curve still off after that
+    * goes to the SNM script, which refuses it.
+    * side 1 sweeps Q and reads QB, side 2 sweeps QB and reads Q
+    foreach side 1 2
+      if $side = 1
+        alter rforce_q = 1m
+        dc vforce_q 0 $top_v $sweep_step_v
+        let curve = v(x0.qb)
+      else
+        alter rforce_qb = 1m
+        dc vforce_qb 0 $top_v $sweep_step_v
+        let curve = v(x0.q)
+      end
+      let last_point = length(curve) - 1
+      let rise = vecmax(curve[1,last_point] - curve[0,last_point - 1])
+      * each dc starts a new plot, so the count of tries is a shell variable
+      set tries = 0
+      while rise > 0.01
+        if $tries > 1
+          break
+        end
+        let next_try = $tries + 1
+        set tries = "$&next_try"
+        let retry_points = $points_v + 2*$tries - 1
+        set retry_points_v = "$&retry_points"
+        let retry_step = $top_v/retry_points
+        set retry_step_v = "$&retry_step"
+        let rise_mv = rise*1000
+        echo "$name gmin $gmin_v: sweep $side rose by $&rise_mv mV; swept again at $retry_points_v points"
+        if $side = 1
+          dc vforce_q 0 $top_v $retry_step_v
+          let curve = v(x0.qb)
+        else
+          dc vforce_qb 0 $top_v $retry_step_v
+          let curve = v(x0.q)
+        end
+        let last_point = length(curve) - 1
+        let rise = vecmax(curve[1,last_point] - curve[0,last_point - 1])
+      end
+      if $side = 1
+        wrdata vtc_q_{$name}_g{$level}.dat v(x0.qb)
+        alter rforce_q = 1e18
+      else
+        wrdata vtc_qb_{$name}_g{$level}.dat v(x0.q)
+        alter rforce_qb = 1e18
+      end
+    end
   end
   alter rfix = 1e18
   let next_slot = $slot + 1
