@@ -18,6 +18,7 @@ vend ramp_end 0 {2m + t_ramp}
 
 * one word in hold, bitlines parked, cell 0 under test
 .include word.spice
+.include word_nodeset.spice
 
 .control
 let t_end = @vend[dc]

@@ -11,6 +11,7 @@ vbl  bl  0 {vdd}
 
 * one word, footer off from the start
 .include word.spice
+.include word_nodeset.spice
 
 .control
 * settled level

@@ -11,33 +11,24 @@ vbl  bl  0 {vdd}
 
 * one word in hold, bitlines parked, cell 0 under test
 .include word.spice
+.include word_hold.spice
 
 .control
 * settled VGND
-op
-let vgnd_hold = v(vgnd)
-let vgnd_mv = vgnd_hold*1000
-echo "vgnd_mv = $&vgnd_mv"
-
-* start state
-* The DC hold point is not unique. The row hold_snm_start_bits asks every latch of the
-* word to hold its pattern (even cells Q high) with over half of VDD less VGND across it.
-* ngspice reads $&cell.q as one variable, so the separators come from variables.
-set node_q = .q
-set node_qb = .qb
-let start_bits = 0
-let cell = 0
-while cell < 16
-  let sign = 1 - 2*(cell - 2*floor(cell/2))
-  let held = (v(x$&cell$node_q) - v(x$&cell$node_qb))*sign
-  let start_bits = start_bits + (held gt 0.5*(v(vdd) - v(vgnd)))
-  let cell = cell + 1
-end
-echo "start_bits = $&start_bits"
-* shell variables outlive the op plot, which the sweeps replace
-set vgnd_v = "$&vgnd_hold"
-let vdd_level = v(vdd)
+* The hold point comes from benches/hold_points.spice at the corner's VDD: a
+* transient whose first point holds each latch's high node at the supply, read
+* at its end. start_bits counts the latches that hold their pattern there (the
+* row hold_snm_start_bits); the DC hold point is not unique.
+let vdd_level = @vvdd[dc]
 set vdd_v = "$&vdd_level"
+set hold_supplies = ( $vdd_v )
+.endc
+.include hold_points.spice
+.control
+set vgnd_v = $vgnd_solved[1]
+let vgnd_mv = $vgnd_v*1000
+echo "vgnd_mv = $&vgnd_mv"
+echo "start_bits = $start_bits"
 
 * butterfly from the shared include
 set state_names = ( settled )
@@ -52,7 +43,7 @@ set gmin_levels = ( 16 17 )
 alter vvdd dc = $vdd_v
 alter vbl dc = $vdd_v
 option gmin=1e-12
-op
-let vgnd_gmin12_mv = v(vgnd)*1000
+tran 1n 20n
+let vgnd_gmin12_mv = v(vgnd)[length(time) - 1]*1000
 echo "vgnd_gmin12_mv = $&vgnd_gmin12_mv"
 .endc

@@ -18,6 +18,7 @@ vbl  bl  0 {vdd}
 vref ret_ref 0 {vret}
 
 .include word.spice
+.include word_nodeset.spice
 
 .control
 let vret_level = @vref[dc]
