@@ -50,70 +50,64 @@ foreach name $state_names
     set points_v = $state_points[$slot]
   end
 
-  let sweep_step = $top_v/$points_v
-  set sweep_step_v = "$&sweep_step"
   alter vvdd dc = $top_v
   alter vbl dc = $top_v
   alter vfix dc = $vgnd_state_v
   alter rfix = 1m
-  foreach level $gmin_levels
-    let gmin_value = 10^(-$level)
-    set gmin_v = "$&gmin_value"
-    option gmin=$gmin_v
-    * the weakest current that holds a node high, beside what gmin adds
-    op
-    let i_pullup_fa = @m.x0.xmpu1.msky130_fd_pr__pfet_01v8_hvt[id]*1e15
-    let gmin_vdd_fa = $gmin_v*$top_v*1e15
-    echo "$name gmin $gmin_v: i_pullup_fa = $&i_pullup_fa, gmin_vdd_fa = $&gmin_vdd_fa"
-    * Q is swept with QB read, then QB with Q read. An inverter's curve never
-    * rises; where a point does by more than 10 mV, Newton failed there and the
-    * gmin steps that followed landed off the curve (doc/failures, "SNM butterfly
-    * point off the curve"), and the sweep is taken again at one and then three
-    * points more, whose grids miss that bias point. A curve still off after that
-    * goes to the SNM script, which refuses it.
-    * side 1 sweeps Q and reads QB, side 2 sweeps QB and reads Q
-    foreach side 1 2
-      if $side = 1
+  * Q is swept with QB read, then QB with Q read, at each gmin level. An
+  * inverter's curve never rises; where a point does by more than 10 mV, Newton
+  * failed there and the gmin steps that followed landed off the curve (doc/
+  * failures, "SNM butterfly point off the curve"). The point belongs to the bias,
+  * so the state's sweeps are then all taken again, at every gmin level, on a grid
+  * of one step more, which misses it; the levels stay comparable on one grid. A
+  * curve still off after that goes to the SNM script, which refuses it.
+  set grid_steps = $points_v
+  set state_done = 0
+  foreach attempt 1 2
+    if $state_done = 0
+      let sweep_step = $top_v/$grid_steps
+      set sweep_step_v = "$&sweep_step"
+      set off_curve = 0
+      foreach level $gmin_levels
+        let gmin_value = 10^(-$level)
+        set gmin_v = "$&gmin_value"
+        option gmin=$gmin_v
+        * the weakest current that holds a node high, beside what gmin adds
+        op
+        let i_pullup_fa = @m.x0.xmpu1.msky130_fd_pr__pfet_01v8_hvt[id]*1e15
+        let gmin_vdd_fa = $gmin_v*$top_v*1e15
+        echo "$name gmin $gmin_v: i_pullup_fa = $&i_pullup_fa, gmin_vdd_fa = $&gmin_vdd_fa"
         alter rforce_q = 1m
         dc vforce_q 0 $top_v $sweep_step_v
-        let curve = v(x0.qb)
-      else
+        wrdata vtc_q_{$name}_g{$level}.dat v(x0.qb)
+        let last_point = length(v(x0.qb)) - 1
+        let rise = vecmax(v(x0.qb)[1,last_point] - v(x0.qb)[0,last_point - 1])
+        if rise > 0.01
+          let rise_mv = rise*1000
+          echo "$name gmin $gmin_v: the Q sweep rose by $&rise_mv mV at one point, on $grid_steps steps"
+          set off_curve = 1
+        end
+        alter rforce_q = 1e18
         alter rforce_qb = 1m
         dc vforce_qb 0 $top_v $sweep_step_v
-        let curve = v(x0.q)
-      end
-      let last_point = length(curve) - 1
-      let rise = vecmax(curve[1,last_point] - curve[0,last_point - 1])
-      * each dc starts a new plot, so the count of tries is a shell variable
-      set tries = 0
-      while rise > 0.01
-        if $tries > 1
-          break
-        end
-        let next_try = $tries + 1
-        set tries = "$&next_try"
-        let retry_points = $points_v + 2*$tries - 1
-        set retry_points_v = "$&retry_points"
-        let retry_step = $top_v/retry_points
-        set retry_step_v = "$&retry_step"
-        let rise_mv = rise*1000
-        echo "$name gmin $gmin_v: sweep $side rose by $&rise_mv mV; swept again at $retry_points_v points"
-        if $side = 1
-          dc vforce_q 0 $top_v $retry_step_v
-          let curve = v(x0.qb)
-        else
-          dc vforce_qb 0 $top_v $retry_step_v
-          let curve = v(x0.q)
-        end
-        let last_point = length(curve) - 1
-        let rise = vecmax(curve[1,last_point] - curve[0,last_point - 1])
-      end
-      if $side = 1
-        wrdata vtc_q_{$name}_g{$level}.dat v(x0.qb)
-        alter rforce_q = 1e18
-      else
         wrdata vtc_qb_{$name}_g{$level}.dat v(x0.q)
+        let last_point = length(v(x0.q)) - 1
+        let rise = vecmax(v(x0.q)[1,last_point] - v(x0.q)[0,last_point - 1])
+        if rise > 0.01
+          let rise_mv = rise*1000
+          echo "$name gmin $gmin_v: the QB sweep rose by $&rise_mv mV at one point, on $grid_steps steps"
+          set off_curve = 1
+        end
         alter rforce_qb = 1e18
+      end
+      if $off_curve = 0
+        set state_done = 1
+      else
+        let more_steps = $points_v + 1
+        set grid_steps = "$&more_steps"
+        if $attempt = 1
+          echo "$name: every sweep of the state taken again on $grid_steps steps"
+        end
       end
     end
   end

@@ -289,6 +289,17 @@ The table below holds the findings, most serious first.
        can catch; the planted fault bist_tail_no_inverse (~CB written and read as CB)
        fails it.
      - yes
+   * - R22
+     - Checking each cut of the simulation time against the run before it lets changes
+       of just under 1 % add up over several cuts.
+     - low
+     - Every cut is compared with one fixed uncut run, the clean-clone CI run of
+       05bfaac, and with no later run: the same bits, timing and current within 1 %,
+       and the margins that a coarser step can hide (RBL at the sense trip, VGND at the
+       wake, the far WWL's gaps to the precharge and the footers) beside them.
+     - The README's table "Cuts against the fixed uncut run", from the clean-clone run
+       that it names; the read margins from runs of the uncut deck at tt and ss.
+     - yes
 
 3. Cases of the corners and mismatch step
 =========================================

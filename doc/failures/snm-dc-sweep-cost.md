@@ -23,3 +23,7 @@ second circuit of the one cell, or `.if` around the word, would cut it further, 
 `.if` makes ngspice read the kit's resistor models before the parameters that they
 use, and a second circuit would need the corner's model files, which only the
 sign-off writes. The remaining cost is stated in the README.
+
+Later, the nodesets left the decks that take the word's hold point from a transient
+(retention_snm, retention_drv and snm), once each sweep was checked for a point off
+its curve (note "SNM butterfly point off the curve"); that roughly halved a run.
