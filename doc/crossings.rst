@@ -427,7 +427,8 @@ benches ran without mismatch only. The leak bench was not run long enough to set
 cold (crossings 1, 3, 5, 6 and 9). The cause of the t_fast and t_slow misses at the hot
 crossings was not looked into. ``make crossings`` was not run as a whole. The tt corner
 and the function and power benches were not run at any crossing, and power-up only
-as section 9 gives.
+as section 9 gives. Section 13 runs every group at every crossing of its table on the
+drawn design.
 
 11. Run after the switched self-test rail
 =========================================
@@ -487,3 +488,239 @@ Crossing  col_read    col_read_ns  row_wl  row_wl_ns      ctl_cycle   ctl_pre_ns
 Every row was met at every crossing, and no block stopped working. The slowest
 crossings are 1 and 9, slow transistors at 1.62 V and -40 C. The whole-circuit groups
 (short, read, leak and mismatch) were not run again on the drawn periphery.
+
+13. Whole run on the drawn array and periphery
+==============================================
+
+With the column slice, the row slice and the control block drawn, every group of
+``scripts/crossings.tcl`` was run at every crossing of its table on 2026-12-25, outside
+CI, on the benches and netlists of revision 6b79bd2 for the groups below (the read, leak,
+column, row and control groups ran before the last SNM commits, which touch none of
+their decks). The views are those of ``signoff/hutbit.toml`` and the blocks'
+configurations: the read and leak benches hold the whole circuit with the drawn array
+and the drawn periphery, each extracted with capacitance only, and the self-test's
+level in SPICE; snm and settle hold the schematic word; read_column, write_column and
+wl_replica hold one column or one word of schematic cells with the drawn periphery
+blocks; the column, row and control groups run each block's own configuration on its
+extraction.
+
+It was not started as one ``make crossings`` but as the script with group names, some
+at once, each writing to ``build/crossings`` as section 3 gives:
+
+- ``tclsh scripts/crossings.tcl read``, all nine crossings, with the read bench's 50 ps
+  step and its sense margins;
+- ``tclsh scripts/crossings.tcl leak``, all nine crossings. At crossings 8 and 9 every
+  run stopped with "Undefined parameter [vret]", because the crossed passive corners
+  carried no retention level (doc/failures, "Crossed passive corners without a
+  retention level"). With vret added, the script's two commands for crossings 8 and 9
+  were run again by hand, and their runs are the ones below;
+- ``tclsh scripts/crossings.tcl short mismatch column row control``, all crossings of
+  each group. The short and mismatch groups were then run again three times with
+  ``tclsh scripts/crossings.tcl short mismatch`` as the SNM decks changed, and the
+  tables below hold the last of those runs. In each of the three earlier runs the snm
+  bench stopped at one sample, on a butterfly point off its curve: crossing 5,
+  sample 28 (twice) and crossing 6, sample 20. The last run's decks sweep such a state
+  again on another grid (doc/failures, "SNM butterfly point off the curve"), and
+  crossing 5, sample 28 did so there.
+
+The tables were printed by ``tclsh scripts/crossings_tables.tcl`` from the run logs
+in ``build/crossings``: each figure is the last value that its run printed, "none" a
+figure that the run did not print. Columns are crossings.
+
+13.1 Results
+------------
+
+No block stopped working at any crossing. Every read and write was correct, every
+latch held its data, no wordline overlapped a precharge or the footers, and every row
+that ``signoff sim`` judged was met, but for these, which are listed and not mended:
+
+- hold_leakage, hold_leakage_stretch and hold_leakage_temperature were not measured at
+  crossings 1, 3, 5, 6 and 9, where VGND still rose by 3.3 to 13.2 mV over the last
+  tenth of the 2 ms hold, as in section 5.2: cold, VGND settles over milliseconds.
+  Every bit was retained there.
+- retention_leakage was reported as not measured at the same five cold crossings, with
+  "hold_na is 0.0017 against at most 100 nA, so it seems not to be printed in nA":
+  the bench printed 0.0017 to 0.0024 nA with all 256 bits retained and VGND drifting
+  0.23 mV or less, and ``signoff sim`` doubts a figure that far under its limit. No
+  ``as_printed`` key was added for it, since CI runs this row at ff only.
+- settle's t_fast is missed at every crossing and t_slow at the hot ones (2, 4, 7 and
+  8), as in section 4.2; neither has a row, and the cause was not looked into.
+
+The drawn periphery is slower than the schematic one of sections 4 and 5. At crossing 1
+(ss, 1.62 V, -40 C), the slowest, the read access on the whole circuit is 4.39 ns in
+place of 2.259 ns and the wake 2.31 ns in place of 0.862 ns, both inside their 8 ns and
+5 ns; there the sense output trips with RBL at 217 mV, 7.77 ns before LE closes the
+output latch, where the other crossings trip it at 423 to 682 mV. The hold SNM at
+crossing 1 is 503.9 mV against 518.3 mV in section 4.1, from the DC butterfly, which
+replaced the transient one after those runs.
+
+13.2 Hold SNM (short group, no mismatch)
+----------------------------------------
+
+==============  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Figure          1      2      3      4      5      6      7      8      9
+==============  =====  =====  =====  =====  =====  =====  =====  =====  =====
+start_bits      16     16     16     16     16     16     16     16     16
+vgnd_mv         247.9  83.3   286.1  99.76  342.2  324    117.4  105.2  247.9
+hold_snm_mv     503.9  580.1  647    691.9  688.2  629.5  635.4  683.4  504
+vgnd_gmin12_mv  297.7  99.57  309.2  144.8  356.9  341.5  128.9  122.6  297.7
+==============  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+13.3 VGND settling (short group); t_slow in seconds
+---------------------------------------------------
+
+===========  =======  =====  ========  =====  ========  ========  ====  =====  =======
+Figure       1        2      3         4      5         6         7     8      9
+===========  =======  =====  ========  =====  ========  ========  ====  =====  =======
+start_bits   16       16     16        16     16        16        16    16     16
+vgnd_dc_mv   248.2    83.27  286.6     99.73  342.4     324.2     117   104.9  248.2
+t_fast       none     none   none      none   none      none      none  none   none
+t_slow       0.03045  none   0.002296  none   0.003884  0.003192  none  none   0.02922
+vgnd_end_mv  248.1    83.27  286.6     99.73  342.4     324.2     117   104.9  248.1
+end_bits     16       16     16        16     16        16        16    16     16
+===========  =======  =====  ========  =====  ========  ========  ====  =====  =======
+
+13.4 Read column (short group)
+--------------------------------------------------
+
+==========  =====  ======  ======  ======  ======  ======  ======  ======  =====
+Figure      1      2       3       4       5       6       7       8       9
+==========  =====  ======  ======  ======  ======  ======  ======  ======  =====
+access1_ns  1.172  0.6247  0.4605  0.6935  0.5558  0.7043  0.5367  0.4576  1.172
+access0_ns  2.57   1.409   0.9495  1.73    1.258   1.566   1.209   1.092   2.401
+access_ns   2.57   1.409   0.9495  1.73    1.258   1.566   1.209   1.092   2.401
+bits_ok     2      2       2       2       2       2       2       2       2
+rbl_low_mv  1614   1615    1975    1974    1975    1974    1974    1976    1613
+==========  =====  ======  ======  ======  ======  ======  ======  ======  =====
+
+13.5 Write column (short group)
+-------------------------------
+
+============  ======  ======  ======  ======  ======  ======  ======  ======  ======
+Figure        1       2       3       4       5       6       7       8       9
+============  ======  ======  ======  ======  ======  ======  ======  ======  ======
+write0_ns     0.829   0.4558  0.2866  0.4714  0.3462  0.4383  0.367   0.3209  0.8042
+write1_ns     0.7925  0.4384  0.2752  0.4555  0.3354  0.4218  0.3532  0.3101  0.7679
+write_ns      0.829   0.4558  0.2866  0.4714  0.3462  0.4383  0.367   0.3209  0.8042
+wwl_pulse_ns  2.097   2.021   2.055   2.037   2.031   2.067   2.059   2.017   2.115
+bits_ok       2       2       2       2       2       2       2       2       2
+============  ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+13.6 Wordline replica (short group)
+--------------------------------------------------------
+
+=============  ======  ======  ======  ======  ======  ======  ======  ======  ======
+Figure         1       2       3       4       5       6       7       8       9
+=============  ======  ======  ======  ======  ======  ======  ======  ======  ======
+overlap_ns     0       0       0       0       0       0       0       0       0
+wpre_gap_ns    1.626   0.9309  0.6653  0.9583  0.714   0.9422  0.8211  0.669   1.631
+holdi_gap_ns   2.046   1.114   0.8108  1.189   0.8946  1.184   0.9826  0.7976  2.064
+pre_gap_ns     1.726   0.9718  0.6963  1.015   0.7549  0.9982  0.8638  0.7069  1.725
+wwl_fall_ns    1.704   1.054   0.7993  1.096   0.8586  1.091   0.9508  0.8364  1.673
+clk_to_ren_ns  1.265   0.7961  0.5647  0.7699  0.603   0.7549  0.6614  0.5887  1.249
+ren_edge_ns    0.5014  0.3729  0.2809  0.3351  0.2529  0.3242  0.3241  0.3116  0.4717
+wen_edge_ns    0.6761  0.4954  0.3842  0.4414  0.3391  0.4356  0.4348  0.4148  0.6409
+=============  ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+13.7 Read on the whole drawn circuit (read group)
+-------------------------------------------------
+
+=============  =====  =====  ======  =====  ======  =====  =====  ======  =====
+Figure         1      2      3       4      5       6      7      8       9
+=============  =====  =====  ======  =====  ======  =====  =====  ======  =====
+start_bits     256    256    256     256    256     256    256    256     256
+vgnd_hold_mv   248.1  91.64  286.6   134.1  342.4   324.2  125.8  113.1   248.1
+t_wake_ns      2.314  1.316  0.9994  1.422  1.099   1.416  1.211  1       2.303
+access0_ns     4.39   2.605  1.804   2.752  2.131   2.604  2.135  1.888   4.39
+access1_ns     2.929  1.684  1.205   1.665  1.323   1.679  1.38   1.22    2.929
+access_ns      4.39   2.605  1.804   2.752  2.131   2.604  2.135  1.888   4.39
+rwl_fall_ns    1.975  1.218  0.9002  1.267  0.9841  1.247  1.083  0.9268  1.975
+wwl_fall_ns    1.949  1.197  0.8904  1.235  0.9609  1.225  1.065  0.9125  1.949
+rbl_trip_mv    217.1  481.4  500.4   619.8  585     422.9  543.3  681.8   217.1
+trip_to_le_ns  7.771  8.727  9.16    8.662  8.967   8.752  9.017  9.124   7.771
+rbl_kept_mv    1620   1620   1980    1980   1980    1980   1980   1980    1620
+=============  =====  =====  ======  =====  ======  =====  =====  ======  =====
+
+13.8 Hold leakage on the whole drawn circuit (leak group, 2 ms hold at the crossing's supply)
+---------------------------------------------------------------------------------------------
+
+=============  ====  =======  =====  ======  =====  ====  ======  ======  ====
+Figure         1     2        3      4       5      6     7       8       9
+=============  ====  =======  =====  ======  =====  ====  ======  ======  ====
+retained_bits  256   256      256    256     256    256   256     256     256
+vgnd_drift_mv  3.31  0.03984  12.93  0.4162  13.21  12.2  0.0788  0.0406  3.37
+hold_na        none  1.43     none   0.8225  none   none  2.254   1.628   none
+=============  ====  =======  =====  ======  =====  ====  ======  ======  ====
+
+13.9 Hold leakage at the retention level (leak group, VDD = vret)
+-----------------------------------------------------------------
+
+=============  ========  ======  ========  ======  ========  ========  =======  =======  ========
+Figure         1         2       3         4       5         6         7        8        9
+=============  ========  ======  ========  ======  ========  ========  =======  =======  ========
+retained_bits  256       256     256       256     256       256       256      256      256
+vgnd_drift_mv  0.02111   0.1535  0.2264    0.7503  0.07278   0.02111   0.01176  0.00018  0.03302
+hold_na        0.001698  1.342   0.002371  0.6067  0.001701  0.001698  1.821    1.342    0.001699
+=============  ========  ======  ========  ======  ========  ========  =======  =======  ========
+
+13.10 Column slice (column group, signoff/hb_col.toml)
+------------------------------------------------------
+
+=========  =====  =====  ======  =====  =====  ====  =====  ======  =====
+Figure     1      2      3       4      5      6     7      8       9
+=========  =====  =====  ======  =====  =====  ====  =====  ======  =====
+bits_ok    2      2      2       2      2      2     2      2       2
+access_ns  2.128  1.165  0.8025  1.477  1.105  1.33  1.002  0.9041  2.008
+=========  =====  =====  ======  =====  =====  ====  =====  ======  =====
+
+13.11 Row slice (row group, signoff/hb_row.toml)
+------------------------------------------------
+
+=========  ======  ======  =====  ======  ======  =====  ======  ======  ======
+Figure     1       2       3      4       5       6      7       8       9
+=========  ======  ======  =====  ======  ======  =====  ======  ======  ======
+select_ok  3       3       3      3       3       3      3       3       3
+wl_ns      0.4743  0.3082  0.221  0.3203  0.2534  0.313  0.2666  0.2499  0.4412
+=========  ======  ======  =====  ======  ======  =====  ======  ======  ======
+
+13.12 Control block (control group, signoff/hb_ctl.toml)
+--------------------------------------------------------
+
+=========  =====  =====  ====  =====  =====  =====  =====  =====  ====
+Figure     1      2      3     4      5      6      7      8      9
+=========  =====  =====  ====  =====  =====  =====  =====  =====  ====
+checks_ok  13     13     13    13     13     13     13     13     13
+pre_ns     3.472  1.994  1.45  2.104  1.586  2.079  1.778  1.501  3.44
+=========  =====  =====  ====  =====  =====  =====  =====  =====  ====
+
+13.13 Mismatch (mismatch group, 30 samples, seeds 1 to 30)
+----------------------------------------------------------
+
+========  ===========  ===========  =======  ======  ======  =======
+Crossing  Bench        Figure       Samples  Mean    Worst   Sigma
+========  ===========  ===========  =======  ======  ======  =======
+1         snm          hold_snm_mv  30       501.6   487.4   6.397
+1         snm          start_bits   30       16      16      0
+1         snm          vgnd_mv      30       247.7   257.8   4.845
+1         read_column  access_ns    30       2.586   2.735   0.09575
+1         read_column  access1_ns   30       1.181   1.3     0.05577
+1         read_column  bits_ok      30       2       2       0
+4         snm          hold_snm_mv  30       687.7   666.5   8.257
+4         snm          start_bits   30       16      16      0
+4         snm          vgnd_mv      30       101.1   107.8   3.231
+4         read_column  access_ns    30       1.733   1.814   0.04953
+4         read_column  access1_ns   30       0.6976  0.7548  0.02664
+4         read_column  bits_ok      30       2       2       0
+5         snm          hold_snm_mv  30       677.8   659.3   8.789
+5         snm          start_bits   30       16      16      0
+5         snm          vgnd_mv      30       341.9   352.9   5.237
+5         read_column  access_ns    30       1.261   1.321   0.03608
+5         read_column  access1_ns   30       0.5595  0.6047  0.02177
+5         read_column  bits_ok      30       2       2       0
+6         snm          hold_snm_mv  30       623.1   602.2   8.661
+6         snm          start_bits   30       16      16      0
+6         snm          vgnd_mv      30       323.7   334.7   5.205
+6         read_column  access_ns    30       1.569   1.632   0.04217
+6         read_column  access1_ns   30       0.7085  0.7636  0.02666
+6         read_column  bits_ok      30       2       2       0
+========  ===========  ===========  =======  ======  ======  =======
