@@ -636,8 +636,9 @@ it and compares). That netlist is the synthesis alone: the stock flow's port buf
 hold-delay cells and clock tree are not in it. The bench solves the DC hold point of
 the checkerboard with each latch's high node and each read latch held through it,
 runs 2 us, and prints the array's current and the whole macro's current from VDD only
-when all 256 bits are retained and no VGND moved by 1 mV. It does so at the corner's
-VDD and again at vret.
+when all 256 bits are retained and no VGND moved by 1 mV. It does so at vret and then
+at the corner's VDD, starting that operating point from the one at vret (README,
+section 2.2).
 
 Starting point. On revision b3a4754, whose self-test sat on VDD with TEST as its only
 clear, the same bench (run by hand on a copy of that revision with this bench and gate

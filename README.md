@@ -68,22 +68,18 @@ of the drawn core.
 ## 2. Results
 
 The table below lists every row of the specification and the project's own rows. The
-figures come from one `.ci/run` on a clean clone of revision 05bfaac ("Datasheet, README
-and records: the data-retention table from the whole run of make retention-voltage on
-e8c3f94"), with an empty HOME, run here on 2026-12-25. It exited 0 in 63.4 minutes of
-wall time, with `SIGNOFF PASS` for all six configurations (`signoff/hb_array.toml`,
-`hb_col.toml`, `hb_row.toml`, `hb_ctl.toml`, `hb_core.toml` and `hutbit.toml`, whose 39
-row items and 4 planted faults all passed), and an empty pending list. Each figure of
-the tables below was compared with this run's values.csv: all stood as they were but
-ctl_pre_ns, which the table gave as 3.58 ns from the run of 07e874f and which is 3.47 ns
-here (the values of the runs between are no longer on this machine, so the revision that
-moved it was not traced). In the previous step's record, the clean-clone run of
-d75239b gave, against the clean-clone run of d600d80, the same figure on every line of
-values.csv for the function, read, write, hold leakage, power, model, retention mode,
-mismatch and block rows. The self-test's larger gate netlist (223 cells in
-place of 197) moved the standby rows by less than 1 % (19.305 against 19.304 nA at ff)
-and test_power_up from 8.56 to 8.26 mV at ff and from 3.24 to 3.55 mV at ss; the flow's
-slack, the SNM rows and the new rows are this step's.
+figures come from one `.ci/run` on a clean clone of revision 6b79bd2 ("Butterflies: a
+state whose curve leaves its line at one point is swept again on a grid of one step
+more; crossed passive corners carry vret; records"), with an empty HOME, run here on
+2026-12-25 with nothing beside it. It exited 0 in 52.7 minutes of wall time, with
+`SIGNOFF PASS` for all six configurations (`signoff/hb_array.toml`, `hb_col.toml`,
+`hb_row.toml`, `hb_ctl.toml`, `hb_core.toml` and `hutbit.toml`, whose 39 row items and
+4 planted faults all passed), an empty pending list, and `signoff lock` passing. Against
+the fixed uncut run of 05bfaac, every figure of values.csv, at every corner and sample,
+is the same or within 0.36 % (section 2.2). The tables below give that run's figures;
+the only ones that moved at the digits shown are macro_standby at ff (19.3036 against
+19.305 nA), the read access at ff (1.89 against 1.88 ns) and t_wake at fs (1.61
+against 1.60 ns).
 
 The netlist column says what each row ran on. "Drawn" means the drawn array and the
 drawn periphery (column slices, row slices and control block), each extracted by Magic
@@ -180,22 +176,27 @@ Hutbit holds no feedback amplifier and no self-biased block, so it has no stabil
 start-up row. The hold leakage is the worst of the checkerboard, all ones and all zeros,
 each taken after a 2 ms hold with all 256 bits retained and VGND15 settled. The
 mismatch benches are described in doc/mismatch.rst, and the supply, temperature and
-passive crossings in doc/crossings.rst; each drawn block's bench was run at all nine
-crossings and met every row there (section 12 of that record).
+passive crossings in doc/crossings.rst. Its section 13 records the whole run on the
+drawn array and periphery, every group at every crossing: no block stopped working and
+every row judged there was met, but for the hold leakage at the five cold crossings,
+where VGND was still settling at the end of the leak bench's 2 ms hold, as before, and
+retention_leakage there, whose 0.0017 nA signoff sim doubted as a figure in nA.
 
 The read bench also confirms the pin timing at every corner. Its figures from the same
 run are listed below, in ns. t_wake runs from the HOLD pin falling, through the test
 mux, to VGND within 10 mV of VSS, starting from the DC hold state, and the wordline
 fall from CLK falling to the far wordline at VDD/2. Every func_ext run printed an
-overlap of 0 ns between the far WWL and the precharge or footers.
+overlap of 0 ns between the far WWL and the precharge or footers; the far WWL fell
+through VDD/2 at least 0.69 ns before the bitline precharge and 1.17 ns before the
+footers' release (ff, with inputs at t_h for the second), and 1.50 and 2.84 ns at ss.
 
 | Corner | Read access | t_wake | RWL fall | WWL fall |
 |--------|-------------|--------|----------|----------|
 | tt     | 2.56        | 1.35   | 1.21     | 1.19     |
 | ss     | 4.39        | 2.31   | 1.98     | 1.95     |
-| ff     | 1.88        | 0.99   | 0.93     | 0.91     |
+| ff     | 1.89        | 0.99   | 0.93     | 0.91     |
 | sf     | 3.08        | 1.72   | 1.50     | 1.48     |
-| fs     | 3.37        | 1.60   | 1.43     | 1.40     |
+| fs     | 3.37        | 1.61   | 1.43     | 1.40     |
 
 The wake stays below the 5 ns limit. At ss the far wordlines fall 1.95 to 1.98 ns after
 CLK, later than t_h = 1.5 ns: inputs that move at t_h are harmless only because REN and
@@ -227,64 +228,128 @@ array, 26 devices in the column slice, 16 in the row slice,
 
 ![Drawn core](doc/hb_core.png)
 
-### 2.2 Run time
+### 2.2 Run time and memory
 
-The run of 05bfaac took 63.4 minutes of wall time on 8 cores, with `signoff run -j 5`
-because a standby run needs about 4 GB: 51.1 minutes for the rows of
-`signoff/hutbit.toml` and 9.5 minutes for its four planted faults, two of which run
-the self-test bench. That is over the 30 minutes aimed at. The earlier run of d75239b,
-on the same benches but for the shared hold-point include, took 84.8 minutes (62.5 for
-the rows and 18.6 for the faults), in an earlier session on a machine of the same kind
-(8 cores), each run with nothing beside it; the reason for the difference was not found. The
-DC butterflies took retention_snm from 10.6 CPU-minutes in the run of d600d80 to 56.1
-here and snm from 7.8 to 17.2, and the self-test's three holds of 2^20 cycles took the
-bist bench from under one minute to about 10 CPU-minutes a run (measured in the earlier
-session; the command benches are not timed here). ngspice in the
-sign-off's HSPICE-compatible mode needs some 25 Newton iterations a DC point on the SNM
-word (doc/failures, "DC butterflies thirty times slower than the transient ones"). The
-retention floor adds the floor state's two curves at two gmin levels and 50 points to
-each retention_snm run, four of its sixteen sweeps at half the points: by that count
-about an eighth of the run, under 1 CPU-minute for the 30 samples of a corner and
-temperature (an estimate from the sweep counts; the floor was not timed alone). The
-ngspice runs of `signoff/hutbit.toml` took 237 CPU-minutes. Each bench's time is listed
-in minutes a corner, summed over the runs at that corner, taken as the wall time of each
-single-threaded ngspice run from its deck to the end of its log, with at most five runs
-at a time on 8 cores.
+The run of 6b79bd2 took 52.7 minutes of wall time on 8 cores, with `signoff run -j 5`:
+38.9 minutes for the rows of `signoff/hutbit.toml` and 10.8 minutes for its four
+planted faults, two of which run the self-test bench. That is still over the 30
+minutes aimed at; the fixed uncut run of 05bfaac took 63.4 minutes (51.1 and 9.5).
+The ngspice runs of `signoff/hutbit.toml` took 177.6 CPU-minutes against 237. Each
+bench's time below is in CPU-minutes a corner, summed over the runs at that corner,
+taken as the wall time of each single-threaded ngspice run from its deck to the end of
+its log, with at most five runs at a time on 8 cores; the command benches are timed
+from the first to the last file of their run folders. The figure of the run of 05bfaac
+stands in parentheses where a cut moved it.
 
 | Bench         | tt   | ss    | ff   | sf    | fs    | Runs and notes |
 |---------------|------|-------|------|-------|-------|----------------|
-| func_ext      | 2.78 | 7.28  | 6.07 | 2.75  | 2.89  | ss and ff run twice, for function_hold_time too |
-| func_all      | 7.64 | 7.67  | 7.57 | 7.04  | 7.44  |  |
-| read          | 6.92 | 6.92  | 7.00 | 6.72  | 6.85  |  |
-| write         |      | 3.26  |      |       | 3.17  |  |
-| leak          |      |       | 5.23 |       |       | 85 C, 55 C and 70 C, and 85 C at vret, three patterns each |
+| func_ext      | 3.22 | 8.10  | 6.50 | 3.22  | 3.40  | ss and ff run twice, for function_hold_time too |
+| func_all      | 7.80 | 7.90  | 8.08 | 7.37  | 7.82  |  |
+| read          | 3.58 (6.92) | 3.52 (6.92) | 3.60 (7.00) | 3.57 (6.72) | 3.45 (6.85) | 50 ps maximum step in place of 20 ps |
+| write         |      | 3.48  |      |       | 3.35  |  |
+| leak          |      |       | 5.52 |       |       | 85 C, 55 C and 70 C, and 85 C at vret, three patterns each |
 | power         | 3.08 |       |      |       |       |  |
-| powerup       | 1.10 | 1.25  | 1.00 |       |       | at 1.62 V |
-| standby       | 4.14 | 6.11  | 5.79 | 8.45  | 5.53  | hold points at VDD and at vret in one run |
-| retention     | 1.45 | 1.68  | 1.53 | 1.55  | 1.62  | ramps, 20 us at vret, four reads |
-| header        |      | 3.34  | 2.24 |       |       | two runs: empty rail, then flip-flops at 1 |
-| pass_isolated |      | 0.15  | 0.13 |       |       |  |
-| hold_settle   |      | 0.01  |      |       |       | at 27 C |
-| snm           | 3.37 | 3.65  | 3.49 | 2.99  | 3.68  | 60 runs a corner (30 samples, two temperatures), DC butterfly at two gmin levels |
-| retention_snm | 10.73 | 11.89 | 10.89 | 10.85 | 11.71 | 60 runs a corner, three states at vret and the floor, DC butterflies at two gmin levels |
-| read_column   |      | 1.29  |      |       | 1.41  | 30 samples |
-| write_column  |      |       |      |       | 0.98  | 30 samples |
-| wl_replica    |      | 2.42  | 2.35 |       |       | 30 samples |
-| array_leak    |      |       | 0.93 |       |       | signoff/hb_array.toml |
-| col_read      | 0.02 | 0.01  | 0.01 | 0.01  | 0.02  | signoff/hb_col.toml |
-| row_wl        | 0.01 | 0.01  | 0.01 | 0.01  | 0.02  | signoff/hb_row.toml |
-| ctl_cycle     | 0.10 | 0.09  | 0.09 | 0.10  | 0.13  | signoff/hb_ctl.toml |
-| core_func     | 1.20 |       |      |       |       | signoff/hb_core.toml, the core extracted whole |
+| powerup       | 1.28 | 1.40  | 1.15 |       |       | at 1.62 V |
+| standby       | 1.68 (4.14) | 1.98 (6.11) | 1.88 (5.79) | 2.17 (8.45) | 2.10 (5.53) | hold point at vret first, then at VDD from it |
+| retention     | 2.00 | 2.15  | 1.78 | 2.02  | 1.87  | ramps, 20 us at vret, four reads |
+| header        |      | 4.50  | 3.12 |       |       | two runs: empty rail, then flip-flops at 1 |
+| pass_isolated |      | 0.30  | 0.28 |       |       |  |
+| hold_settle   |      | 0.02  |      |       |       | at 27 C |
+| snm           | 1.75 (3.37) | 1.65 (3.65) | 1.47 (3.49) | 1.65 (2.99) | 2.23 (3.68) | 60 runs a corner (30 samples, two temperatures), DC butterfly at two gmin levels |
+| retention_snm | 5.97 (10.73) | 5.17 (11.89) | 5.42 (10.89) | 6.70 (10.85) | 6.47 (11.71) | 60 runs a corner, three states at vret and the floor, DC butterflies at two gmin levels |
+| read_column   |      | 1.80  |      |       | 2.78  | 30 samples |
+| write_column  |      |       |      |       | 1.10  | 30 samples |
+| wl_replica    |      | 2.38  | 2.92 |       |       | 30 samples |
 
-The command benches of `signoff/hutbit.toml` (model, bist, bist_reset, bist_power_up,
-flow) and its planted faults are not in the table.
+Several benches that no cut touched took longer than in the run of 05bfaac, up to
+twice as long (read_column at fs 2.78 against 1.41, header at ss 4.50 against 3.34):
+their decks are the same, so this is the load on the machine at the time they ran,
+which this way of timing includes. The command benches: model 5.4 minutes and bist 5.2 (8.3 in the run of
+05bfaac), from the first to the last file of their run folders; flow, bist_reset and
+bist_power_up were not timed, as their folders hold copied files. Of the planted
+faults, bist_hold_low_byte took 10.8 minutes and bist_tail_no_inverse 5.0 (9.5 and 7.8
+in the run of 05bfaac); the faulted self-test of bist_hold_low_byte ends its holds after
+256 cycles and then accesses the model at every cycle to the bench's end, where the
+bench change saves nothing. The configurations of the drawn blocks (hb_array, hb_col,
+hb_row, hb_ctl and hb_core) and the build and tests took the first 3.0 minutes.
+
+What is left over 30 minutes, and why it was not cut here:
+
+- Memory keeps the run at five at a time. A run of the whole circuit peaks at 2.4 GiB
+  and a standby run at 4.0 GiB, and the peak comes as ngspice reads the netlist, not
+  from what a run saves: the function bench with a 1 ns transient peaked at 2473 MiB,
+  the whole 406 ns run at 2483 MiB (tt, outside CI, with the sign-off's start-up file).
+  Each kit transistor is a subcircuit that holds its model's bins, and ngspice copies
+  them for every instance (922,288 deck lines for a standby run). The benches of the
+  whole circuit already save only the nodes that their measures and retained-bit
+  counts read; the SNM benches keep every node of their word, and stay under 150 MiB.
+  The five standby runs start together, so six at a time would need about 22.5 GiB of
+  the machine's 23.5 GiB.
+- func_all and func_ext are edge-bound: func_all at a 2 ns maximum step in place of
+  0.5 ns took 4,946 time points against 5,753 and only 5 % less time, and func_ext at
+  2 ns the same time; func_all at trtol = 14 had run for longer than the uncut deck's
+  whole run when it was stopped, on a loaded machine. Neither was cut.
+- The DC butterflies of snm and retention_snm, 600 runs, still take about
+  38.5 CPU-minutes: some 18 Newton iterations a point of a 522-equation word.
+- The self-test bench runs fourteen whole self-tests of 3.1 million cycles each in
+  Icarus, once in the rows and once in each of its two planted faults.
+
+Peak memory of each bench, measured as the largest resident size of any process under
+`/usr/bin/time -v signoff sim ... -j 1` at the corner given, outside CI:
+
+| Bench         | Peak (MiB) | Corner | Bench          | Peak (MiB) | Corner |
+|---------------|-----------|--------|----------------|-----------|--------|
+| func_ext      | 2482      | tt     | snm            | 141       | sf, -40 C |
+| func_all      | 2483      | tt     | retention_snm  | 123       | sf, -40 C |
+| read          | 2483      | tt     | read_column    | 156       | fs     |
+| write         | 2484      | ss     | write_column   | 156       | fs     |
+| leak          | 2453      | ff     | wl_replica     | 213       | ss     |
+| power         | 2480      | tt     | model          | 2494      | tt     |
+| powerup       | 2473      | tt     | bist           | 101       | none   |
+| standby       | 4089      | sf, ss | bist_reset     | 101       | none   |
+| retention     | 2476      | tt     | bist_power_up  | 101       | none   |
+| header        | 1893      | ss     | flow           | 646       | none   |
+| pass_isolated | 246       | ss     | array_leak     | 1690      | ff (hb_array) |
+| hold_settle   | 124       | ss     | core_func      | 2252      | tt (hb_core) |
+| col_read      | 105       | tt (hb_col) | row_wl    | 105       | tt (hb_row) |
+| ctl_cycle     | 107       | tt (hb_ctl) |           |           |        |
+
+snm and retention_snm were measured on their decks before the nodesets left them; the
+word is the same 170-transistor circuit either way.
+
+#### Cuts against the fixed uncut run
+
+Every cut of this step is compared with one fixed run, the clean-clone run of 05bfaac,
+and with no later run (design review, R22). The figures are the rows' values from the
+two runs' values.csv at every corner and sample; the margins that a coarser step can
+hide come from the same decks printing them, uncut (the 20 ps read deck with the new
+measures, run at tt and ss outside CI) and cut (the run of 6b79bd2).
+
+| Cut | Bench | CPU-min a corner, uncut to cut | Row figures against the uncut run | Margins and other printed figures, uncut to cut |
+|-----|-------|--------------------------------|-----------------------------------|--------------------------------------------------|
+| 50 ps maximum step in place of 20 ps (6,216 to 2,556 time points at tt) | read | 6.7 to 7.0, to 3.5 to 3.6 | read_access: largest change 0.29 % (ff, 1.88282 to 1.88831 ns); start_bits 256 at every corner | t_wake at ff 0.9857 to 0.9948 ns (+0.92 %), elsewhere within 0.25 %; RWL and WWL fall within 0.30 %; VGND at the wake (vgnd_hold_mv) the same at every corner. RBL at the sense trip 453.7 to 454.9 mV at tt and 217.0 to 217.1 mV at ss; sense trip to LE 8.755 to 8.756 ns at tt and 7.776 to 7.771 ns at ss; lowest RBL kept 1799.7 mV at tt and 1619.8 mV at ss in both |
+| hold point at vret solved first, the one at VDD started from it | standby | 4.1 to 8.5, to 1.7 to 2.2 | macro_standby: largest change 0.052 % (ss, 0.0708274 to 0.0707905 nA); macro_standby_retention and hold_leakage_corners the same to every digit; 256 bits retained in both states at every corner | VGND drift in the check window 5.1e-5 mV or less at every corner in both runs; VDDT the same to every digit |
+| nodesets out of the decks that take the hold point from a transient, with each curve checked for a point off its line | snm, retention_snm | snm 3.0 to 3.7, to 1.5 to 2.2; retention_snm 10.7 to 11.9, to 5.2 to 6.7 | hold_snm 0.026 %, retention_snm 0.091 %, retention_floor 0.36 % (ff, -40 C, 196.07 to 195.37 mV), start_bits 16 in every sample; no state needed a second grid | outside CI, each of the 600 samples against 05bfaac: SNM figures within 0.70 %, VGND hold levels within 0.82 mV |
+| the checks of each rising edge in one process; the model's figures follow CLK only outside hold | bist (command) | 8.3 to 5.2 minutes a run | bist_bench 0 failed checks; the faults caught with 90 and 18 failed checks, as before | the bench's log the same in all fourteen cases (outside CI, on the same machine) |
+
+func_ext was not cut. Its deck now prints the far WWL's gaps to the precharge and to the
+footers beside overlap_ns, so the run of 6b79bd2 holds its margins: 0.69 ns to the
+precharge and 1.17 ns to the footers at ff, 1.50 and 2.84 ns at ss. The run of 05bfaac
+printed overlap_ns only, 0 at every corner, as now.
+
+Trials that were not kept, each run at one corner against the uncut deck: the read at a
+100 ps maximum step (1,341 time points, read access +0.8 % and RBL at the sense trip
++1.1 % at tt) and at 250 ps with trtol = 1 (t_wake +0.9 %); the standby bench with
+gminfactor = 100 (20 % faster, the retention current 0.6 % off); func_all and func_ext
+as above.
 
 ### 2.3 Planted faults
 
 Each fault is a patch under tests/faults/ that signoff applies to a copy of the project.
 The two circuit faults change the xschem leaf and the drawn slice alike, so both views
-stay equal. The table gives each fault's catch in the run of d75239b; the run of 05bfaac
-caught each the same way (the same counts for the two self-test faults and pass_isolated).
+stay equal. The table gives each fault's catch in the run of d75239b; the runs of 05bfaac
+and 6b79bd2 caught each the same way (the same counts for the two self-test faults and
+pass_isolated).
 
 | Fault                  | Slip                                                      | Configuration | Caught by |
 |------------------------|-----------------------------------------------------------|---------------|-----------|
@@ -397,7 +462,8 @@ then `signoff run` on each configuration in signoff/ (hb_array.toml, hb_col.toml
 hb_row.toml and hb_ctl.toml for the drawn blocks, hb_core.toml for the drawn core and
 its LEF, hutbit.toml for the whole circuit, the model and the self-test), and prints
 the open items. Outside CI, `make crossings` reruns the supply, temperature and passive
-crossings of doc/crossings.rst, `make cosim` runs the whole self-test on transistors,
+crossings of doc/crossings.rst (and `tclsh scripts/crossings_tables.tcl` prints their
+tables from the run logs), `make cosim` runs the whole self-test on transistors,
 `make retention-voltage` takes the data-retention voltage and the retention floor at
 every corner and both temperature ends (its table is in the datasheet, section 6.6),
 and `make plots RUN=DIR` draws the datasheet's plots from the build/signoff/hutbit
@@ -420,7 +486,7 @@ draws the standby plots from sweeps of the standby bench (its header gives them)
 | model/                      | the real-number model and its typical parameters               |
 | flow/                       | the self-test's stock flow settings, SDC and script             |
 | scripts/hb_netlists.tcl     | types hb_array, hb_array_sch, hutbit_sch, their bodies, the start states and the retained-bit count in spice/ |
-| scripts/                    | crossings, whole-test co-simulation, data-retention voltage, layout pictures, datasheet and standby plots |
+| scripts/                    | crossings and their tables, whole-test co-simulation, data-retention voltage, layout pictures, datasheet and standby plots |
 | benches/                    | ngspice decks and SystemVerilog benches, one a bench, and their shared parts: pin drivers, hold-pattern control lines, the core wired with its array ammeter (core_ammeters.spice), the SNM word (word.spice) and its DC butterflies (butterfly.spice) |
 | tools/                      | the command benches (model, bist, bist_reset, bist_power_up), their measurement and parameter readers, and the butterfly hold SNM with its gmin steps |
 | signoff/                    | sign-off configurations, the locked limits and open items       |
