@@ -283,7 +283,8 @@ What is left over 30 minutes, and why it was not cut here:
   them for every instance (922,288 deck lines for a standby run). The benches of the
   whole circuit already save only the nodes that their measures and retained-bit
   counts read; the SNM benches keep every node of their word, and stay under 150 MiB.
-  The five standby runs start together, so six at a time would need about 22.5 GiB of
+  The five standby runs start within about a minute of each other (18:18:07 to 18:19:16
+  in the run of 6b79bd2), so six at a time would need about 22.5 GiB of
   the machine's 23.5 GiB.
 - func_all and func_ext are edge-bound: func_all at a 2 ns maximum step in place of
   0.5 ns took 4,946 time points against 5,753 and only 5 % less time, and func_ext at
