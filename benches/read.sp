@@ -77,7 +77,7 @@ let wwl_fall_ns = (wwl_down - clk_down_write)/1n
 * closing the output latch, and rbl_kept_mv the lowest RBL in the third read,
 * whose cell leaves RBL to the keeper.
 meas tran so_trip when v(xperiph.xcol15.so)=half rise=1 from=70n to=80n
-meas tran rbl_trip find v(rbl15) when v(xperiph.xcol15.so)=half rise=1 from=70n to=80n
+meas tran rbl_trip find v(rbl15) at=so_trip
 meas tran le_close when v(xperiph.le)=half fall=1 from=so_trip to=90n
 meas tran rbl_kept min v(rbl15) from=110n to=120n
 let rbl_trip_mv = rbl_trip*1000

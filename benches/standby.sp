@@ -70,21 +70,19 @@ if entry_mode > 0.5
   set passes = ( 1 )
 end
 foreach pass $passes
+  * each pass builds the circuit again at its own level; the entry run keeps the
+  * deck's own sources
   if $pass = 2
-    alterparam vhigh=$vret_v
-    reset
-    alter vvdd dc = $vret_v
-    alter vhold dc = $vret_v
-    alter vhold pwl = [ 0 $vret_v 1 $vret_v ]
+    set level_v = $vret_v
+  else
+    set level_v = $vdd_v
   end
-  if $pass = 1
-    if entry_mode < 0.5
-      alterparam vhigh=$vdd_v
-      reset
-      alter vvdd dc = $vdd_v
-      alter vhold dc = $vdd_v
-      alter vhold pwl = [ 0 $vdd_v 1 $vdd_v ]
-    end
+  if entry_mode < 0.5
+    alterparam vhigh=$level_v
+    reset
+    alter vvdd dc = $level_v
+    alter vhold dc = $level_v
+    alter vhold pwl = [ 0 $level_v 1 $level_v ]
   end
   if entry_mode > 0.5
     tran 1u 40m 0 200u
