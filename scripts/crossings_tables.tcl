@@ -35,8 +35,16 @@ set tables {
     control  ctl_cycle     *        {checks_ok pre_ns}
 }
 
-# the figures of one run folder, as a dict
+# the kind of a run's point: its folder's name less the corner, supply and temperature
+proc point_kind {folder} {
+    regsub {^[a-z_]+?_(retention_1_)?temp_.*$} [file tail $folder] {\1} kind
+    return $kind
+}
+
+# the figures of one run folder, as a dict, each folder's logs read once
 proc figures {folder} {
+    global read_figures
+    if {[info exists read_figures($folder)]} { return $read_figures($folder) }
     set found [dict create]
     foreach name {run.log post.log} {
         set path [file join $folder $name]
@@ -50,6 +58,7 @@ proc figures {folder} {
         }
         close $channel
     }
+    set read_figures($folder) $found
     return $found
 }
 
@@ -89,8 +98,7 @@ foreach {group bench point names} $tables {
     set kinds {}
     foreach number $crossings {
         foreach folder [glob -nocomplain -type d [file join $runs crossing${number}_$group spec $bench $point]] {
-            # the kind of point: the folder's name less its corner, supply and temperature
-            regsub {^[a-z_]+?_(retention_1_)?temp_.*$} [file tail $folder] {\1} kind
+            set kind [point_kind $folder]
             if {$kind ni $kinds} { lappend kinds $kind }
         }
     }
@@ -103,8 +111,7 @@ foreach {group bench point names} $tables {
                 if {![file isdirectory $base]} { lappend row "not run"; continue }
                 set value none
                 foreach folder [glob -nocomplain -type d [file join $base spec $bench $point]] {
-                    regsub {^[a-z_]+?_(retention_1_)?temp_.*$} [file tail $folder] {\1} this
-                    if {$this ne $kind} { continue }
+                    if {[point_kind $folder] ne $kind} { continue }
                     set found [figures $folder]
                     if {[dict exists $found $name]} { set value [cell [dict get $found $name]] }
                 }
