@@ -296,7 +296,10 @@ What is left over 30 minutes, and why it was not cut here:
   Icarus, once in the rows and once in each of its two planted faults.
 
 Peak memory of each bench, measured as the largest resident size of any process under
-`/usr/bin/time -v signoff sim ... -j 1` at the corner given, outside CI:
+`/usr/bin/time -v signoff sim ... -j 1` at the corner given, outside CI, on the benches of
+revision 74a9bc6 (snm, retention_snm and bist on those of f5a9f5c), each on the view
+that its configuration gives (extracted for the whole circuit and the drawn blocks,
+schematic for the SNM word):
 
 | Bench         | Peak (MiB) | Corner | Bench          | Peak (MiB) | Corner |
 |---------------|-----------|--------|----------------|-----------|--------|
@@ -324,7 +327,9 @@ Every cut of this step is compared with one fixed run, the clean-clone run of 05
 and with no later run (design review, R22). The figures are the rows' values from the
 two runs' values.csv at every corner and sample; the margins that a coarser step can
 hide come from the same decks printing them, uncut (the 20 ps read deck with the new
-measures, run at tt and ss outside CI) and cut (the run of 6b79bd2).
+measures, run at tt and ss outside CI) and cut (the run of 6b79bd2). read, standby and
+func_ext run on the whole circuit with the drawn array and periphery extracted; snm and
+retention_snm on the schematic cell; bist on the model.
 
 | Cut | Bench | CPU-min a corner, uncut to cut | Row figures against the uncut run | Margins and other printed figures, uncut to cut |
 |-----|-------|--------------------------------|-----------------------------------|--------------------------------------------------|
