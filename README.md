@@ -234,7 +234,10 @@ The run of 6b79bd2 took 52.7 minutes of wall time on 8 cores, with `signoff run 
 38.9 minutes for the rows of `signoff/hutbit.toml` and 10.8 minutes for its four
 planted faults, two of which run the self-test bench. That is still over the 30
 minutes aimed at; the fixed uncut run of 05bfaac took 63.4 minutes (51.1 and 9.5).
-The ngspice runs of `signoff/hutbit.toml` took 177.6 CPU-minutes against 237. Each
+The ngspice runs of `signoff/hutbit.toml` took 177.6 CPU-minutes against 237. A second
+clean-clone run, of 31c2819 (the standby and read decks' blocks merged, and documents),
+took 48.8 minutes (35.8 for the rows, 10.3 for the faults), with a values.csv equal to
+that of 6b79bd2 line for line. Each
 bench's time below is in CPU-minutes a corner, summed over the runs at that corner,
 taken as the wall time of each single-threaded ngspice run from its deck to the end of
 its log, with at most five runs at a time on 8 cores; the command benches are timed
