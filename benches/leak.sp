@@ -44,7 +44,7 @@ vhold hold_src   0 pwl(0 0 2n 0 2.2n {vsup})
 .control
 let retention_mode = @vflag[dc]
 * vhigh follows vsup: ngspice evaluates a dependent parameter again at the reset,
-* in the .ic cards too (checked on a two-node deck with alterparam and reset).
+* in the start sources too (checked on a two-node deck with alterparam and reset).
 if retention_mode > 0.5
   let vret_level = @vref[dc]
   alterparam vsup=$&vret_level

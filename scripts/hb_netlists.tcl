@@ -98,6 +98,16 @@ proc schematic_body {} {
 }
 
 # start states
+# Each start value is forced through 1 S by a source that carries current only at
+# the operating point (time = 0), as .ic does. ngspice applies .ic by clearing the
+# node's matrix row against every node of the circuit at every Newton iteration,
+# which took about a minute of each whole-macro run for its 544 nodes.
+proc start_source {node value} {
+    set name bstart_[string map {. _} [string range $node 1 end]]
+    if {![string is double -strict $value]} { set value "\{$value\}" }
+    return "$name $node 0 i = (1 - u(time))*(v($node) - $value)\n"
+}
+
 proc cell_saves {} {
     global words bits
     set text "\n* nodes that cells_retained.spice reads\n"
@@ -120,7 +130,8 @@ proc cell_state {} {
     for {set word 0} {$word < $words} {incr word} {
         for {set bit 0} {$bit < $bits} {incr bit} {
             set value [expr {[checker $word $bit] ? "q_even" : "q_odd"}]
-            append text ".ic v(xarray.xc${word}_$bit.q)=\{vhigh*$value\} v(xarray.xc${word}_$bit.qb)=\{vhigh*(1-$value)\}\n"
+            append text [start_source xarray.xc${word}_$bit.q "vhigh*$value"]
+            append text [start_source xarray.xc${word}_$bit.qb "vhigh*(1-$value)"]
         }
     }
     return "$text[cell_saves]"
@@ -136,7 +147,7 @@ proc hold_state {} {
     for {set word 0} {$word < $words} {incr word} {
         for {set bit 0} {$bit < $bits} {incr bit} {
             set node [expr {[checker $word $bit] ? "q" : "qb"}]
-            append text ".ic v(xarray.xc${word}_$bit.$node)=\{vhigh\}\n"
+            append text [start_source xarray.xc${word}_$bit.$node vhigh]
         }
     }
     return "$text[cell_saves]"
@@ -157,8 +168,8 @@ proc latch_state {{hierarchical 0}} {
         set separator _
     }
     for {set bit 0} {$bit < $bits} {incr bit} {
-        append text ".ic v(xperiph.xcol$bit.xlatch${separator}x)=0\
-v(xperiph.xcol$bit.xlatch${separator}y)=\{vhigh\}\n"
+        append text [start_source xperiph.xcol$bit.xlatch${separator}x 0]
+        append text [start_source xperiph.xcol$bit.xlatch${separator}y vhigh]
     }
     return $text
 }
