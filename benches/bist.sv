@@ -22,15 +22,17 @@ module selftest_run #(
     parameter int    OUTCOME      = 0,     // 0 pass, 1 fault caught, 2 known miss
     parameter        MISS_REASON  = ""
 ) (
-    input wire clk
+    input wire clk,
+    input int  rises    // CLK rising edges so far
 );
 
-    localparam int HOLD_CYCLES = 1 << 20;
-    localparam int HOLDS       = 3;
-    localparam int WORDS       = 16;
+    localparam int HOLD_CYCLES  = 1 << 20;
+    localparam int HOLDS        = 3;
+    localparam int WORDS        = 16;
     localparam int MARCH_WRITES = 5 * WORDS;
-    localparam int WRITES      = 7 * WORDS;   // March C-, {w CB}, the writes of {r CB, w ~CB}
-    localparam int FINAL_READS = WORDS;
+    localparam int WRITES       = 7 * WORDS;   // March C-, {w CB}, the writes of {r CB, w ~CB}
+    localparam int FINAL_READS  = WORDS;
+    localparam int QUIET_CYCLES = 256;
 
     logic       test = 1'b0;
     wire [15:0] q;
@@ -94,9 +96,12 @@ module selftest_run #(
 
     initial foreach (writes_at_hold[index]) writes_at_hold[index] = -1;
 
+    // The core sees no access in hold, so this process sleeps through each
+    // hold instead of waking on its 2^20 rising edges.
     always @(posedge clk) begin
-        count_hold_and_wake();
-        if (test === 1'b1 && !dut.in_hold) begin
+        if (dut.in_hold) begin
+            wait (!dut.in_hold);
+        end else if (test === 1'b1) begin
             if (dut.core_we === 1'b1) begin
                 if (writes_seen >= WRITES
                     || dut.core_a !== write_address(writes_seen)
@@ -124,8 +129,11 @@ module selftest_run #(
     // ------------------------------------------------------------------------
     // Hold and wake
     // ------------------------------------------------------------------------
-    // Each hold is counted, measured and woken from on its own.
+    // Each hold is counted, measured and woken from on its own. Its length is
+    // the number of CLK rises between the two edges of in_hold, which both
+    // come at a falling edge of CLK.
     int  holds          = 0;
+    int  entry_rises  [HOLDS];
     int  hold_cycles  [HOLDS];
     real hold_level   [HOLDS];
     bit  hold_settled [HOLDS];
@@ -133,45 +141,55 @@ module selftest_run #(
     real hold_fall      = -1.0;
 
     initial foreach (hold_cycles[index]) begin
+        entry_rises[index]  = 0;
         hold_cycles[index]  = 0;
         hold_level[index]   = 0.0;
         hold_settled[index] = 1'b0;
     end
 
-    // Counted in the rising-edge block below, with the wake margin: one process
-    // an edge for the three checks keeps the 2^20-cycle holds quick in Icarus.
-    task automatic count_hold_and_wake();
-        if (dut.in_hold && holds >= 1 && holds <= HOLDS) hold_cycles[holds - 1]++;
-        if (hold_fall >= 0.0 && $realtime - hold_fall < wake_margin_ns)
-            wake_margin_ns = $realtime - hold_fall;
-    endtask
-
     always @(posedge dut.in_hold) begin
         holds++;
-        if (holds <= HOLDS) writes_at_hold[holds - 1] = writes_seen;
+        if (holds <= HOLDS) begin
+            writes_at_hold[holds - 1] = writes_seen;
+            entry_rises[holds - 1]    = rises;
+        end
     end
 
+    // The wake margin is smallest at the first rise after the hold ends.
     always @(negedge dut.in_hold) begin
         if (holds >= 1 && holds <= HOLDS) begin
+            hold_cycles[holds - 1]  = rises - entry_rises[holds - 1];
             hold_level[holds - 1]   = dut.vgnd_level();
             hold_settled[holds - 1] = dut.vgnd_reached_hold;
         end
         hold_fall = $realtime;
+        @(posedge clk);
+        if ($realtime - hold_fall < wake_margin_ns) wake_margin_ns = $realtime - hold_fall;
     end
 
+    // a hold still open at the verdict
+    function automatic void count_open_hold();
+        if (dut.in_hold && holds >= 1 && holds <= HOLDS)
+            hold_cycles[holds - 1] = rises - entry_rises[holds - 1];
+    endfunction
 
     // ------------------------------------------------------------------------
     // Q at the self-test's compare edge
     // ------------------------------------------------------------------------
     // Q is known from the first read after {w0} on, so every falling edge
-    // after it must see a known word.
+    // after it must see a known word. The count wakes only while Q is unknown.
     int  q_unknown     = 0;
     int  reads_at_fill = -1;
+    wire q_is_unknown  = $isunknown(q);
 
-    always @(negedge clk) begin
-        if (writes_seen >= WORDS && reads_at_fill < 0) reads_at_fill = dut.read_count;
-        if (reads_at_fill >= 0 && dut.read_count > reads_at_fill && $isunknown(q))
-            q_unknown++;
+    initial begin
+        wait (writes_seen >= WORDS);
+        @(negedge clk) reads_at_fill = dut.read_count;
+        wait (dut.read_count > reads_at_fill);
+        forever begin
+            wait (q_is_unknown);
+            @(negedge clk) if (q_is_unknown) q_unknown++;
+        end
     end
 
     // ------------------------------------------------------------------------
@@ -194,6 +212,19 @@ module selftest_run #(
 
     always @(negedge pass)
         if (pass_time >= 0.0) pass_drops++;
+
+    // ------------------------------------------------------------------------
+    // End of the self-test
+    // ------------------------------------------------------------------------
+    // The verdict is settled once the sequencer has stayed in DONE for
+    // QUIET_CYCLES, well past the last compare and PASS.
+    int rises_at_change = 0;
+
+    always @(dut.bist.element) rises_at_change = rises;
+
+    function automatic bit finished();
+        return dut.bist.element === dut.bist.DONE && rises - rises_at_change >= QUIET_CYCLES;
+    endfunction
 
     // ------------------------------------------------------------------------
     // Verdict
@@ -250,6 +281,7 @@ module selftest_run #(
 
     function automatic int evaluate();
         string summary;
+        count_open_hold();
         check_march();
         summary = $sformatf("holds of %0d, %0d and %0d cycles, VGND at %0.1f, %0.1f and %0.1f %% of its hold level, wake margin %0.2f ns",
                             hold_cycles[0], hold_cycles[1], hold_cycles[2], hold_level[0] * 100.0,
@@ -308,14 +340,27 @@ module bist #(
 
     localparam real PERIOD_NS = 20.0;
     localparam real END_NS    = (3 * (1 << 20) + 1024) * PERIOD_NS;
+    localparam real POLL_NS   = 256 * PERIOD_NS;
 
     // TEST rises mid-way through a low phase, or around the fall at FALL_NS
     localparam real FALL_NS = 100.0;
     localparam real TEST_NS = 105.0;
 
     // CLK at 50 MHz, first rise at 10 ns
-    logic clk = 1'b0;
-    always #(PERIOD_NS / 2.0) clk = ~clk;
+    // CLK stops low once every self-test has settled. The direct model checks
+    // below run on pins of their own for longer than T_SETTLE_US, and the idle
+    // self-tests would otherwise read word 0 on every cycle of it.
+    logic clk     = 1'b0;
+    int   rises   = 0;
+    bit   settled = 1'b0;
+
+    initial while (!settled) begin
+        #(PERIOD_NS / 2.0);
+        rises++;
+        clk = 1'b1;
+        #(PERIOD_NS / 2.0);
+        clk = 1'b0;
+    end
 
     `define HB_PARAMETERS \
         .T_CLK_WL_NS (T_CLK_WL_NS), .T_WL_Q_NS (T_WL_Q_NS), .T_WL_FALL_NS (T_WL_FALL_NS), \
@@ -325,41 +370,41 @@ module bist #(
     // ------------------------------------------------------------------------
     // Good memory
     // ------------------------------------------------------------------------
-    selftest_run #(`HB_PARAMETERS, .NAME ("good"), .TEST_RISE_NS (TEST_NS)) good (.clk (clk));
+    selftest_run #(`HB_PARAMETERS, .NAME ("good"), .TEST_RISE_NS (TEST_NS)) good (.clk, .rises);
 
     // TEST around a falling edge
     selftest_run #(`HB_PARAMETERS, .NAME ("test_minus_1ns"),   .TEST_RISE_NS (FALL_NS - 1.0))
-        test_minus_1ns   (.clk (clk));
+        test_minus_1ns   (.clk, .rises);
     selftest_run #(`HB_PARAMETERS, .NAME ("test_minus_0p1ns"), .TEST_RISE_NS (FALL_NS - 0.1))
-        test_minus_0p1ns (.clk (clk));
+        test_minus_0p1ns (.clk, .rises);
     selftest_run #(`HB_PARAMETERS, .NAME ("test_at_fall"),     .TEST_RISE_NS (FALL_NS))
-        test_at_fall     (.clk (clk));
+        test_at_fall     (.clk, .rises);
     selftest_run #(`HB_PARAMETERS, .NAME ("test_plus_0p1ns"),  .TEST_RISE_NS (FALL_NS + 0.1))
-        test_plus_0p1ns  (.clk (clk));
+        test_plus_0p1ns  (.clk, .rises);
     selftest_run #(`HB_PARAMETERS, .NAME ("test_plus_1ns"),    .TEST_RISE_NS (FALL_NS + 1.0))
-        test_plus_1ns    (.clk (clk));
+        test_plus_1ns    (.clk, .rises);
 
     // ------------------------------------------------------------------------
     // Memory faults
     // ------------------------------------------------------------------------
     selftest_run #(`HB_PARAMETERS, .NAME ("stuck_at_1"),            .OUTCOME (1))
-        stuck      (.clk (clk));
+        stuck      (.clk, .rises);
     selftest_run #(`HB_PARAMETERS, .NAME ("transition_0_to_1"),     .OUTCOME (1))
-        transition (.clk (clk));
+        transition (.clk, .rises);
     selftest_run #(`HB_PARAMETERS, .NAME ("coupling_word_3_to_12"), .OUTCOME (1))
-        coupling   (.clk (clk));
+        coupling   (.clk, .rises);
     selftest_run #(`HB_PARAMETERS, .NAME ("address_2_and_10"),      .OUTCOME (1))
-        aliased    (.clk (clk));
+        aliased    (.clk, .rises);
     selftest_run #(`HB_PARAMETERS, .NAME ("retention_loses_1"),     .OUTCOME (1))
-        retention  (.clk (clk));
+        retention  (.clk, .rises);
 
     // Faults that March C- on solid backgrounds cannot see, caught by the tail
     selftest_run #(`HB_PARAMETERS, .NAME ("retention_loses_0"),     .OUTCOME (1))
-        retention_zero (.clk (clk));
+        retention_zero (.clk, .rises);
     selftest_run #(`HB_PARAMETERS, .NAME ("coupling_in_word"),      .OUTCOME (1))
-        in_word        (.clk (clk));
+        in_word        (.clk, .rises);
     selftest_run #(`HB_PARAMETERS, .NAME ("cb_hold_loses_0"),       .OUTCOME (1))
-        cb_hold        (.clk (clk));
+        cb_hold        (.clk, .rises);
 
     // Word 6 bit 9 stuck at 1
     always @(stuck.dut.memory[6])
@@ -614,8 +659,25 @@ module bist #(
     // ------------------------------------------------------------------------
     int failures = 0;
 
+    // Polled every POLL_NS, a quarter period after a fall, clear of every edge
     initial begin
-        #(END_NS);
+        #(PERIOD_NS / 4.0);
+        do
+            #(POLL_NS);
+        while (!(good.finished() && test_minus_1ns.finished() && test_minus_0p1ns.finished()
+                 && test_at_fall.finished() && test_plus_0p1ns.finished()
+                 && test_plus_1ns.finished() && stuck.finished() && transition.finished()
+                 && coupling.finished() && aliased.finished() && retention.finished()
+                 && retention_zero.finished() && in_word.finished() && cb_hold.finished()));
+        settled = 1'b1;
+    end
+
+    // END_NS bounds a self-test that never reaches DONE.
+    initial begin
+        fork
+            #(END_NS);
+            wait (settled && direct_done);
+        join_any
         failures += good.evaluate();
         failures += test_minus_1ns.evaluate();
         failures += test_minus_0p1ns.evaluate();
