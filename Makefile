@@ -52,8 +52,10 @@ test: netlists
 
 CONFIGS  := hb_array hb_col hb_row hb_ctl hb_core hutbit
 
+# the standby runs peak at 4.2 GB each, so five at a time
 signoff: netlists layout
 	for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
+	signoff run -j 5 signoff/hutbit_standby.toml
 
 # datasheet plots from a whole sign-off run, outside CI (needs gnuplot)
 RUN ?= build/signoff/hutbit

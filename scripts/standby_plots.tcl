@@ -3,12 +3,12 @@
 # ----------------------------------------------------------------------------
 # Usage: tclsh scripts/standby_plots.tcl TEMP_RUNS SUPPLY_RUN [OUT_DIR]
 # TEMP_RUNS are the --out folders, joined by commas, of
-#   signoff sim signoff/hutbit.toml standby --corner ff --at temp=0,27,55,85
-#   signoff sim signoff/hutbit.toml standby --corner ff --at temp=-40 --at entry=1
+#   signoff sim signoff/hutbit_standby.toml standby --corner ff --at temp=0,27,55,85
+#   signoff sim signoff/hutbit_standby.toml standby --corner ff --at temp=-40 --at entry=1
 # (the DC hold point of the whole macro does not converge at ff and -40 C, so that
 # point enters the hold as the leak bench does)
 # and SUPPLY_RUN that of
-#   signoff sim signoff/hutbit.toml standby --corner ff --at vdd=1.26,1.4,1.62,1.8,1.98
+#   signoff sim signoff/hutbit_standby.toml standby --corner ff --at vdd=1.26,1.4,1.62,1.8,1.98
 # Each point is read from its run's log (array_na and macro_na). A run that gave no
 # figure stops the script, so a plot never shows a partial sweep. The plots are
 # drawn by gnuplot (pngcairo) into OUT_DIR, doc/plots by default.
