@@ -58,9 +58,11 @@ array, 769 in the periphery, 264 in the test mux).
 
 ``benches/cosim.sp`` drives every pin through 50 ohm with 0.2 ns edges and loads Q and
 PASS with 20 fF. CLK runs at 50 MHz and rises at 10 + 20k ns. A, D, WE and HOLD are
-held low, and TEST rises at 65 ns. Every cell starts at 1 from .ic, so that {w0} flips
-each of them, and every read latch starts at 0 from .ic (``spice/latches_ic_sch.spice``,
-with the schematic periphery's hierarchical names).
+held low, and TEST rises at 65 ns. Every cell starts at 1, so that {w0} flips each of
+them, and every read latch starts at 0 (``spice/latches_ic_sch.spice``, with the
+schematic periphery's hierarchical names). Both are set by start sources, which force
+their nodes at the operating point only, as .ic does, at a small part of its cost in
+ngspice.
 
 TEST powers the self-test's rail; TEN follows once VDDT is up and power-good has
 risen, and the clear flip-flop lets go on the next falling CLK edge. The bench

@@ -89,7 +89,8 @@ The table below holds the findings, most serious first.
        metastable, drawing crowbar current.
      - medium
      - Every bench starts from a write, an .ic of every cell and read latch, or, for
-       the hold benches, a .nodeset of the same.
+       the hold benches, a .nodeset of the same. The whole-macro benches set the same
+       values through start sources that force them at the operating point only.
      - The power bench prints the supply current at 1 ns next to the average.
      - yes
    * - R7

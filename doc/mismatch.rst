@@ -14,7 +14,8 @@ Every bench uses the leaf netlists from ``build/xschem`` with the estimated wire
 of ``spice/hb_periphery.spice`` and ``scripts/hb_netlists.tcl``, scaled by
 ``sw_fox_cap``. The wire loads are capacitance only, so a cell "at the end" of its
 lines sits on the same node as the others. Bench inputs are driven through 50 ohm.
-Every latch starts from .ic or from a write.
+Every latch starts from .ic, from a start source that acts like .ic at the operating
+point only, or from a write.
 
 2. Benches
 ==========
