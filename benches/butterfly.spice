@@ -20,10 +20,9 @@
 * Why DC: cold, the hvt pull-up that holds a node high carries femtoamperes, so
 * a latch does not follow a transient sweep of a millisecond (the project's tool
 * notes, "Hold states"). 100 points a sweep: against 400 they moved no figure
-* by more than 1 mV at sf, -40 C and 0.9 V; 50 points, up to 5 mV. ngspice
-* needs some 25 Newton iterations a DC point here, and bypass leaves out the
-* fifteen other cells of the word, which do not move while VGND is held, from
-* most of them.
+* by more than 1 mV at sf, -40 C and 0.9 V; 50 points, up to 5 mV. Bypass
+* leaves out the fifteen other cells of the word, which do not move while VGND
+* is held, from most Newton iterations.
 
 * sweep fixtures
 * Each force source hangs on 1e18 ohm, open until its sweep. The VGND fixture
@@ -38,6 +37,20 @@ vfix      vgnd_set 0 0
 .options bypass=1
 
 .control
+* sweeps from the point before
+* The sign-off starts ngspice in HSPICE compatibility (ngbehavior=hsa), in which
+* dc solves every point as a new operating point from the junction guesses. That
+* took 30 to 70 Newton iterations a point of this word, against 3 to 4 when
+* Newton starts from the point before. ngspice reads the mode again only when it
+* reads a file, so the mode is cleared for the sweeps by sourcing an empty file
+* and restored after them, ahead of any reset. The forced node leaves each curve
+* one solution, so the start picks no branch.
+if $?ngbehavior
+  set behavior_kept = "$ngbehavior"
+end
+unset ngbehavior
+source /dev/null
+
 set points_v = 100
 if $?sweep_points
   set points_v = $sweep_points
@@ -116,4 +129,10 @@ foreach name $state_names
   set slot = "$&next_slot"
 end
 option gmin=1e-15
+
+* compatibility back
+if $?behavior_kept
+  set ngbehavior = "$behavior_kept"
+  source /dev/null
+end
 .endc

@@ -2,9 +2,11 @@
 * hold_points.spice  The SNM word's hold solved at each of a list of supplies
 * ----------------------------------------------------------------------------
 * Included by a deck with benches/word.spice and benches/word_hold.spice, after a
-* control block that sets hold_supplies, a list of VDD levels. For each, vdd is set
-* to that supply and the circuit built again (alterparam, reset), so that the
-* word's cards follow it; the reset keeps the run's mismatch draw. A 20 ns
+* control block that sets hold_supplies, a list of VDD levels, and before any
+* alter of vvdd. For each, vdd is set to that supply and the circuit built again
+* (alterparam, reset), so that the word's cards follow it; the reset keeps the
+* run's mismatch draw. A supply that the deck was last read at is solved without
+* the reset, which reads the whole deck again (0.2 s of CPU). A 20 ns
 * transient, whose first point holds each latch's high node at the supply, gives
 * the hold point at its end: from the nodesets alone the operating point at 1.98 V
 * fell, in some samples, into a state with half the latches metastable and VGND
@@ -18,8 +20,11 @@ set node_qb = .qb
 set start_bits = 16
 set vgnd_solved = ( )
 foreach supply $hold_supplies
-  alterparam vdd = $supply
-  reset
+  let supply_moved = abs(@vvdd[dc] - $supply) gt 1e-9
+  if supply_moved
+    alterparam vdd = $supply
+    reset
+  end
   tran 1n 20n
   let last = length(time) - 1
   let level = v(vgnd)[last]

@@ -53,10 +53,9 @@ else
 end
 
 * butterflies from the shared include
-* The three states at vret take 100 points a curve, the floor's 50, which keeps
-* its cost near 1 CPU-minute for the 30 samples of a corner and temperature. At
-* sf and -40 C the floor's figure at 50 points is 4.7 mV under the one at 100
-* (160.2 against 164.9 mV, nominal).
+* The three states at vret take 100 points a curve, the floor's 50. At sf and
+* -40 C the floor's figure at 50 points is 4.7 mV under the one at 100 (160.2
+* against 164.9 mV, nominal).
 set state_names = ( settled lagging_162 lagging_198 floor )
 set sweep_levels = ( $vret_v $vret_v $vret_v $floor_v )
 set vgnd_levels = ( $vgnd_settled_v $vgnd_162_v $vgnd_198_v $vgnd_worse_v )

@@ -3,9 +3,12 @@
 * ----------------------------------------------------------------------------
 * For decks that include benches/word.spice and solve the word's hold with op:
 * each latch starts at its checkerboard state, cell 0 storing 1. Decks that take
-* the hold point from a transient with benches/word_hold.spice leave these out:
-* with them the DC butterflies took twice the time (retention_snm, sf, -40 C:
-* 14.8 s against 7.4 s a sample); why was not traced in ngspice.
+* the hold point from a transient with benches/word_hold.spice leave these out.
+* With them the DC butterflies once took twice the time (retention_snm, sf,
+* -40 C: 14.8 s against 7.4 s a sample), while every sweep point was solved as
+* an operating point of its own, to which ngspice applies the nodesets. Since
+* the sweeps start from the point before (benches/butterfly.spice), the
+* nodesets add 6 % to the Newton iterations of that sample.
 .nodeset v(x0.q)={vdd}  v(x0.qb)=0.2  v(x1.q)=0.2  v(x1.qb)={vdd}
 .nodeset v(x2.q)={vdd}  v(x2.qb)=0.2  v(x3.q)=0.2  v(x3.qb)={vdd}
 .nodeset v(x4.q)={vdd}  v(x4.qb)=0.2  v(x5.q)=0.2  v(x5.qb)={vdd}

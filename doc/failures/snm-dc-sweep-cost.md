@@ -27,3 +27,16 @@ sign-off writes. The remaining cost is stated in the README.
 Later, the nodesets left the decks that take the word's hold point from a transient
 (retention_snm, retention_drv and snm), once each sweep was checked for a point off
 its curve (note "SNM butterfly point off the curve"); that roughly halved a run.
+
+The larger part of the cost was the sign-off's HSPICE compatibility mode itself
+(ngbehavior=hsa), in which ngspice's dc solves every point as a new operating point
+from the junction guesses: 32 to 49 Newton iterations a point on the 101-point
+curves and 39 to 71 on the floor's 51-point ones, against 2.9 to 3.8 from the point
+before. benches/butterfly.spice now clears the mode for its sweeps and restores it
+after them (ngspice reads it again only when it reads a file, so an empty file is
+sourced each time); the circuit is still read in the sign-off's mode, and the forced
+node leaves each curve one solution. A retention_snm run at sf and -40 C took 2.5 s
+against 11.1 s, and snm 1.0 s against 6.8 s for the fixed uncut deck. Against the
+uncut decks, at sf and ss at -40 C and at sf and ff at 85 C with all 30 samples, no
+SNM figure moved by more than 0.64 % (the floor at sf, -40 C, sample 14, 169.1 to
+168.0 mV), no VGND level by more than 0.54 %, and start_bits stayed equal.
