@@ -14,14 +14,13 @@ vvss vss 0 0
 
 * start from the inverse pattern
 .param q_even=0 q_odd=1
-.param input_delay=0
+.param input_delay=3.5n
 
 * stimulus
 * Cycle k rises at 10 + 20k ns. A, D and WE move at 1.5 ns + input_delay after each
-* CLK fall, exactly t_h by default, so one run also serves the hold-time row. Writes
-* in cycles 0-3 and 10-13, reads in 6-9 and 16-19, words 0 5 10 15 in turn. HOLD rises
-* 0.1 ns after the fall that ends the last write, well inside t_h, and falls 8 ns
-* before the next read.
+* CLK fall, 5 ns by default and exactly t_h with input_delay = 0. Writes in cycles 0-3 and
+* 10-13, reads in 6-9 and 16-19, words 0 5 10 15 in turn. HOLD rises 0.1 ns after the
+* fall that ends the last write, well inside t_h, and falls 8 ns before the next read.
 vclk  clk_src  0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
 vwe   we_src   0 pwl(0 {vdd} 81.5n {vdd} 81.7n 0 201.5n 0 201.7n {vdd} 281.5n {vdd} 281.7n 0) td={input_delay}
 vhold hold_src 0 pwl(0 0 80.1n 0 80.3n {vdd} 122n {vdd} 122.2n 0 280.1n 0 280.3n {vdd} 322n {vdd} 322.2n 0)
