@@ -4,6 +4,22 @@
 `timescale 1ns/1ps
 `default_nettype none
 
+// Parts: a build with some of BIST_PART_1 to BIST_PART_4 defined holds the
+// cases of those parts only, and one with none defined holds them all. Part 4
+// holds the direct model checks.
+`ifndef BIST_PART_1
+`ifndef BIST_PART_2
+`ifndef BIST_PART_3
+`ifndef BIST_PART_4
+`define BIST_PART_1
+`define BIST_PART_2
+`define BIST_PART_3
+`define BIST_PART_4
+`endif
+`endif
+`endif
+`endif
+
 // ============================================================================
 // One self-test run on its own model
 // ============================================================================
@@ -370,6 +386,7 @@ module bist #(
     // ------------------------------------------------------------------------
     // Good memory
     // ------------------------------------------------------------------------
+`ifdef BIST_PART_1
     selftest_run #(`HB_PARAMETERS, .NAME ("good"), .TEST_RISE_NS (TEST_NS)) good (.clk, .rises);
 
     // TEST around a falling edge
@@ -379,33 +396,43 @@ module bist #(
         test_minus_0p1ns (.clk, .rises);
     selftest_run #(`HB_PARAMETERS, .NAME ("test_at_fall"),     .TEST_RISE_NS (FALL_NS))
         test_at_fall     (.clk, .rises);
+`endif
+`ifdef BIST_PART_2
     selftest_run #(`HB_PARAMETERS, .NAME ("test_plus_0p1ns"),  .TEST_RISE_NS (FALL_NS + 0.1))
         test_plus_0p1ns  (.clk, .rises);
     selftest_run #(`HB_PARAMETERS, .NAME ("test_plus_1ns"),    .TEST_RISE_NS (FALL_NS + 1.0))
         test_plus_1ns    (.clk, .rises);
+`endif
 
     // ------------------------------------------------------------------------
     // Memory faults
     // ------------------------------------------------------------------------
+`ifdef BIST_PART_2
     selftest_run #(`HB_PARAMETERS, .NAME ("stuck_at_1"),            .OUTCOME (1))
         stuck      (.clk, .rises);
     selftest_run #(`HB_PARAMETERS, .NAME ("transition_0_to_1"),     .OUTCOME (1))
         transition (.clk, .rises);
+`endif
+`ifdef BIST_PART_3
     selftest_run #(`HB_PARAMETERS, .NAME ("coupling_word_3_to_12"), .OUTCOME (1))
         coupling   (.clk, .rises);
     selftest_run #(`HB_PARAMETERS, .NAME ("address_2_and_10"),      .OUTCOME (1))
         aliased    (.clk, .rises);
     selftest_run #(`HB_PARAMETERS, .NAME ("retention_loses_1"),     .OUTCOME (1))
         retention  (.clk, .rises);
+`endif
 
     // Faults that March C- on solid backgrounds cannot see, caught by the tail
+`ifdef BIST_PART_4
     selftest_run #(`HB_PARAMETERS, .NAME ("retention_loses_0"),     .OUTCOME (1))
         retention_zero (.clk, .rises);
     selftest_run #(`HB_PARAMETERS, .NAME ("coupling_in_word"),      .OUTCOME (1))
         in_word        (.clk, .rises);
     selftest_run #(`HB_PARAMETERS, .NAME ("cb_hold_loses_0"),       .OUTCOME (1))
         cb_hold        (.clk, .rises);
+`endif
 
+`ifdef BIST_PART_2
     // Word 6 bit 9 stuck at 1
     always @(stuck.dut.memory[6])
         if (stuck.dut.memory[6][9] !== 1'b1) begin
@@ -422,7 +449,9 @@ module bist #(
         end
         transition_before = transition.dut.memory[9][2];
     end
+`endif
 
+`ifdef BIST_PART_3
     // A change of word 3 bit 7 inverts word 12 bit 7
     logic coupling_before = 1'bx;
     always @(coupling.dut.memory[3]) begin
@@ -452,7 +481,9 @@ module bist #(
             retention.dut.memory[7][11] = 1'b0;
             retention.injections++;
         end
+`endif
 
+`ifdef BIST_PART_4
     // Word 4 bit 0 loses its 0 once VGND has reached its hold level
     always @(posedge retention_zero.dut.vgnd_reached_hold)
         if (retention_zero.dut.in_hold && retention_zero.dut.memory[4][0] === 1'b0) begin
@@ -478,7 +509,9 @@ module bist #(
         end
         in_word_before = in_word.dut.memory[5][4];
     end
+`endif
 
+`ifdef BIST_PART_4
     // ------------------------------------------------------------------------
     // Direct model checks
     // ------------------------------------------------------------------------
@@ -653,22 +686,40 @@ module bist #(
         expect_true("PASS not low with TEST low", pin_pass === 1'b0);
         direct_done = 1'b1;
     end
+`endif
 
     // ------------------------------------------------------------------------
     // Verdict
     // ------------------------------------------------------------------------
     int failures = 0;
 
+    // every self-test of the build settled
+    function automatic bit cases_finished();
+        bit result;
+        result = 1'b1;
+`ifdef BIST_PART_1
+        result &= good.finished() && test_minus_1ns.finished() && test_minus_0p1ns.finished()
+                  && test_at_fall.finished();
+`endif
+`ifdef BIST_PART_2
+        result &= test_plus_0p1ns.finished() && test_plus_1ns.finished() && stuck.finished()
+                  && transition.finished();
+`endif
+`ifdef BIST_PART_3
+        result &= coupling.finished() && aliased.finished() && retention.finished();
+`endif
+`ifdef BIST_PART_4
+        result &= retention_zero.finished() && in_word.finished() && cb_hold.finished();
+`endif
+        return result;
+    endfunction
+
     // Polled every POLL_NS, a quarter period after a fall, clear of every edge
     initial begin
         #(PERIOD_NS / 4.0);
         do
             #(POLL_NS);
-        while (!(good.finished() && test_minus_1ns.finished() && test_minus_0p1ns.finished()
-                 && test_at_fall.finished() && test_plus_0p1ns.finished()
-                 && test_plus_1ns.finished() && stuck.finished() && transition.finished()
-                 && coupling.finished() && aliased.finished() && retention.finished()
-                 && retention_zero.finished() && in_word.finished() && cb_hold.finished()));
+        while (!cases_finished());
         settled = 1'b1;
     end
 
@@ -676,19 +727,30 @@ module bist #(
     initial begin
         fork
             #(END_NS);
+`ifdef BIST_PART_4
             wait (settled && direct_done);
+`else
+            wait (settled);
+`endif
         join_any
+`ifdef BIST_PART_1
         failures += good.evaluate();
         failures += test_minus_1ns.evaluate();
         failures += test_minus_0p1ns.evaluate();
         failures += test_at_fall.evaluate();
+`endif
+`ifdef BIST_PART_2
         failures += test_plus_0p1ns.evaluate();
         failures += test_plus_1ns.evaluate();
         failures += stuck.evaluate();
         failures += transition.evaluate();
+`endif
+`ifdef BIST_PART_3
         failures += coupling.evaluate();
         failures += aliased.evaluate();
         failures += retention.evaluate();
+`endif
+`ifdef BIST_PART_4
         failures += retention_zero.evaluate();
         failures += in_word.evaluate();
         failures += cb_hold.evaluate();
@@ -700,6 +762,7 @@ module bist #(
         $display("case model: %0s, %0d checks failed", direct_failures == 0 ? "pass" : "FAIL",
                  direct_failures);
         failures += direct_failures;
+`endif
 
         $display("failures = %0d", failures);
         $finish;
