@@ -298,8 +298,11 @@ The table below holds the findings, most serious first.
        05bfaac, and with no later run: the same bits, timing and current within 1 %,
        and the margins that a coarser step can hide (RBL at the sense trip, VGND at the
        wake, the far WWL's gaps to the precharge and the footers) beside them.
-     - The README's table "Cuts against the fixed uncut run", from the clean-clone run
-       that it names; the read margins from runs of the uncut deck at tt and ss.
+     - The README's table "Cuts against the fixed uncut run", from the clean-clone runs
+       that it names (6b79bd2 and fe9b515); the read margins from runs of the uncut deck
+       at tt and ss, and the standby figures from runs of the uncut deck at every corner.
+       The two smallest standby figures, a few picoamperes at ss and fs at vret, moved
+       by more than 1 % (section 2.2 of the README).
      - yes
 
 3. Cases of the corners and mismatch step

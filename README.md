@@ -68,18 +68,14 @@ of the drawn core.
 ## 2. Results
 
 The table below lists every row of the specification and the project's own rows. The
-figures come from one `.ci/run` on a clean clone of revision 6b79bd2 ("Butterflies: a
-state whose curve leaves its line at one point is swept again on a grid of one step
-more; crossed passive corners carry vret; records"), with an empty HOME, run here on
-2026-12-25 with nothing beside it. It exited 0 in 52.7 minutes of wall time, with
-`SIGNOFF PASS` for all six configurations (`signoff/hb_array.toml`, `hb_col.toml`,
-`hb_row.toml`, `hb_ctl.toml`, `hb_core.toml` and `hutbit.toml`, whose 39 row items and
-4 planted faults all passed), an empty pending list, and `signoff lock` passing. Against
-the fixed uncut run of 05bfaac, every figure of values.csv, at every corner and sample,
-is the same or within 0.36 % (section 2.2). The tables below give that run's figures;
-the only ones that moved at the digits shown are macro_standby at ff (19.3036 against
-19.305 nA), the read access at ff (1.89 against 1.88 ns) and t_wake at fs (1.61
-against 1.60 ns).
+figures come from one `.ci/run` on a clean clone of revision fe9b515 ("Self-test bench in four parts, compiled with a part define and run side by side; logs in case order and one summed verdict"), with an
+empty HOME, run here on 2026-12-26 with nothing beside it. It exited 0 in 35.7 minutes
+of wall time, with `SIGNOFF PASS` for all seven configurations (`signoff/hb_array.toml`,
+`hb_col.toml`, `hb_row.toml`, `hb_ctl.toml`, `hb_core.toml`, `hutbit.toml` with 36 row
+items and 4 planted faults, and `hutbit_standby.toml` with the 3 standby rows), an
+empty pending list, and `signoff lock` passing. At the digits shown, every figure of the
+tables below is the one that the run of 6b79bd2 gave. Section 2.2 compares the run with
+the fixed uncut run of 05bfaac.
 
 The netlist column says what each row ran on. "Drawn" means the drawn array and the
 drawn periphery (column slices, row slices and control block), each extracted by Magic
@@ -230,79 +226,104 @@ array, 26 devices in the column slice, 16 in the row slice,
 
 ### 2.2 Run time and memory
 
-The run of 6b79bd2 took 52.7 minutes of wall time on 8 cores, with `signoff run -j 5`:
-38.9 minutes for the rows of `signoff/hutbit.toml` and 10.8 minutes for its four
-planted faults, two of which run the self-test bench. That is still over the 30
-minutes aimed at; the fixed uncut run of 05bfaac took 63.4 minutes (51.1 and 9.5).
-The ngspice runs of `signoff/hutbit.toml` took 177.6 CPU-minutes against 237. A second
-clean-clone run, of 31c2819 (the standby and read decks' blocks merged, and documents),
-took 48.8 minutes (35.8 for the rows, 10.3 for the faults), with a values.csv equal to
-that of 6b79bd2 line for line. Each
-bench's time below is in CPU-minutes a corner, summed over the runs at that corner,
-taken as the wall time of each single-threaded ngspice run from its deck to the end of
-its log, with at most five runs at a time on 8 cores; the command benches are timed
-from the first to the last file of their run folders. The figure of the run of 05bfaac
-stands in parentheses where a cut moved it.
+The clean-clone run of fe9b515 took 35.7 minutes of wall time on 8 cores and 252
+CPU-minutes (user and system time of the whole `.ci/run`), against 48.8 minutes and
+318 CPU-minutes for the run of e8ae1f1 and 63.4 minutes for the fixed uncut run of
+05bfaac. That is still over the 30 minutes aimed at. Its stages took 2.0 minutes for the build, the tests and the five drawn blocks side by side, 30.2 minutes for the rows of `signoff/hutbit.toml` and 1.6 minutes for its four planted faults, and 2.0 minutes for `signoff/hutbit_standby.toml`.
 
-| Bench         | tt   | ss    | ff   | sf    | fs    | Runs and notes |
-|---------------|------|-------|------|-------|-------|----------------|
-| func_ext      | 3.22 | 8.10  | 6.50 | 3.22  | 3.40  | ss and ff run twice, for function_hold_time too |
-| func_all      | 7.80 | 7.90  | 8.08 | 7.37  | 7.82  |  |
-| read          | 3.58 (6.92) | 3.52 (6.92) | 3.60 (7.00) | 3.57 (6.72) | 3.45 (6.85) | 50 ps maximum step in place of 20 ps |
-| write         |      | 3.48  |      |       | 3.35  |  |
-| leak          |      |       | 5.52 |       |       | 85 C, 55 C and 70 C, and 85 C at vret, three patterns each |
-| power         | 3.08 |       |      |       |       |  |
-| powerup       | 1.28 | 1.40  | 1.15 |       |       | at 1.62 V |
-| standby       | 1.68 (4.14) | 1.98 (6.11) | 1.88 (5.79) | 2.17 (8.45) | 2.10 (5.53) | hold point at vret first, then at VDD from it |
-| retention     | 2.00 | 2.15  | 1.78 | 2.02  | 1.87  | ramps, 20 us at vret, four reads |
-| header        |      | 4.50  | 3.12 |       |       | two runs: empty rail, then flip-flops at 1 |
-| pass_isolated |      | 0.30  | 0.28 |       |       |  |
-| hold_settle   |      | 0.02  |      |       |       | at 27 C |
-| snm           | 1.75 (3.37) | 1.65 (3.65) | 1.47 (3.49) | 1.65 (2.99) | 2.23 (3.68) | 60 runs a corner (30 samples, two temperatures), DC butterfly at two gmin levels |
-| retention_snm | 5.97 (10.73) | 5.17 (11.89) | 5.42 (10.89) | 6.70 (10.85) | 6.47 (11.71) | 60 runs a corner, three states at vret and the floor, DC butterflies at two gmin levels |
-| read_column   |      | 1.80  |      |       | 2.78  | 30 samples |
-| write_column  |      |       |      |       | 1.10  | 30 samples |
-| wl_replica    |      | 2.38  | 2.92 |       |       | 30 samples |
+Memory sets how many simulations can run at once. A run of the whole circuit peaks at
+2.5 GB and a standby run at 4.2 GB, and the peak comes as ngspice reads the netlist,
+whatever the run saves: each kit transistor is a subcircuit that holds its model's
+bins, and ngspice copies them for every instance, about 670 KB a transistor (an
+inverter chain of 500 and 1,000 transistors on the kit's models, with the sign-off's
+start-up file, peaked at 354 and 687 MB). No run of the whole circuit therefore fits in
+2 GB. The standby rows have a configuration of their own, `signoff/hutbit_standby.toml`,
+which runs five at a time (21 GB), and the rest of the sign-off runs eight at a time
+(20 GB), or as many as the machine has cores. The whole-circuit runs also share the
+memory bandwidth: the func_all deck cut to 120 ns at tt took 58.7 s of CPU alone, 65.6
+to 71.5 s with five copies at once and 73.2 to 93.1 s with eight, so eight at a time
+give about 6.1 times the throughput of one, and five 4.3 times.
 
-Several benches that no cut touched took longer than in the run of 05bfaac, up to
-twice as long (read_column at fs 2.78 against 1.41, header at ss 4.50 against 3.34):
-their decks are the same, so this is the load on the machine at the time they ran,
-which this way of timing includes. The command benches: model 5.4 minutes and bist 5.2 (8.3 in the run of
-05bfaac), from the first to the last file of their run folders; flow, bist_reset and
-bist_power_up were not timed, as their folders hold copied files. Of the planted
-faults, bist_hold_low_byte took 10.8 minutes and bist_tail_no_inverse 5.0 (9.5 and 7.8
-in the run of 05bfaac); the faulted self-test of bist_hold_low_byte ends its holds after
-256 cycles and then accesses the model at every cycle to the bench's end, where the
-bench change saves nothing. The configurations of the drawn blocks (hb_array, hb_col,
-hb_row, hb_ctl and hb_core) and the build and tests took the first 3.0 minutes.
+The table gives each bench's time in the run of fe9b515, in minutes a corner, summed over
+the runs at that corner and taken as the wall time of each run from its deck to the end
+of its log, with eight runs at a time. The command benches are timed from the first to
+the last file of their run folders.
+
+| Bench         | tt    | ss    | ff    | sf    | fs    | Runs and notes |
+|---------------|-------|-------|-------|-------|-------|----------------|
+| func_all      | 12.73 | 12.76 | 12.12 | 11.56 | 12.02 | 5 |
+| func_ext      | 4.96  | 9.98  | 10.18 | 4.35  | 4.83  | 7: ss and ff run twice, for function_hold_time too |
+| read          | 4.75  | 4.58  | 4.62  | 4.38  | 4.51  | 5 |
+| write         |       | 5.40  |       |       | 5.20  | 2 |
+| leak          |       |       | 8.56  |       |       | 4: 85 C, 55 C and 70 C, and 85 C at vret, three patterns each |
+| power         | 4.71  |       |       |       |       | 1 |
+| powerup       | 2.36  | 2.73  | 2.32  |       |       | 3, at 1.62 V |
+| retention     | 2.03  | 1.99  | 1.91  | 2.04  | 1.78  | 5 |
+| header        |       | 5.50  | 3.76  |       |       | 2, each with two transients |
+| pass_isolated |       | 0.43  | 0.42  |       |       | 2 |
+| hold_settle   |       | 0.02  |       |       |       | 1, at 27 C |
+| snm           | 1.13  | 1.12  | 1.12  | 1.11  | 1.12  | 300: 30 samples at two temperatures a corner |
+| retention_snm | 3.44  | 3.03  | 3.12  | 2.80  | 2.55  | 300: 30 samples at two temperatures a corner |
+| read_column   |       | 3.34  |       |       | 3.31  | 60 |
+| write_column  |       |       |       |       | 2.21  | 30 |
+| wl_replica    |       | 7.43  | 7.27  |       |       | 60 |
+| model         | 8.98  |       |       |       |       | command, two ngspice runs at a time |
+| bist          | 2.77  |       |       |       |       | command, four Icarus processes at a time |
+| flow          | 3.77  |       |       |       |       | command |
+
+The standby configuration's five runs took 1.5 to 1.8 minutes each, side by side.
+bist_reset and bist_power_up were not timed, as their folders hold copied files. The
+planted faults took 1.6 minutes in all, most of it bist_tail_no_inverse.
+
+This step's cuts, each compared with the fixed uncut run in the table below:
+
+- Start states. ngspice applies .ic by clearing each such node's matrix row against
+  every node of the circuit at every Newton iteration of the operating point, which
+  cost each whole-circuit run about a minute at tt and 2.6 minutes at ss for the 544
+  nodes of the start states. They are now sources that force the same values at the
+  operating point only (doc/failures, "Whole-macro runs spent a minute on their start
+  state").
+- Butterflies from the point before. The sign-off's compatibility mode made ngspice's
+  dc solve every point of a butterfly as a new operating point, 30 to 70 Newton
+  iterations a point; the butterfly include clears that mode for its sweeps only
+  (doc/failures, "DC butterflies thirty times slower than the transient ones").
+- The self-test bench ends once every self-test has settled in DONE, counts hold
+  lengths from one clock counter in place of waking every case on every edge, and runs
+  its fourteen cases as four Icarus processes side by side. The fault that shortens the
+  holds now ends in seconds.
+- The standby rows in their own configuration, so that the rest runs eight at a time,
+  and the five drawn blocks' configurations side by side before the whole circuit.
+
+A cut tried and taken back: one func_ext run at ss and ff with the inputs at t_h, to
+serve the function and hold-time rows at once, hid the smaller of the far WWL's gaps to
+the precharge, which comes with the later inputs (doc/failures, "One function run for
+two input timings hid the smaller margin").
 
 What is left over 30 minutes, and why it was not cut here:
 
-- Memory keeps the run at five at a time. A run of the whole circuit peaks at 2.4 GiB
-  and a standby run at 4.0 GiB, and the peak comes as ngspice reads the netlist, not
-  from what a run saves: the function bench with a 1 ns transient peaked at 2473 MiB,
-  the whole 406 ns run at 2483 MiB (tt, outside CI, with the sign-off's start-up file).
-  Each kit transistor is a subcircuit that holds its model's bins, and ngspice copies
-  them for every instance (922,288 deck lines for a standby run). The benches of the
-  whole circuit already save only the nodes that their measures and retained-bit
-  counts read; the SNM benches keep every node of their word, and stay under 150 MiB.
-  The five standby runs start within about a minute of each other (18:18:07 to 18:19:16
-  in the run of 6b79bd2), so six at a time would need about 22.5 GiB of
-  the machine's 23.5 GiB.
-- func_all and func_ext are edge-bound: func_all at a 2 ns maximum step in place of
-  0.5 ns took 4,946 time points against 5,753 and only 5 % less time, and func_ext at
-  2 ns the same time; func_all at trtol = 14 had run for longer than the uncut deck's
-  whole run when it was stopped, on a loaded machine. Neither was cut.
-- The DC butterflies of snm and retention_snm, 600 runs, still take about
-  38.5 CPU-minutes: some 18 Newton iterations a point of a 522-equation word.
-- The self-test bench runs fourteen whole self-tests of 3.1 million cycles each in
-  Icarus, once in the rows and once in each of its two planted faults.
+- func_all, read and func_ext are about half of the rows' time. func_all is edge-bound:
+  its 64 accesses take some 30,000 Newton iterations at tt, 5.2 a time point with 12 %
+  of the points rejected, and neither a coarser maximum step nor the solver's options
+  took much off. On its first 300 ns at tt, against 6,573 iterations: reltol 2e-3 5,410,
+  gear 8,441, bypass 6,564, abstol 1e-10 6,548, vntol 1e-4 with bypass 6,259. None was
+  kept, since each loosens the accuracy of every figure for a fifth at most. read and
+  wl_replica are bound by their maximum steps (50 and 20 ps), which their timing
+  figures need: wl_replica at 50 ps moved its edge times by 1.6 to 2.3 %.
+- The self-test's two runs and the planted faults together take about 4.4 minutes of
+  wall time, each part of the self-test bench a quarter of fourteen 3.1-million-cycle
+  self-tests in Icarus.
+- On a machine of two cores, CI runs two simulations at a time. From the run's
+  252 CPU-minutes, taken with eight runs at a time, and the throughput above, it would
+  take about 100 to 110 minutes there, inside the 120-minute cut but with little to spare;
+  no run on two cores was made.
 
 Peak memory of each bench, measured as the largest resident size of any process under
 `/usr/bin/time -v signoff sim ... -j 1` at the corner given, outside CI, on the benches of
 revision 74a9bc6 (snm, retention_snm and bist on those of f5a9f5c), each on the view
 that its configuration gives (extracted for the whole circuit and the drawn blocks,
-schematic for the SNM word):
+schematic for the SNM word). The start sources of this step add no device: the whole
+run of fe9b515 peaked at 4,089 MiB, in a standby run, and the func_all deck cut to 1 ns
+at tt at 2,451 MiB.
 
 | Bench         | Peak (MiB) | Corner | Bench          | Peak (MiB) | Corner |
 |---------------|-----------|--------|----------------|-----------|--------|
@@ -326,31 +347,40 @@ word is the same 170-transistor circuit either way.
 
 #### Cuts against the fixed uncut run
 
-Every cut of this step is compared with one fixed run, the clean-clone run of 05bfaac,
-and with no later run (design review, R22). The figures are the rows' values from the
-two runs' values.csv at every corner and sample; the margins that a coarser step can
-hide come from the same decks printing them, uncut (the 20 ps read deck with the new
-measures, run at tt and ss outside CI) and cut (the run of 6b79bd2). read, standby and
-func_ext run on the whole circuit with the drawn array and periphery extracted; snm and
-retention_snm on the schematic cell; bist on the model.
+Every cut is compared with one fixed run, the clean-clone run of 05bfaac, and with no
+later run (design review, R22). This step's cuts come first. Where this step's decks
+were not run beside the uncut ones at a corner, the comparison rests on the figures
+that the uncut run's values.csv gave, as the earlier rows of this table and the README
+of 6b79bd2 record them, and on the decks of the benches left uncut being the same
+since 05bfaac but for their start states. read, standby and func_ext run on the whole
+circuit with the drawn array and periphery extracted; snm and retention_snm on the
+schematic cell; bist on the model.
 
-| Cut | Bench | CPU-min a corner, uncut to cut | Row figures against the uncut run | Margins and other printed figures, uncut to cut |
-|-----|-------|--------------------------------|-----------------------------------|--------------------------------------------------|
-| 50 ps maximum step in place of 20 ps (6,216 to 2,556 time points at tt) | read | 6.7 to 7.0, to 3.5 to 3.6 | read_access: largest change 0.29 % (ff, 1.88282 to 1.88831 ns); start_bits 256 at every corner | t_wake at ff 0.9857 to 0.9948 ns (+0.92 %), elsewhere within 0.25 %; RWL and WWL fall within 0.30 %; VGND at the wake (vgnd_hold_mv) the same at every corner. RBL at the sense trip 453.7 to 454.9 mV at tt and 217.0 to 217.1 mV at ss; sense trip to LE 8.755 to 8.756 ns at tt and 7.776 to 7.771 ns at ss; lowest RBL kept 1799.7 mV at tt and 1619.8 mV at ss in both |
-| hold point at vret solved first, the one at VDD started from it | standby | 4.1 to 8.5, to 1.7 to 2.2 | macro_standby: largest change 0.052 % (ss, 0.0708274 to 0.0707905 nA); macro_standby_retention and hold_leakage_corners the same to every digit; 256 bits retained in both states at every corner | VGND drift in the check window 5.1e-5 mV or less at every corner in both runs; VDDT the same to every digit |
-| nodesets out of the decks that take the hold point from a transient, with each curve checked for a point off its line | snm, retention_snm | snm 3.0 to 3.7, to 1.5 to 2.2; retention_snm 10.7 to 11.9, to 5.2 to 6.7 | hold_snm 0.026 %, retention_snm 0.091 %, retention_floor 0.36 % (ff, -40 C, 196.07 to 195.37 mV), start_bits 16 in every sample; no state needed a second grid | outside CI, each of the 600 samples against 05bfaac: SNM figures within 0.70 %, VGND hold levels within 0.82 mV |
-| the checks of each rising edge in one process; the model's figures follow CLK only outside hold | bist (command) | 8.3 to 5.2 minutes a run | bist_bench 0 failed checks; the faults caught with 90 and 18 failed checks, as before | the bench's log the same in all fourteen cases (outside CI, on the same machine) |
+| Cut | Bench | Time, uncut to cut | Row figures against the uncut run | Margins and other printed figures |
+|-----|-------|--------------------|-----------------------------------|-----------------------------------|
+| start states forced by sources at the operating point only, in place of .ic | every whole-circuit bench | one read at ss 386 to 230 s of CPU, one standby at tt 398 to 97 s (this machine, other runs beside them) | standby, run at every corner with the decks of 05bfaac: macro_standby within 0.17 % (fs, 0.0908539 to 0.0910119 nA), hold_leakage_corners within 0.002 %, macro_standby_retention the same at ff and sf and within 0.27 % at tt, but 2.6 % lower at ss (3.618 to 3.524 pA) and 4.4 % lower at fs (5.305 to 5.073 pA); the array's share and VDDT the same there, so the difference is in the periphery's current at vret, a fraction of a picoampere, and its cause was not traced. read at ss: every printed figure the same as with .ic. Every other row: the figures of the run of fe9b515 equal those of the run of 6b79bd2 at the digits that the README gives | the operating point of func_all at tt: all 1,587 printed node voltages within 2e-11 V of the .ic point; read margins, VGND at the wake and the far WWL's gaps as in the run of 6b79bd2 (section 2) |
+| butterflies swept from the point before, with the sign-off's compatibility mode cleared for the dc sweeps | snm, retention_snm | a run at sf, -40 C: snm 6.8 to 1.0 s, retention_snm 23.8 to 2.5 s (uncut decks) | outside CI, every one of 30 samples against the uncut decks at sf and ss at -40 C and at ff and sf at 85 C: SNM figures within 0.64 % (the floor at sf, -40 C, sample 14, 169.1 to 168.0 mV), VGND levels within 0.54 %, start_bits the same; in CI, every row figure within 0.06 % of the run of 8049629 on the decks of the earlier cut | no state needed the second grid; the gmin steps of every figure under the 2 mV rule (1.28 mV at most) |
+| self-test bench: ends once every self-test has settled, hold lengths from one counter, then four Icarus processes side by side | bist (command) | the row run 780 to 347 s of CPU with the early end, then 7.2 to 1.7 minutes of wall time in four processes; bist_hold_low_byte 28 minutes to 1 s; bist_tail_no_inverse 5.9 to 1.7 minutes of wall time (this machine, other runs beside them) | bist_bench 0 failed checks; the faults caught with 90 and 18 failed checks, as before | every case's lines in the bench's log the same as before, in the same order, for the row and both faults |
+| standby rows in a configuration of their own at five runs at a time, the rest at eight; the drawn blocks' configurations side by side | all | the run of e8ae1f1 at five at a time: 48.8 minutes; fe9b515: 35.7 minutes | the same decks, the same figures | none |
+| hold point at vret solved first, the one at VDD started from it (earlier step) | standby | 4.1 to 8.5, to 1.7 to 2.2 CPU-minutes a corner | macro_standby: largest change 0.052 % (ss, 0.0708274 to 0.0707905 nA); macro_standby_retention and hold_leakage_corners the same to every digit; 256 bits retained in both states at every corner | VGND drift in the check window 5.1e-5 mV or less at every corner in both runs; VDDT the same to every digit |
+| 50 ps maximum step in place of 20 ps (earlier step; 6,216 to 2,556 time points at tt) | read | 6.7 to 7.0, to 3.5 to 3.6 CPU-minutes a corner | read_access: largest change 0.29 % (ff, 1.88282 to 1.88831 ns); start_bits 256 at every corner | t_wake at ff 0.9857 to 0.9948 ns (+0.92 %), elsewhere within 0.25 %; RWL and WWL fall within 0.30 %; VGND at the wake (vgnd_hold_mv) the same at every corner. RBL at the sense trip 453.7 to 454.9 mV at tt and 217.0 to 217.1 mV at ss; sense trip to LE 8.755 to 8.756 ns at tt and 7.776 to 7.771 ns at ss; lowest RBL kept 1799.7 mV at tt and 1619.8 mV at ss in both |
+| nodesets out of the decks that take the hold point from a transient (earlier step) | snm, retention_snm | snm 3.0 to 3.7, to 1.5 to 2.2; retention_snm 10.7 to 11.9, to 5.2 to 6.7 CPU-minutes a corner | hold_snm 0.026 %, retention_snm 0.091 %, retention_floor 0.36 % (ff, -40 C, 196.07 to 195.37 mV), start_bits 16 in every sample | outside CI, each of the 600 samples against 05bfaac: SNM figures within 0.70 %, VGND hold levels within 0.82 mV |
+| the checks of each rising edge in one process; the model's figures follow CLK only outside hold (earlier step) | bist (command) | 8.3 to 5.2 minutes a run | bist_bench 0 failed checks; the faults caught with 90 and 18 failed checks | the bench's log the same in all fourteen cases |
 
-func_ext was not cut. Its deck now prints the far WWL's gaps to the precharge and to the
-footers beside overlap_ns, so the run of 6b79bd2 holds its margins: 0.69 ns to the
-precharge and 1.17 ns to the footers at ff, 1.50 and 2.84 ns at ss. The run of 05bfaac
-printed overlap_ns only, 0 at every corner, as now.
+The standby retention current at ss and fs is the one figure of this step outside 1 %
+of the uncut run. It is 3.5 and 5.1 pA against the row's 10 nA, a few times ngspice's
+default current tolerance (abstol, 1 pA), and the cause of the change was not traced.
+It is recorded here as moved, not as within the rule.
+
+func_ext is not cut. Its deck prints the far WWL's gaps to the precharge and to the
+footers beside overlap_ns: 0.69 ns to the precharge and 1.17 ns to the footers at ff, 1.50 and 2.84 ns at ss, the second of each from the variant with the inputs at t_h, in the run of fe9b515 as in that of 6b79bd2. The run of 05bfaac printed overlap_ns only, 0 at
+every corner, as now.
 
 Trials that were not kept, each run at one corner against the uncut deck: the read at a
 100 ps maximum step (1,341 time points, read access +0.8 % and RBL at the sense trip
 +1.1 % at tt) and at 250 ps with trtol = 1 (t_wake +0.9 %); the standby bench with
-gminfactor = 100 (20 % faster, the retention current 0.6 % off); func_all and func_ext
-as above.
+gminfactor = 100 (20 % faster, the retention current 0.6 % off); wl_replica at 50 ps
+(edge times +1.6 to +2.3 %); func_all with the solver options listed above.
 
 ### 2.3 Planted faults
 
@@ -469,8 +499,10 @@ The tests, which CI also runs, are:
 source, checks that the typed netlists equal their script's output, runs the tests and
 then `signoff run` on each configuration in signoff/ (hb_array.toml, hb_col.toml,
 hb_row.toml and hb_ctl.toml for the drawn blocks, hb_core.toml for the drawn core and
-its LEF, hutbit.toml for the whole circuit, the model and the self-test), and prints
-the open items. Outside CI, `make crossings` reruns the supply, temperature and passive
+its LEF, hutbit.toml for the whole circuit, the model and the self-test, and
+hutbit_standby.toml for the whole macro's standby), and prints the open items. The
+standby configuration runs five simulations at a time and the others eight, or as many
+as the machine has cores (section 2.2). Outside CI, `make crossings` reruns the supply, temperature and passive
 crossings of doc/crossings.rst (and `tclsh scripts/crossings_tables.tcl` prints their
 tables from the run logs), `make cosim` runs the whole self-test on transistors,
 `make retention-voltage` takes the data-retention voltage and the retention floor at
@@ -498,6 +530,6 @@ draws the standby plots from sweeps of the standby bench (its header gives them)
 | scripts/                    | crossings and their tables, whole-test co-simulation, data-retention voltage, layout pictures, datasheet and standby plots |
 | benches/                    | ngspice decks and SystemVerilog benches, one a bench, and their shared parts: pin drivers, hold-pattern control lines, the core wired with its array ammeter (core_ammeters.spice), the SNM word (word.spice) and its DC butterflies (butterfly.spice) |
 | tools/                      | the command benches (model, bist, bist_reset, bist_power_up), their measurement and parameter readers, and the butterfly hold SNM with its gmin steps |
-| signoff/                    | sign-off configurations, the locked limits and open items       |
+| signoff/                    | sign-off configurations, the locked limits and open items; hutbit.benches.toml holds the cells, views and benches that hutbit.toml and hutbit_standby.toml share |
 | tests/                      | tests of the measurement and parameter scripts, their cases and the planted faults |
 | doc/                        | datasheet, design review, layout, mismatch, crossings, co-simulation, the record of transient against DC butterflies (snm_methods.rst), design and failure notes |
