@@ -74,8 +74,9 @@ of wall time, with `SIGNOFF PASS` for all seven configurations (`signoff/hb_arra
 `hb_col.toml`, `hb_row.toml`, `hb_ctl.toml`, `hb_core.toml`, `hutbit.toml` with 36 row
 items and 4 planted faults, and `hutbit_standby.toml` with the 3 standby rows), an
 empty pending list, and `signoff lock` passing. At the digits shown, every figure of the
-tables below is the one that the run of 6b79bd2 gave. Section 2.2 compares the run with
-the fixed uncut run of 05bfaac.
+tables below is the one that the run of 6b79bd2 gave, but for the retention SNM at sf
+and -40 C, 204.50 mV then and 204.69 mV now. Section 2.2 compares the run with the fixed
+uncut run of 05bfaac.
 
 The netlist column says what each row ran on. "Drawn" means the drawn array and the
 drawn periphery (column slices, row slices and control block), each extracted by Magic
@@ -139,7 +140,7 @@ Each drawn block has a configuration of its own with rows on that block alone (d
 | retention_leakage          | 100 nA or less  | 1.34 nA   | ff at 1.26 V, 85 C                    | drawn     | met    |
 | retention_bits             | 64 bits         | 64 bits   | every corner, all 256 latches held    | drawn     | met    |
 | retention_wordline_mv      | 100 mV or less  | 0.0033 mV | sf                                    | drawn     | met    |
-| retention_snm              | 100 mV or more  | 204 mV    | sf, -40 C, 30 samples, worst of three hold states, DC butterfly | schematic | met |
+| retention_snm              | 100 mV or more  | 205 mV    | sf, -40 C, 30 samples, worst of three hold states, DC butterfly | schematic | met |
 | retention_snm_start_bits   | 16 bits         | 16 bits   | every corner, 30 samples, hold points at 1.62 V, 1.98 V and vret | schematic | met |
 | retention_floor            | 100 mV or more  | 143 mV    | sf, -40 C, 1.0 V, 30 samples, VGND lagging from 1.98 V | schematic | met |
 | test_power_up              | 16 mV or less   | 8.26 mV   | ff (3.55 mV at ss)                    | schematic | met    |
@@ -386,9 +387,9 @@ gminfactor = 100 (20 % faster, the retention current 0.6 % off); wl_replica at 5
 
 Each fault is a patch under tests/faults/ that signoff applies to a copy of the project.
 The two circuit faults change the xschem leaf and the drawn slice alike, so both views
-stay equal. The table gives each fault's catch in the run of d75239b; the runs of 05bfaac
-and 6b79bd2 caught each the same way (the same counts for the two self-test faults and
-pass_isolated).
+stay equal. The table gives each fault's catch in the run of d75239b; the runs of 05bfaac,
+6b79bd2 and fe9b515 caught each the same way (the same counts for the two self-test
+faults and pass_isolated).
 
 | Fault                  | Slip                                                      | Configuration | Caught by |
 |------------------------|-----------------------------------------------------------|---------------|-----------|
