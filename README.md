@@ -370,8 +370,11 @@ schematic cell; bist on the model.
 
 The standby retention current at ss and fs is the one figure of this step outside 1 %
 of the uncut run. It is 3.5 and 5.1 pA against the row's 10 nA, a few times ngspice's
-default current tolerance (abstol, 1 pA), and the cause of the change was not traced.
-It is recorded here as moved, not as within the rule.
+default current tolerance (abstol, 1 pA). Run again outside CI with abstol at 1e-15,
+the cut deck gave 3.607 pA at ss, 0.31 % under the uncut deck's 3.618 pA, which the
+tighter tolerance left as it was, but 5.070 pA at fs, still 4.4 % under the uncut
+5.305 pA. The cause at fs was not traced, and the figure is recorded here as moved,
+not as within the rule.
 
 func_ext is not cut. Its deck prints the far WWL's gaps to the precharge and to the
 footers beside overlap_ns: 0.69 ns to the precharge and 1.17 ns to the footers at ff, 1.50 and 2.84 ns at ss, the second of each from the variant with the inputs at t_h, in the run of fe9b515 as in that of 6b79bd2. The run of 05bfaac printed overlap_ns only, 0 at
