@@ -30,16 +30,16 @@ block on its own rail; neither is part of the drawn core.
 Every figure in this sheet names where it comes from: the drawn core (array and
 periphery extracted by Magic with capacitance only), the extracted array with the
 periphery on its schematic, the schematic (xschem netlists with estimated wire loads),
-or the real-number model. Sections 1 to 4, 8 and the summary in section 5 come from one
-``.ci/run`` on a clean clone of revision 07e874f, run here on 2026-12-25 with an empty
-HOME, on the drawn core. The per-corner tables of sections 5 and 6 come from the earlier
-clean-clone run of revision 0a8a7cb (2026-12-24), on the extracted array with the
-periphery on its schematic, and are marked so; they were not taken again on the drawn
-periphery, except the SNM rows, which are all by DC butterfly from the run of d75239b.
-The README's results table gives every row from the clean-clone run of d75239b
-(2026-12-25), which ended ``SIGNOFF PASS`` for every configuration with the figures of
-07e874f in every row that the retention step did not touch; sections 3.3, 6.3, 6.5,
-6.6 and 9 give that step's figures and the runs that made them.
+or the real-number model. Sections 1 to 5, the rows of section 6.5 and section 8 come
+from one ``.ci/run`` on a clean clone of revision 07e874f, run here on 2026-12-25 with an
+empty HOME, on the drawn core, except the SNM rows, which are all by DC butterfly from
+the run of d75239b, and the rows that name that run. The per-corner table of the
+whole macro's standby current in section 6.4 comes from the earlier clean-clone run of
+revision 0a8a7cb (2026-12-24), on the extracted array with the periphery on its
+schematic, and says so where it stands; it was not taken again on the drawn core. The
+README's results table gives every row from the later clean-clone run of fe9b515
+(2026-12-26), which ended ``SIGNOFF PASS`` for every configuration; sections 3.3, 6.3,
+6.5, 6.6 and 9 give the retention step's figures and the runs that made them.
 
 2. Pins
 =======
@@ -267,10 +267,13 @@ several times their gate load.
 The run of 07e874f on the drawn core gave, at the worst corner of each row: read
 access 4.39 ns (ss), write 0.966 ns (ss), hold leakage 1.63 nA (ff), power at 10 MHz
 45.1 uW (tt), standby of the whole macro 19.3 nA (ff) and 8.23 nA at vret, model
-against transistors 0.73 %. The per-corner tables below come from the earlier run of
-0a8a7cb, on the extracted array with the periphery on its schematic, except the SNM
-rows, which come from the run of d75239b (DC butterflies); the periphery's drawing moved
-the read, power and standby figures as given here and in the README.
+against transistors 0.73 %. The tables below give every row of that run at each corner
+where it runs, except the SNM rows and the rows that name the run of d75239b. The
+Netlist column says what each row ran on: "drawn" is the drawn array and periphery
+(column slices, row slices and control block), each extracted by Magic with capacitance
+only; "drawn array only" the drawn array alone; "drawn periphery" a bench of one column
+or one word of drawn periphery around schematic bit cells; "schematic" xschem netlists
+with estimated wire loads.
 
 5.1 Specification rows
 ----------------------
@@ -300,7 +303,7 @@ slow pfets, 1.62 V, 85 C) and fs (slow nfets, fast pfets, 1.62 V, -40 C).
      - 128
      - 128
      - 128
-     - extracted
+     - drawn
      - met
    * - function_all_words (bits)
      - 512
@@ -309,16 +312,16 @@ slow pfets, 1.62 V, 85 C) and fs (slow nfets, fast pfets, 1.62 V, -40 C).
      - 512
      - 512
      - 512
-     - schematic
+     - schematic array, drawn periphery
      - met
    * - read_access (ns)
      - 8 at most
-     - 1.35
-     - 2.26
-     - 1.02
-     - 1.60
-     - 1.79
-     - extracted
+     - 2.56
+     - 4.39
+     - 1.88
+     - 3.08
+     - 3.37
+     - drawn
      - met
    * - hold_snm, mean - 3 sigma, 1.62 V, worse of -40 C and 85 C, DC butterfly, run of d75239b (mV)
      - 100 at least
@@ -332,11 +335,11 @@ slow pfets, 1.62 V, 85 C) and fs (slow nfets, fast pfets, 1.62 V, -40 C).
    * - write_2ns (ns)
      - 2 at most
      -
-     - 0.922
+     - 0.966
      -
      -
      -
-     - extracted
+     - drawn
      - met
    * - hold_leakage, ff, 1.98 V, 85 C (nA)
      - 500 at most
@@ -345,7 +348,7 @@ slow pfets, 1.62 V, 85 C) and fs (slow nfets, fast pfets, 1.62 V, -40 C).
      - 1.63
      -
      -
-     - extracted
+     - drawn
      - met
    * - hold_leakage_stretch (nA)
      - 100 at most
@@ -354,7 +357,7 @@ slow pfets, 1.62 V, 85 C) and fs (slow nfets, fast pfets, 1.62 V, -40 C).
      - 1.63
      -
      -
-     - extracted
+     - drawn
      - met (stretch)
    * - array_hold_leakage, array alone (nA)
      - 500 at most
@@ -363,25 +366,25 @@ slow pfets, 1.62 V, 85 C) and fs (slow nfets, fast pfets, 1.62 V, -40 C).
      - 1.63
      -
      -
-     - extracted
+     - drawn array only
      - met
    * - power_10mhz (uW)
      - 100 at most
-     - 28.1
+     - 45.1
      -
      -
      -
      -
-     - extracted
+     - drawn
      - met
    * - model_read_access (%)
      - 15 at most
-     - 1.15
+     - 0.73
      -
      -
      -
      -
-     - model against extracted
+     - model against drawn
      - met
    * - bist_bench (failed checks)
      - 0
@@ -451,27 +454,27 @@ The project adds the rows below, from its design review and its mismatch benches
    * - function_hold_time (bits)
      - 128
      - 128 (ss and ff)
-     - extracted
+     - drawn
      - met
    * - write_2ns_fs (ns)
      - 2 at most
-     - 0.655 (fs)
-     - extracted
+     - 0.684 (fs)
+     - drawn
      - met
    * - hold_retained_bits (bits)
      - 256
      - 256 (ff)
-     - extracted
+     - drawn
      - met
    * - array_retained_bits (bits)
      - 256
      - 256 (ff, array alone)
-     - extracted
+     - drawn array only
      - met
    * - hold_leakage_temperature (nA)
      - 500 at most
      - 0.375 (ff, 55 C), 0.720 (ff, 70 C)
-     - extracted
+     - drawn
      - met
    * - hold_snm_start_bits (bits)
      - 16
@@ -481,57 +484,57 @@ The project adds the rows below, from its design review and its mismatch benches
    * - powerup (bits)
      - 32
      - 32 (tt, ss, ff at 1.62 V)
-     - extracted
+     - drawn
      - met
    * - read_column_bits_fs_ss (bits)
      - 2
      - 2 (fs and ss, 30 samples)
-     - schematic
+     - drawn periphery
      - met
    * - read_column_access_fs_ss (ns)
      - 8 at most
-     - 1.73 (ss, 30 samples)
-     - schematic
+     - 2.73 (ss, 30 samples)
+     - drawn periphery
      - met
    * - write_column_fs (ns)
      - 2 at most
-     - 0.611 (fs, 30 samples)
-     - schematic
+     - 0.651 (fs, 30 samples)
+     - drawn periphery
      - met
    * - wl_replica_overlap (ns)
      - 0
      - 0 (ss and ff, 30 samples)
-     - schematic
+     - drawn periphery
      - met
    * - macro_standby (nA)
      - 20 at most
-     - 11.5 (ff)
-     - extracted
+     - 19.3 (ff), 0.41 (tt)
+     - drawn
      - met
    * - macro_standby_retention (nA)
      - 10 at most
-     - 5.83 (ff, 1.26 V)
-     - extracted
+     - 8.23 (ff, 1.26 V)
+     - drawn
      - met
    * - hold_leakage_corners (nA)
      - 500 at most
      - 1.97 (sf)
-     - extracted
+     - drawn
      - met
    * - retention_leakage (nA)
      - 100 at most
      - 1.34 (ff, 1.26 V)
-     - extracted
+     - drawn
      - met
    * - retention_bits (bits)
      - 64
      - 64 (every corner)
-     - extracted
+     - drawn
      - met
    * - retention_wordline_mv (mV)
      - 100 at most
-     - 0.0028 (ss)
-     - extracted
+     - 0.0033 (sf)
+     - drawn
      - met
    * - retention_snm, DC butterfly, run of d75239b (mV)
      - 100 at least
@@ -629,7 +632,7 @@ across the whole supply. Everything that stays on VDD is the array, the peripher
 test mux, the power-good detector ``hb_pgood``, the clear and select flip-flops, the
 clock gate and the PASS isolation cell.
 
-The standby bench takes the whole macro (extracted array, periphery on its schematic)
+The standby bench takes the whole macro (the drawn core: array and periphery extracted)
 with the self-test as the gates of the project's synthesis of ``rtl/hb_bist.sv``,
 typed into ``spice/hb_bist_gates.spice`` by ``scripts/hb_bist_gates.tcl`` (CI retypes
 it and compares). That netlist is the synthesis alone: the stock flow's port buffers,
@@ -655,7 +658,13 @@ The self-test's gates in reset were thus 23.7 nA of the 34.5 nA at ff. The plan'
 estimate of about 246 nA counted the routed block's 318 cells, a third of them
 hold-delay and clock buffers that this netlist does not hold, each with its inputs low.
 
-With the self-test switched off, the rows give (clean-clone run, extracted array):
+With the self-test switched off, the clean-clone run of 0a8a7cb gave the figures below
+at each corner. That run had the extracted array with the periphery on its schematic,
+and its whole-macro figures are lower than those of the macro as shipped: on the drawn
+core (clean-clone run of 07e874f) the whole macro draws 19.3 nA at ff and 8.23 nA at
+ff's vret, against the table's 11.5 and 5.83 nA, and 0.41 nA at tt, against 0.288 nA.
+The array's own figures at ff and sf are the same in both runs. The other corners were
+not taken on the drawn core.
 
 ==========================  ===========  ============  ===============  ===============
 Corner                      array (nA)   macro (nA)    array at vret    macro at vret
@@ -669,13 +678,14 @@ fs, 1.62 V, -40 C           0.0064       0.060         0.0017           0.0051
 ==========================  ===========  ============  ===============  ===============
 
 The rows are macro_standby (20 nA or less), macro_standby_retention (10 nA or less) and
-hold_leakage_corners (the array, 500 nA or less), all met at every corner. vret is 1.2 V
-at tt, 1.14 V at ss, sf and fs, and 1.26 V at ff. At ff the whole macro's 11.5 nA is the
-array's 1.6 nA and about 9.8 nA of periphery, test mux, enable, isolation and header.
+hold_leakage_corners (the array, 500 nA or less), all met at every corner in both runs.
+vret is 1.2 V at tt, 1.14 V at ss, sf and fs, and 1.26 V at ff. At ff the drawn core's
+19.3 nA is the array's 1.6 nA and about 17.7 nA of periphery, test mux, enable,
+isolation and header (doc/failures, "Standby current up on the drawn periphery").
 
 The plot shows the worst case, ff at 1.98 V, against temperature, from the standby bench
 run by hand on revision cfed114 (``signoff sim signoff/hutbit.toml standby --corner ff
---at temp=0,27,55,85``, extracted array). Unlike the leak bench of section 6.1, it takes
+--at temp=0,27,55,85``, drawn core). Unlike the leak bench of section 6.1, it takes
 the hold from the DC point, so it needs no settling time. At ff and -40 C that DC point
 of the whole macro does not converge (ngspice was still in gmin stepping after 13
 minutes), so that point enters the hold as the leak bench does (``--at temp=-40 --at
@@ -684,8 +694,8 @@ the currents are read over the last 4 ms of a 40 ms run, once all 256 bits are r
 and no VGND moves by 1 mV. It gave 1.25 nA for the whole macro and 0.083 nA for the
 array, with VGND15 at 286 mV. The ff curve: 1.25 nA at -40 C, 1.34 nA at 0 C, 1.60 nA
 at 27 C, 3.51 nA at 55 C and 19.3 nA at 85 C. The typical standby current of the whole
-macro, tt, 1.8 V and 27 C, is 0.29 nA. The -40 C figures at ss and fs are in the table
-above.
+macro, tt, 1.8 V and 27 C, is 0.41 nA on the drawn core (clean-clone run of 07e874f).
+The -40 C figures at ss and fs in the table above are the schematic periphery's.
 
 .. image:: plots/standby_temperature.png
 
@@ -748,15 +758,15 @@ holds. The sequence:
      - first access
      - t_wake after HOLD falls (section 4)
 
-The rows (clean-clone run of 0a8a7cb, extracted array for the whole circuit; the SNM
-rows from the run of d75239b, schematic cells, DC butterflies):
+The rows (clean-clone run of 07e874f, drawn core for the whole circuit; the SNM rows
+from the run of d75239b, schematic cells, DC butterflies):
 
 ==============================  ===============  ==========================================
 Row                             Limit            Figure
 ==============================  ===============  ==========================================
 retention_bits                  64 bits          64 bits at every corner, with all 256
                                                  latches held at the end of the stay
-retention_wordline_mv           100 mV or less   2.8 uV at most (ss), every corner
+retention_wordline_mv           100 mV or less   3.3 uV at most (sf), every corner
 retention_snm                   100 mV or more   204 mV (sf, -40 C), mean - 3 sigma of 30
                                                  samples, DC; 235 to 404 mV at the other
                                                  corners and ends
@@ -766,7 +776,7 @@ retention_floor                 100 mV or more   143 mV (sf, -40 C), 1.0 V, mean
                                                  other corners and ends
 retention_leakage               100 nA or less   1.34 nA, ff, 1.26 V, 85 C, 256 bits
                                                  retained
-macro_standby_retention         10 nA or less    5.83 nA, ff (section 6.4)
+macro_standby_retention         10 nA or less    8.23 nA, ff (section 6.4)
 ==============================  ===============  ==========================================
 
 The retention bench runs step 1 from the DC hold point of the checkerboard at the
@@ -793,7 +803,7 @@ latches held through the ramps and the stay, the four words read back after the 
 
 The plot shows the hold current against the supply at ff and 85 C, from the standby
 bench run by hand on revision cfed114 (``signoff sim signoff/hutbit.toml standby
---corner ff --at vdd=1.26,1.4,1.62,1.8,1.98``, extracted array): the whole macro draws
+--corner ff --at vdd=1.26,1.4,1.62,1.8,1.98``, drawn core): the whole macro draws
 8.23 nA at 1.26 V, 9.59 nA at 1.4 V, 12.3 nA at 1.62 V, 15.2 nA at 1.8 V and 19.3 nA at
 1.98 V.
 
