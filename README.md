@@ -227,10 +227,20 @@ array, 26 devices in the column slice, 16 in the row slice,
 
 ### 2.2 Run time and memory
 
-The clean-clone run of fe9b515 took 35.7 minutes of wall time on 8 cores and 252
-CPU-minutes (user and system time of the whole `.ci/run`), against 48.8 minutes and
-318 CPU-minutes for the run of e8ae1f1 and 63.4 minutes for the fixed uncut run of
-05bfaac. That is still over the 30 minutes aimed at. Its stages took 2.0 minutes for the build, the tests and the five drawn blocks side by side, 30.2 minutes for the rows of `signoff/hutbit.toml` and 1.6 minutes for its four planted faults, and 2.0 minutes for `signoff/hutbit_standby.toml`.
+The clean-clone run of bef80bf, whose benches, scripts and configurations are those of
+fe9b515 (it changes only the datasheet), was run here on 2026-12-26 as `HOME=$(mktemp -d)
+CI=true bash .ci/run` under `/usr/bin/time`, with a copy of shared beside the clone and
+nothing else running. It exited 0 in 24.0 minutes of wall time on 8 cores and 162
+CPU-minutes (9,346 s user and 367 s system), with `SIGNOFF PASS` for all seven
+configurations, 81 tests passed, an empty pending list, and every row figure of the
+tables of section 2 equal at the digits shown to that of the run of fe9b515. On two cores, with two simulations at a time, 162 CPU-minutes need at least 81
+minutes of wall time; no run on two cores was made.
+
+The run of fe9b515 itself took 35.7 minutes of wall time and 252 CPU-minutes on the same
+sources, against 48.8 minutes and 318 CPU-minutes for the run of e8ae1f1 and 63.4
+minutes for the fixed uncut run of 05bfaac. The cause of the gap between the two runs
+of the same sources was not traced; the stage and bench times below are those of
+fe9b515. Its stages took 2.0 minutes for the build, the tests and the five drawn blocks side by side, 30.2 minutes for the rows of `signoff/hutbit.toml` and 1.6 minutes for its four planted faults, and 2.0 minutes for `signoff/hutbit_standby.toml`.
 
 Memory sets how many simulations can run at once. A run of the whole circuit peaks at
 2.5 GB and a standby run at 4.2 GB, and the peak comes as ngspice reads the netlist,
